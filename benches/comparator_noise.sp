@@ -1,0 +1,45 @@
+Sopulse comparator noise: preamp into the StrongARM's input, referred to the hold node
+.param vdd=1.8 vref=1.2
+.include $ROOT/cells/feedback_device.spice
+.include $ROOT/cells/bias.spice
+.include $ROOT/cells/references.spice
+.include $ROOT/cells/preamp.spice
+.include $ROOT/cells/strongarm.spice
+
+* Supplies, reference and bias
+VDD VDD_SRC 0 {vdd}
+RVDD VDD_SRC VDD 0.5
+VSS VSS 0 0
+VREF VREF_SRC 0 {vref}
+RVREF VREF_SRC VREF 50
+Xbias VDD VSS VCM_FE VG_F IB_CSA IB_OTA1 IB_OTA2 IB_PD IB_PRE bias
+Xreferences VREF VSS VCM_FE VREF2 VCMP references
+XCSA_LOAD IB_CSA IB_CSA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XOTA1_LOAD IB_OTA1 IB_OTA1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XOTA2_LOAD IB_OTA2 IB_OTA2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD_LOAD IB_PD IB_PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Hold node at the threshold, where the decisions that matter are taken
+VIN HOLD 0 DC {vref*81/120} AC 1
+
+* StrongARM in reset, so its input pair loads the preamp
+VCLK CLK 0 0
+Xpreamp HOLD VCMP PRE_P PRE_N IB_PRE VDD VSS preamp
+Xcomparator PRE_P PRE_N CLK CMP VDD VSS strongarm
+CPRE_P_WIRE PRE_P VSS 5f
+CPRE_N_WIRE PRE_N VSS 5f
+
+.control
+set num_threads=1
+ac lin 1 1k 1k
+let preamp_gain = mag(v(pre_p) - v(pre_n))
+print preamp_gain
+
+* The StrongARM's own noise is left out, because ngspice has no periodic noise analysis.
+noise v(PRE_P, PRE_N) VIN dec 20 1k 10g
+setplot noise2
+let output_noise_v = onoise_total
+let comparator_noise_mv = output_noise_v / ac1.preamp_gain * 1e3
+print output_noise_v comparator_noise_mv
+.endc
+.end
