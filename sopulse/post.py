@@ -15,6 +15,8 @@ from . import events, measure
 
 FULL_SCALE_FC = 80.0
 CHANNEL_CHARGES_FC = (80, 1.6, 64, 8, 56, 16, 48, 24, 40, 32)
+LINEARITY_CHARGES_FC = (80, 1.6, 48, 24, 32)
+OFFSET_CHARGES_FC = (1.6, 80)
 SHAPES = ("fast_triangle", "slow_triangle", "square")
 
 
@@ -46,12 +48,29 @@ def convert(folder):
     }
 
 
-def channel(folder):
-    codes = _codes(folder, len(CHANNEL_CHARGES_FC))
-    figures = {f"code_{str(charge).replace('.', 'p')}fc": code for charge, code in zip(CHANNEL_CHARGES_FC, codes)}
-    figures["codes_ordered"] = measure.codes_ordered(CHANNEL_CHARGES_FC, codes)
-    figures["inl_pct_fs"] = measure.inl_pct_fs(CHANNEL_CHARGES_FC, codes, FULL_SCALE_FC)
+def _charge_codes(charges, codes):
+    return {f"code_{str(charge).replace('.', 'p')}fc": code for charge, code in zip(charges, codes)}
+
+
+def _linearity(folder, charges):
+    codes = _codes(folder, len(charges))
+    figures = _charge_codes(charges, codes)
+    figures["codes_ordered"] = measure.codes_ordered(charges, codes)
+    figures["inl_pct_fs"] = measure.inl_pct_fs(charges, codes, FULL_SCALE_FC)
     return figures
+
+
+def channel(folder):
+    return _linearity(folder, CHANNEL_CHARGES_FC)
+
+
+def linearity(folder):
+    return _linearity(folder, LINEARITY_CHARGES_FC)
+
+
+def offsets(folder):
+    codes = _codes(folder, len(OFFSET_CHARGES_FC))
+    return _charge_codes(OFFSET_CHARGES_FC, codes)
 
 
 def shapes(folder):
@@ -106,9 +125,11 @@ def sequence(folder):
     return figures
 
 
-# Conversions of the test-path bench (us): sensor charges, injection, three ramp levels, then a small injection
+# Conversions of the test-path bench (us): sensor charges, injection, three ramp levels, a small injection,
+# then 1.6 fC from the sensor once INJ is back at rest
 TEST_PATHS = {"small": (4, 10), "sensor_low": (10, 16), "sensor_high": (16, 22), "injection": (22, 27),
-              "ramp_low": (29, 35), "ramp_mid": (35, 41), "ramp_high": (41, 46), "injection_after_ramp": (48, 53)}
+              "ramp_low": (29, 35), "ramp_mid": (35, 41), "ramp_high": (41, 46), "injection_after_ramp": (48, 53),
+              "small_after_return": (112, 117)}
 SENSOR_FC = {"small": 1.6, "sensor_low": 32.0, "sensor_high": 48.0}
 RAMP_LEVELS_V = (0.35, 0.85, 1.30)
 
@@ -139,6 +160,7 @@ def test_paths(folder):
     small = _line(codes, "small", "sensor_low")
     figures["injection_error_lsb"] = abs(codes["injection"] - large(_printed(folder, "injected_fc")))
     figures["injection_after_ramp_error_lsb"] = abs(codes["injection_after_ramp"] - small(_printed(folder, "injected_small_fc")))
+    figures["small_after_return_error_lsb"] = abs(codes["small_after_return"] - codes["small"])
     gaps = [abs(_printed(folder, f"ramp_{level}_gap_v")) for level in ("low", "mid", "high")]
     figures["ramp_settle_mv"] = max(gaps) * 1e3
     low, mid, high = RAMP_LEVELS_V
@@ -147,7 +169,8 @@ def test_paths(folder):
     return figures
 
 
-BENCHES = {"test_paths": test_paths, "sequence": sequence, "convert": convert, "channel": channel, "shapes": shapes, "noise": noise, "baseline": baseline}
+BENCHES = {"test_paths": test_paths, "sequence": sequence, "convert": convert, "channel": channel, "linearity": linearity,
+           "offsets": offsets, "shapes": shapes, "noise": noise, "baseline": baseline}
 
 
 def main(argv=None):

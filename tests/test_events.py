@@ -114,9 +114,9 @@ def test_baseline_with_a_failed_measure_fails(tmp_path):
         post.baseline(tmp_path)
 
 
-def write_test_path_run(folder, injected="40.0", injection_code=437):
+def write_test_path_run(folder, injected="40.0", injection_code=437, returned_code=88):
     strobes = [(8.3e-6, 85), (14.3e-6, 389), (20.3e-6, 549), (26.3e-6, injection_code), (33.3e-6, 40), (39.3e-6, 487),
-               (45.3e-6, 934), (52.3e-6, 85)]
+               (45.3e-6, 934), (52.3e-6, 85), (116.0e-6, returned_code)]
     (folder / "codes.txt").write_text(sequence_listing(strobes))
     (folder / "run.log").write_text(f"injected_fc = {injected}\ninjected_small_fc = 1.6\nramp_low_gap_v = 1e-5\n"
                                     "ramp_mid_gap_v = -2e-4\nramp_high_gap_v = 3e-5\n")
@@ -130,6 +130,20 @@ def test_test_paths_figures(tmp_path):
     assert figures["injection_after_ramp_error_lsb"] == pytest.approx(0)
     assert figures["ramp_settle_mv"] == pytest.approx(0.2)
     assert figures["ramp_mid_error_lsb"] == pytest.approx(487 - (40 + 894 * 0.5 / 0.95))
+    assert figures["small_after_return_error_lsb"] == 3
+
+
+def test_small_charge_after_the_return_is_signless(tmp_path):
+    write_test_path_run(tmp_path, returned_code=81)
+    assert post.test_paths(tmp_path)["small_after_return_error_lsb"] == 4
+
+
+def test_test_paths_need_the_conversion_after_the_return(tmp_path):
+    write_test_path_run(tmp_path)
+    text = (tmp_path / "codes.txt").read_text().split("1.160000e-04")[0]
+    (tmp_path / "codes.txt").write_text(text)
+    with pytest.raises(MeasurementError):
+        post.test_paths(tmp_path)
 
 
 def test_test_paths_error_is_signless(tmp_path):
@@ -141,3 +155,24 @@ def test_test_paths_need_the_injected_charge(tmp_path):
     write_test_path_run(tmp_path, injected="failed")
     with pytest.raises(MeasurementError):
         post.test_paths(tmp_path)
+
+
+def test_linearity_figures_follow_the_bench_order(tmp_path):
+    # 80, 1.6, 48, 24 and 32 fC; the 24 fC code sits 6 codes under the endpoint line of 10 codes per fC
+    strobes = [(8.3e-6, 850), (20.3e-6, 66), (32.3e-6, 530), (44.3e-6, 284), (56.3e-6, 370)]
+    (tmp_path / "codes.txt").write_text(sequence_listing(strobes))
+    figures = post.linearity(tmp_path)
+    assert figures["code_1p6fc"] == 66 and figures["code_80fc"] == 850
+    assert figures["codes_ordered"] == 5
+    assert figures["inl_pct_fs"] == pytest.approx(6 / 800 * 100)
+
+
+def test_offsets_in_the_bench_order(tmp_path):
+    (tmp_path / "codes.txt").write_text(sequence_listing([(7.7e-6, 58), (13.7e-6, 941)]))
+    assert post.offsets(tmp_path) == {"code_1p6fc": 58, "code_80fc": 941}
+
+
+def test_offsets_need_both_conversions(tmp_path):
+    (tmp_path / "codes.txt").write_text(sequence_listing([(7.7e-6, 58)]))
+    with pytest.raises(MeasurementError):
+        post.offsets(tmp_path)
