@@ -13,7 +13,7 @@ VB2 B2 0 0
 VB1 B1 0 0
 VB0 B0 0 0
 VBD BD 0 0
-Xdac TOP B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 BD sar_dac
+Xdac TOP B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 BD 0 sar_dac
 
 .control
 set num_threads=1

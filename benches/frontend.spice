@@ -40,7 +40,7 @@ RBLEED BLEED_SRC BLEED 50
 VRST RST_SRC 0 0
 RRST RST_SRC RST 50
 Xpd SHAPER_OUT HOLD EN BLEED RST IB_PD VDD VSS peak_detector
-Xdac HOLD VSS VREF VREF VREF VREF VREF VREF VREF VREF VREF VSS sar_dac
+Xdac HOLD VSS VREF VREF VREF VREF VREF VREF VREF VREF VREF VSS VSS sar_dac
 
 * Wire estimates
 CW_CSA_OUT CSA_OUT VSS 20f

@@ -53,7 +53,7 @@ RBLEED BLEED_SRC BLEED 50
 VRST RST_SRC 0 0
 RRST RST_SRC RST 50
 Xpd SHAPER_OUT HOLD EN BLEED RST IB_PD VDD VSS peak_detector
-Xdac HOLD VSS VREF VREF VREF VREF VREF VREF VREF VREF VREF VSS sar_dac
+Xdac HOLD VSS VREF VREF VREF VREF VREF VREF VREF VREF VREF VSS VSS sar_dac
 
 * Wire estimates
 CW_CSA_OUT CSA_OUT VSS 20f
@@ -154,7 +154,7 @@ Xp_PD p_IN p_PIN p_EN p_BLEED p_RST p_IBPD p_VDD 0 peak_detector
 Vp_INJ p_HOLD p_PIN DC 0 AC 1
 
 * hold node load at the DAC's idle levels
-Xp_DAC p_HOLD 0 p_VREF p_VREF p_VREF p_VREF p_VREF p_VREF p_VREF p_VREF p_VREF p_VREF sar_dac
+Xp_DAC p_HOLD 0 p_VREF p_VREF p_VREF p_VREF p_VREF p_VREF p_VREF p_VREF p_VREF p_VREF 0 sar_dac
 Xp_PRE p_HOLD p_VCMP p_PRE_P p_PRE_N p_IBPRE p_VDD 0 preamp
 Cp_HOLD_WIRE p_HOLD 0 60f
 Cp_PRE_P p_PRE_P 0 10f

@@ -11,7 +11,7 @@ Xshaper CSA_OUT SHAPER_OUT VCM_FE VREF2 VG_F IB_OTA1 IB_OTA2 VDD VSS shaper
 Xpd SHAPER_OUT HOLD PD_EN_B BLEED_B PD_RST_B IB_PD VDD VSS peak_detector
 
 * Converter
-Xdac HOLD B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 VSS sar_dac
+Xdac HOLD B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 VSS VSS sar_dac
 Xswitches D9_B D8_B D7_B D6_B D5_B D4_B D3_B D2_B D1_B D0_B RAMP_SEL_B HOLD B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 RAMP VREF VDD VSS dac_switches
 Xpreamp HOLD VCMP PRE_P PRE_N IB_PRE VDD VSS preamp
 Xcomparator PRE_P PRE_N CMP_CLK_B CMP VDD VSS strongarm
