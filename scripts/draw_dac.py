@@ -20,10 +20,10 @@ LAYERS = {
 PITCH_X = 4.4
 PITCH_Y = 4.0
 CAPM = (1.4, 1.0)
+CENTRE_X, CENTRE_Y = CAPM[0] + UNIT_UM / 2, CAPM[1] + UNIT_UM / 2
 PLATE = (0.4, 0.5, 3.54, 3.5)
-VIA3_X = (2.0, 2.4, 2.8)
-VIA3_Y = (1.6, 2.0, 2.4)
-PAD = (1.8, 1.4, 3.0, 2.6)
+VIA3_OFFSETS = (-0.4, 0.0, 0.4)
+PAD = (CENTRE_X - 0.6, CENTRE_Y - 0.6, CENTRE_X + 0.6, CENTRE_Y + 0.6)
 
 # Bit lines and taps
 # Each row carries its lines on met1 tracks under the plates, at most six (B9 to B6 and one or two lower
@@ -74,9 +74,9 @@ def draw_unit(drawing):
     x, y = CAPM
     drawing.box("capm", x, y, x + UNIT_UM, y + UNIT_UM, unit)
     drawing.box("met3", *PLATE, unit)
-    for via_x in VIA3_X:
-        for via_y in VIA3_Y:
-            drawing.square("via3", via_x, via_y, 0.2, unit)
+    for dx in VIA3_OFFSETS:
+        for dy in VIA3_OFFSETS:
+            drawing.square("via3", CENTRE_X + dx, CENTRE_Y + dy, 0.2, unit)
     drawing.box("met4", *PAD, unit)
     return unit
 
@@ -97,9 +97,9 @@ def draw(path):
     # Dummies: bottom plate onto the sheet, top plate down to the bottom plate
     for column, row in dummies():
         x, y = origin(column, row)
-        drawing.square("via2", x + TAP_X, y + 2.0, 0.2)
-        drawing.square("via3", x + TAP_X, y + 2.0, 0.2)
-        drawing.box("met4", x + TAP_X - 0.2, y + 1.8, x + PAD[0], y + 2.2)
+        drawing.square("via2", x + TAP_X, y + CENTRE_Y, 0.2)
+        drawing.square("via3", x + TAP_X, y + CENTRE_Y, 0.2)
+        drawing.box("met4", x + TAP_X - 0.2, y + CENTRE_Y - 0.2, x + PAD[0], y + CENTRE_Y + 0.2)
 
     # Taps and tracks
     holes = db.Region()
@@ -134,16 +134,20 @@ def draw(path):
     drawing.top.shapes(drawing.layers["met2"]).insert(db.Region(sheet) - holes)
     drawing.pin("met2", "VSS", -PITCH_X + 0.5, -PITCH_Y + 0.5, -PITCH_X + 1.5, -PITCH_Y + 1.5)
 
-    # Top plate mesh and its exit through the dummy row at the centre
+    # Top plate mesh
+    # The straps stop short of the dummies' met4. Along a row they reach the start of the next
+    # place's bottom plate, as they do between units.
     for row in range(SIDE):
-        y = row * PITCH_Y + 2.0
-        drawing.box("met4", -MESH_END, y - STRAP / 2, (SIDE - 1) * PITCH_X + 4.8, y + STRAP / 2)
+        y = row * PITCH_Y + CENTRE_Y
+        drawing.box("met4", -MESH_END, y - STRAP / 2, SIDE * PITCH_X + PLATE[0], y + STRAP / 2)
     for column in range(SIDE):
-        x = column * PITCH_X + 2.4
-        drawing.box("met4", x - STRAP / 2, -MESH_END, x + STRAP / 2, (SIDE - 1) * PITCH_Y + 4.0 + MESH_END)
+        x = column * PITCH_X + CENTRE_X
+        drawing.box("met4", x - STRAP / 2, -MESH_END, x + STRAP / 2, SIDE * PITCH_Y + MESH_END)
+
+    # TOP leaves between the dummies of the two centre columns
     exit_x = (SIDE // 2) * PITCH_X - 0.3
-    exit_top = (SIDE + 1) * PITCH_Y + 2.0
-    drawing.box("met4", exit_x - STRAP / 2, (SIDE - 1) * PITCH_Y + 2.0, exit_x + STRAP / 2, exit_top)
+    exit_top = (SIDE + 1) * PITCH_Y + CENTRE_Y
+    drawing.box("met4", exit_x - STRAP / 2, (SIDE - 1) * PITCH_Y + CENTRE_Y, exit_x + STRAP / 2, exit_top)
     drawing.pin("met4", "TOP", exit_x - STRAP / 2, exit_top - 1.0, exit_x + STRAP / 2, exit_top)
 
     # The sheet is one polygon with a thousand holes: split it into short GDS records.
