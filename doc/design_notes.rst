@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each entry is a failure met while building the first cut of the channel, with its cause and the fix that the
-design now carries. Figures name the run that showed them. All of them come from schematic simulations in ngspice.
+design now carries. Figures name the run that showed them. All of them come from schematic simulations in ngspice,
+except those of the DAC array, which come from its extraction.
 A "block run" is a development deck of that block alone, run outside CI with ideal supplies and bias currents
 in place of the other blocks; where a run also put an ideal amplifier in place of a block, the entry says so.
 
@@ -153,6 +154,27 @@ Injected charge mismeasured
    did not resolve. The INJ steps now take 50 ns, as long as the sensor's slowest pulse, and the integral
    gives 39.99 fC at tt against 0.4 V times the 99.97 fF of C_inj. The injection then reads 0.14 LSB from the
    sensor's codes (test-path bench at tt).
+
+DAC sheet written as one polygon
+   The met2 VSS sheet under the array is one polygon with 1,024 holes, and KLayout wrote it as a single GDS
+   boundary of over 4,000 vertices. Both DRC decks and LVS read it, but KLayout warned on reading it back that a
+   record was longer than 0x8000 bytes, which the GDS format does not allow. The layout script now writes
+   polygons of at most 600 vertices.
+
+One unit on the wrong line fails LVS
+   The planted layout fault taps one B9 unit onto the B8 line. That moves one unit of 512 (0.2%), and we expected
+   LVS to pass it inside its 1% size tolerance. signoff's comparison counts the units of a MIM array instead, and
+   reports B9 at 2044 um2 in the layout against 2048 um2 in the schematic (LVS of the array on a copy with the
+   fault). The array's unit_ratio row catches it too, at 1.05 to 1.08 LSB over the corners, and it is the row
+   that the fault entry names.
+
+Edge units short of top-plate wiring
+   Beside the MIM itself, each unit carries 0.93 fF of wiring between its plates (extraction of the array, BD).
+   A unit on the array's edge has a dummy's top plate, at VSS, as one neighbour, and carries a little less. The
+   shortfall of each line follows its count of edge units: B9 is 0.65 fF short of 512 BD units with 64 of its
+   units on the edge, and B5 is 0.11 fF short of 32 with 12 (extraction of the array). B5 sets the dac_weights
+   figure, 0.035% at tt and 0.042% at ff_hot, where the MIM is smallest (dac_weights bench, extracted array),
+   under its bar of 0.05%.
 
 Logic in the whole-channel runs
 -------------------------------

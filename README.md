@@ -96,6 +96,43 @@ The tests (pytest on the measurement package, then the whole sign-off at every c
 
 `.ci/run` installs the Python packages, checks the tools, builds everything and runs `make test`.
 
+## DAC array
+
+The DAC array is the project's only drawn block. `scripts/draw_dac.py` draws it with KLayout's Python module into
+`build/gds/sar_dac.gds` (`make gds`, part of `make all`), and `scripts/gen_dac.py` writes its netlist. Both read
+the unit and the placement from `scripts/dac_plan.py`. The array is signed off on its own by
+`signoff/sar_dac.toml`, and `signoff/sopulse.toml` simulates its extraction in every bench.
+
+![DAC array layout](doc/sar_dac.png)
+
+The 1,024 units of 2 x 2 um cap_mim_m3_1 sit on a 4.4 x 4.0 um pitch in 32 x 32 places, inside a ring of 132
+dummy units whose plates are both on VSS. One 16 x 16 quadrant is mirrored into the other three, so every line
+of four units or more is symmetric about both centre lines. B9 takes every other place, and the four places at
+the centre hold B1 twice, B0 and BD.
+
+| layer | contents |
+|---|---|
+| met4 | TOP: a strap along every row and every column through the middle of each MIM, and the TOP pin at the top centre |
+| capm over met3 | the units; each bottom plate reaches 1 um left of its MIM to carry its via down |
+| met2 | a VSS sheet under the whole array, with a hole under each bottom plate for its via; the bit line buses and pins at the left |
+| met1 | the bit lines, up to six tracks under each row |
+
+The VSS sheet keeps every bit line out of sight of TOP, so each line's capacitance to TOP is that of its own
+units. The extraction gives each unit 10.18 fF at tt, of which 0.93 fF is wiring (dac_units bench and the
+extracted netlist).
+
+| figure (run) | value |
+|---|---|
+| DRC in the kit's KLayout deck and in Magic (`signoff run signoff/sar_dac.toml`) | no violation |
+| LVS (same run) | 1,156 devices and 13 ports match |
+| extraction of capacitance (`signoff extract signoff/sar_dac.toml sar_dac`) | 2.7 s, one MIM device of 2 x 2 um per unit and per dummy |
+| largest error of a line against 2^k BD units (`dac_units`, four corners) | 0.054 to 0.077 LSB, worst at ff_hot, against 0.25 LSB |
+| largest error of a line against its binary weight (`dac_weights`, four corners) | 0.029 to 0.042%, worst at ff_hot, against 0.05% |
+
+With the extracted array, the channel bench at tt converts 80, 1.6, 64, 8, 56, 16, 48, 24, 40 and 32 fC to codes
+840, 99, 688, 159, 612, 233, 536, 308, 459 and 384, all ten in order, for an INL of 0.39% FS. That run took 10.2
+minutes on a shared machine, against 8.5 minutes for the same bench on the array's schematic just after it.
+
 ## Pins
 
 | pin | type | use |
@@ -123,7 +160,9 @@ marks has left the shaper before the detector tracks again.
 | ngspice 45 with XSPICE and its Icarus bridge (`ivlng.so`, `ivlng.vpi`) | every bench, with the logic running inside through d_cosim |
 | Icarus Verilog 13 | builds `rtl/sar_ctrl.sv` for the whole-channel runs (`make rtl`) |
 | Python 3 with numpy, scipy and pytest | the measurements in `sopulse/` and their tests |
-| sky130A in `$PDK_ROOT` | device models, from `libs.tech/combined` |
+| sky130A in `$PDK_ROOT` | device models, from `libs.tech/combined`, and the DRC, extraction and LVS set-ups |
+| KLayout 0.30 and its Python module (`$PYTHON_EXE`) | draws the DAC array (`make gds`) and its picture (`make layout-png`); the kit's DRC deck |
+| Magic 8.3 and netgen 1.5 | the DAC array's DRC, extraction and LVS, run by `signoff` |
 
 ## Files
 
@@ -133,9 +172,11 @@ marks has left the shaper before the detector tracks again.
 | `rtl/sar_ctrl.sv` | SAR control |
 | `benches/` | ngspice decks; `harness.spice` and `host.spice` hold the whole channel and the host's sources, `frontend.spice` the front end for its block benches |
 | `sopulse/` | measurements (INL after an endpoint fit, codes in order, code spread, baseline error, ENC) and the figures printed after each whole-channel run |
+| `scripts/dac_plan.py` | the DAC array's unit, placement and dummy ring |
 | `scripts/gen_dac.py` | generator of `cells/sar_dac.spice` and `cells/dac_switches.spice` |
-| `signoff/` | the configuration, the copy of the locked limits, and the open items (`signoff/pending`) |
-| `doc/` | the design review table and the design notes |
+| `scripts/draw_dac.py` | the DAC array's layout, written to `build/gds/sar_dac.gds` |
+| `signoff/` | the configurations (`sopulse.toml` for the channel, `sar_dac.toml` for the drawn DAC array), the copy of the locked limits, and the open items (`signoff/pending`) |
+| `doc/` | the design review table, the design notes, and the DAC array's picture with its generator |
 
 ## Open items
 
