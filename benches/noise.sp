@@ -14,12 +14,17 @@ FSHOT VSS SENSOR VSHOT 1
 
 .control
 set num_threads=1
-noise v(SHAPER_OUT) IPULSE dec 20 1k 100meg
+* The last argument lists each device's integrated noise in noise2, which the post script adds up by block.
+noise v(SHAPER_OUT) IPULSE dec 20 1k 100meg 1
 setplot noise1
 wrdata noise_spectrum.txt onoise_spectrum
 setplot noise2
 let noise_total_v = onoise_total
 print noise_total_v
+
+* device list
+set filetype=ascii
+write noise_parts.raw
 
 save v(SHAPER_OUT)
 tran 5n 24u 0 20n

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import events, measure
+from . import events, measure, noise_split
 
 FULL_SCALE_FC = 80.0
 CHANNEL_CHARGES_FC = (80, 1.6, 64, 8, 56, 16, 48, 24, 40, 32)
@@ -91,7 +91,14 @@ def noise(folder):
     if table.shape[1] != 2:
         raise measure.MeasurementError(f"{path} needs two columns, frequency and density, not {table.shape[1]}")
     gain = _printed(folder, "gain_v_per_fc")
-    return {"enc_e": measure.enc_electrons(table[:, 0], table[:, 1], gain)}
+    figures = {"enc_e": measure.enc_electrons(table[:, 0], table[:, 1], gain)}
+
+    parts = folder / "noise_parts.raw"
+    if not parts.is_file():
+        raise measure.MeasurementError(f"{parts} is missing: the deck did not write the noise of each device")
+    devices, _ = noise_split.device_noise(noise_split.read_ascii_raw(parts.read_text()))
+    shares = noise_split.group_electrons(devices, gain)
+    return figures | {f"{name}_e": value for name, value in shares.items()}
 
 
 # Conversions the sequence bench expects, by the window in which each one is strobed (us); the first in a window counts

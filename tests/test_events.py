@@ -2,6 +2,7 @@ from pathlib import Path
 
 import pytest
 
+from rawfiles import every_group, rawfile
 from sopulse import events, post
 from sopulse.measure import MeasurementError
 
@@ -53,6 +54,7 @@ def write_noise_run(folder, density=100e-9, gain="1.0000000000e-02"):
     frequency = [index * 1e3 for index in range(1001)]
     (folder / "noise_spectrum.txt").write_text("".join(f" {f:.10e}  {density:.10e} \n" for f in frequency))
     (folder / "run.log").write_text(f"noise_total_v = 1.0e-04\ngain_v_per_fc = {gain}\n")
+    (folder / "noise_parts.raw").write_text(rawfile(every_group()))
 
 
 def test_noise_figure_from_spectrum_and_gain(tmp_path):
