@@ -38,12 +38,14 @@ Xdifferentiator CSA_OUT SUM1 OUT1 VG_F VSS shaper_differentiator
 VPROBE1 GATE1 SUM1 DC 0 AC 0
 IPROBE1 0 SUM1 DC 0 AC 0
 XOTA1 VCM_FE GATE1 OUT1 IB_OTA1 VDD VSS miller_ota
-Xlowpass OUT1 SUM2 SHAPER_OUT VSS shaper_lowpass
+Xlowpass OUT1 SUM2 OUT2 VSS shaper_lowpass
 VPROBE2 GATE2 SUM2 DC 0 AC 0
 IPROBE2 0 SUM2 DC 0 AC 0
-XOTA2 VREF2 GATE2 SHAPER_OUT IB_OTA2 VDD VSS miller_ota
-XCOUT SHAPER_OUT VSS sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
+XOTA2 VREF2 GATE2 OUT2 IB_OTA2 VDD VSS miller_ota
+XROUT OUT2 SHAPER_OUT VSS sky130_fd_pr__res_high_po w=0.69 l=5.25
+XCFILT SHAPER_OUT VSS sky130_fd_pr__cap_mim_m3_1 w=80 l=80
 CW_OUT1 OUT1 VSS 30f
+CW_OUT2 OUT2 VSS 10f
 
 * Detector tracking with the bleed on, DAC in its sampling state
 VEN EN_SRC 0 {vdd}
@@ -136,12 +138,15 @@ Xp_BIAS p_VDD 0 p_VCM_FE p_VG_F p_IB_CSA p_IB_OTA1 p_IB_OTA2 p_IBPD p_IBPRE bias
 Xp_LD1 p_IB_CSA p_IB_CSA 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xp_LD2 p_IB_OTA1 p_IB_OTA1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* OTA 2 as in the shaper; a DC level at its input sets the detector's input (OUT = 9 VREF2 - 8 IN)
+* OTA 2 and the output filter as in the shaper; a DC level at its input sets the detector's input
+* (OUT = 7.5 VREF2 - 6.5 IN)
 Vp_IN p_IN_SRC 0 0.8
 Rp_IN p_IN_SRC p_LP_IN 50
-Xp_LOWPASS p_LP_IN p_SUM2 p_IN 0 shaper_lowpass
-Xp_OTA2 p_VREF2 p_SUM2 p_IN p_IB_OTA2 p_VDD 0 miller_ota
-Xp_COUT p_IN 0 sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
+Xp_LOWPASS p_LP_IN p_SUM2 p_OUT2 0 shaper_lowpass
+Xp_OTA2 p_VREF2 p_SUM2 p_OUT2 p_IB_OTA2 p_VDD 0 miller_ota
+Xp_ROUT p_OUT2 p_IN 0 sky130_fd_pr__res_high_po w=0.69 l=5.25
+Xp_CFILT p_IN 0 sky130_fd_pr__cap_mim_m3_1 w=80 l=80
+Cp_OUT2_WIRE p_OUT2 0 10f
 Cp_IN_WIRE p_IN 0 30f
 
 * tracking with the bleed on
@@ -207,7 +212,7 @@ print shaper1_pm_deg shaper2_pm_deg
 
 * Peak detector with its input at 0.3, 0.8 and 1.35 V at tt
 
-alter vp_in dc=0.7986
+alter vp_in dc=0.8001
 ac dec 40 1k 1g
 let loop_db = db(-v(p_hold)/v(p_pin))
 let loop_deg = 180/pi*cph(-v(p_hold)/v(p_pin))
@@ -217,7 +222,7 @@ let wrapped_low = ph_low - 360 * floor((ph_low + 180) / 360)
 let pm_low = 180 + wrapped_low - 360 * (wrapped_low gt 0)
 set pm_low = "$&pm_low"
 
-alter vp_in dc=0.7361
+alter vp_in dc=0.7229
 ac dec 40 1k 1g
 let loop_db = db(-v(p_hold)/v(p_pin))
 let loop_deg = 180/pi*cph(-v(p_hold)/v(p_pin))
@@ -231,7 +236,7 @@ set gain_mid = "$&gain_mid"
 let fc_mid_mhz = fc_mid/1e6
 set fc_mid = "$&fc_mid_mhz"
 
-alter vp_in dc=0.6670
+alter vp_in dc=0.6381
 ac dec 40 1k 1g
 let loop_db = db(-v(p_hold)/v(p_pin))
 let loop_deg = 180/pi*cph(-v(p_hold)/v(p_pin))

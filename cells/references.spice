@@ -2,138 +2,138 @@
 .subckt references VREF VSS VCM_FE VREF2 VCMP
 
 * Ladder of 120 identical 2 kohm units (5 uA), tap ratios independent of the contact heads
-* Taps at 81, 80 and 74.5 units from VSS; a half unit is two units in parallel
+* Taps at 81, 80 and 73.5 units from VSS; a half unit is two units in parallel
 
 * VREF to VCMP tap, 39 units
-XRL1 VREF lt1 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL2 lt1 lt2 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL3 lt2 lt3 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL4 lt3 lt4 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL5 lt4 lt5 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL6 lt5 lt6 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL7 lt6 lt7 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL8 lt7 lt8 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL9 lt8 lt9 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL10 lt9 lt10 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL11 lt10 lt11 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL12 lt11 lt12 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL13 lt12 lt13 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL14 lt13 lt14 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL15 lt14 lt15 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL16 lt15 lt16 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL17 lt16 lt17 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL18 lt17 lt18 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL19 lt18 lt19 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL20 lt19 lt20 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL21 lt20 lt21 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL22 lt21 lt22 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL23 lt22 lt23 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL24 lt23 lt24 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL25 lt24 lt25 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL26 lt25 lt26 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL27 lt26 lt27 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL28 lt27 lt28 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL29 lt28 lt29 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL30 lt29 lt30 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL31 lt30 lt31 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL32 lt31 lt32 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL33 lt32 lt33 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL34 lt33 lt34 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL35 lt34 lt35 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL36 lt35 lt36 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL37 lt36 lt37 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL38 lt37 lt38 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL39 lt38 VCMP VSS sky130_fd_pr__res_high_po w=1 l=5
+XRL1 VREF lt1 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL2 lt1 lt2 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL3 lt2 lt3 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL4 lt3 lt4 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL5 lt4 lt5 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL6 lt5 lt6 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL7 lt6 lt7 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL8 lt7 lt8 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL9 lt8 lt9 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL10 lt9 lt10 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL11 lt10 lt11 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL12 lt11 lt12 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL13 lt12 lt13 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL14 lt13 lt14 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL15 lt14 lt15 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL16 lt15 lt16 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL17 lt16 lt17 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL18 lt17 lt18 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL19 lt18 lt19 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL20 lt19 lt20 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL21 lt20 lt21 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL22 lt21 lt22 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL23 lt22 lt23 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL24 lt23 lt24 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL25 lt24 lt25 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL26 lt25 lt26 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL27 lt26 lt27 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL28 lt27 lt28 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL29 lt28 lt29 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL30 lt29 lt30 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL31 lt30 lt31 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL32 lt31 lt32 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL33 lt32 lt33 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL34 lt33 lt34 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL35 lt34 lt35 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL36 lt35 lt36 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL37 lt36 lt37 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL38 lt37 lt38 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL39 lt38 VCMP VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
 
 * VCMP to VCM_FE tap, 1 unit
-XRL40 VCMP tap_cm VSS sky130_fd_pr__res_high_po w=1 l=5
+XRL40 VCMP tap_cm VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
 
-* VCM_FE to VREF2 tap, 5.5 units
-XRL41 tap_cm lm1 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL42 lm1 lm2 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL43 lm2 lm3 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL44 lm3 lm4 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL45 lm4 lm5 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL46 lm5 tap_ref2 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL47 lm5 tap_ref2 VSS sky130_fd_pr__res_high_po w=1 l=5
+* VCM_FE to VREF2 tap, 6.5 units
+XRL41 tap_cm lm1 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL42 lm1 lm2 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL43 lm2 lm3 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL44 lm3 lm4 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL45 lm4 lm5 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL46 lm5 lm6 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL47 lm6 tap_ref2 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL48 lm6 tap_ref2 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
 
-* VREF2 tap to VSS, 74.5 units
-XRL48 tap_ref2 lb0 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL49 tap_ref2 lb0 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL50 lb0 lb1 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL51 lb1 lb2 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL52 lb2 lb3 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL53 lb3 lb4 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL54 lb4 lb5 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL55 lb5 lb6 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL56 lb6 lb7 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL57 lb7 lb8 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL58 lb8 lb9 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL59 lb9 lb10 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL60 lb10 lb11 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL61 lb11 lb12 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL62 lb12 lb13 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL63 lb13 lb14 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL64 lb14 lb15 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL65 lb15 lb16 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL66 lb16 lb17 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL67 lb17 lb18 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL68 lb18 lb19 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL69 lb19 lb20 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL70 lb20 lb21 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL71 lb21 lb22 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL72 lb22 lb23 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL73 lb23 lb24 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL74 lb24 lb25 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL75 lb25 lb26 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL76 lb26 lb27 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL77 lb27 lb28 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL78 lb28 lb29 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL79 lb29 lb30 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL80 lb30 lb31 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL81 lb31 lb32 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL82 lb32 lb33 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL83 lb33 lb34 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL84 lb34 lb35 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL85 lb35 lb36 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL86 lb36 lb37 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL87 lb37 lb38 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL88 lb38 lb39 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL89 lb39 lb40 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL90 lb40 lb41 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL91 lb41 lb42 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL92 lb42 lb43 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL93 lb43 lb44 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL94 lb44 lb45 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL95 lb45 lb46 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL96 lb46 lb47 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL97 lb47 lb48 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL98 lb48 lb49 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL99 lb49 lb50 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL100 lb50 lb51 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL101 lb51 lb52 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL102 lb52 lb53 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL103 lb53 lb54 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL104 lb54 lb55 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL105 lb55 lb56 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL106 lb56 lb57 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL107 lb57 lb58 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL108 lb58 lb59 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL109 lb59 lb60 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL110 lb60 lb61 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL111 lb61 lb62 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL112 lb62 lb63 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL113 lb63 lb64 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL114 lb64 lb65 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL115 lb65 lb66 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL116 lb66 lb67 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL117 lb67 lb68 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL118 lb68 lb69 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL119 lb69 lb70 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL120 lb70 lb71 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL121 lb71 lb72 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL122 lb72 lb73 VSS sky130_fd_pr__res_high_po w=1 l=5
-XRL123 lb73 VSS VSS sky130_fd_pr__res_high_po w=1 l=5
+* VREF2 tap to VSS, 73.5 units
+XRL49 tap_ref2 lb0 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL50 tap_ref2 lb0 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL51 lb0 lb1 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL52 lb1 lb2 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL53 lb2 lb3 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL54 lb3 lb4 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL55 lb4 lb5 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL56 lb5 lb6 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL57 lb6 lb7 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL58 lb7 lb8 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL59 lb8 lb9 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL60 lb9 lb10 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL61 lb10 lb11 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL62 lb11 lb12 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL63 lb12 lb13 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL64 lb13 lb14 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL65 lb14 lb15 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL66 lb15 lb16 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL67 lb16 lb17 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL68 lb17 lb18 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL69 lb18 lb19 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL70 lb19 lb20 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL71 lb20 lb21 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL72 lb21 lb22 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL73 lb22 lb23 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL74 lb23 lb24 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL75 lb24 lb25 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL76 lb25 lb26 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL77 lb26 lb27 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL78 lb27 lb28 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL79 lb28 lb29 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL80 lb29 lb30 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL81 lb30 lb31 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL82 lb31 lb32 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL83 lb32 lb33 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL84 lb33 lb34 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL85 lb34 lb35 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL86 lb35 lb36 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL87 lb36 lb37 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL88 lb37 lb38 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL89 lb38 lb39 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL90 lb39 lb40 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL91 lb40 lb41 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL92 lb41 lb42 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL93 lb42 lb43 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL94 lb43 lb44 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL95 lb44 lb45 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL96 lb45 lb46 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL97 lb46 lb47 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL98 lb47 lb48 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL99 lb48 lb49 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL100 lb49 lb50 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL101 lb50 lb51 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL102 lb51 lb52 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL103 lb52 lb53 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL104 lb53 lb54 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL105 lb54 lb55 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL106 lb55 lb56 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL107 lb56 lb57 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL108 lb57 lb58 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL109 lb58 lb59 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL110 lb59 lb60 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL111 lb60 lb61 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL112 lb61 lb62 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL113 lb62 lb63 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL114 lb63 lb64 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL115 lb64 lb65 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL116 lb65 lb66 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL117 lb66 lb67 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL118 lb67 lb68 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL119 lb68 lb69 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL120 lb69 lb70 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL121 lb70 lb71 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL122 lb71 lb72 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL123 lb72 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
 
 * VREF decoupling, 41 pF
 XCR1 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=72 l=72
