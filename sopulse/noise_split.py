@@ -16,6 +16,7 @@ GROUPS = (
     ("ota2", ("xshaper.xota2.",)),
     ("t_network", ("xshaper.xlowpass.xra.", "xshaper.xlowpass.xrb")),
     ("r2", ("xshaper.xlowpass.xr2",)),
+    ("output_filter", ("xshaper.xrout.",)),
     ("bias", ("xbias.",)),
     ("references", ("xreferences.",)),
 )
