@@ -17,8 +17,8 @@ XM1 D1 INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=320 l=2 ad=92.8 as=92.8 pd=64
 XM2 D2 INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=320 l=2 ad=92.8 as=92.8 pd=640.58 ps=640.58 $ near weak inversion at 20 uA for gm, 640 um2 for offset
 
 * mirror load
-XM3 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=10 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ gm near 0.4 of the pair's, 240 um2 against flicker noise
-XM4 D2 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=10 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ gm near 0.4 of the pair's, 240 um2 against flicker noise
+XM3 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=10 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ gm about half the pair's, 240 um2 against flicker noise
+XM4 D2 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=10 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ gm about half the pair's, 240 um2 against flicker noise
 
 * second stage
 * M6 runs near weak inversion, far denser than the mirror. It then stays saturated with the

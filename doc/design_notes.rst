@@ -71,7 +71,8 @@ Flat noise floor at the shaper output
    The output noise stayed at 38 nV/rtHz up to 100 MHz, a quarter of the total power. Above the loop's
    bandwidth the OTA's output impedance is about the nulling resistor, and noise on the PMOS bias line
    modulated the 30 uA second stage. An RC filter on that bias line and 4 pF at the output took OTA 2's share
-   from 281 to 155 e- (noise bench at tt, with its contributions listed).
+   from 281 to 155 e- (noise bench at tt, with its contributions listed). The 4 pF later gave way to a passive
+   pole after OTA 2 (see "Wideband noise of OTA 2").
 
 High noise gain in the second stage
    With equal T-network resistors, OTA 2's noise gain between the two poles was 17. A T network whose second
@@ -85,20 +86,20 @@ OTA 2 lost gain at the baseline
 
 Input pair limited the first-stage gain
    The 280/1 um pair's output resistance held the OTA's first stage to a gain of about 22 at ff_hot (OTA block run).
-   A 160/2 um pair (320 um2, so a little better matched) fixed it.
+   A 160/2 um pair (320 um2, so a little better matched) fixed it. The pair is now 320/2 um for noise.
 
 Faster mirror cost OTA 1 its margin
    A 2.4/2 um mirror moved the mirror pole up and helped OTA 2's margin, but it raised OTA 1's crossover to 70
    to 80 MHz, where parasitic poles took the margin to 37 deg (stability bench). A 12 kohm nulling resistor fixed that, and the
    6/5 um mirror was kept because smaller ones add flicker noise. A 3/5 um mirror pushed the mirror output into
-   triode at ff_hot.
+   triode at ff_hot. The mirror is now 24/10 um (see "Mirror noise in both OTAs").
 
 Class-AB output lowered the margin
    Coupling the PMOS load's gate to the first-stage output through a capacitor lowered OTA 2's phase margin to
    33 to 43 deg (stability bench over the corners), so the output stage stayed class A.
 
 References passed their whole kT/C noise
-   OTA 2 carries VREF2's noise to V_BL with a gain of 9 all the way down to DC, so a plain RC filter hands on its
+   OTA 2 carries VREF2's noise to V_BL with a gain of 9 (7.5 since the noise rework) all the way down to DC, so a plain RC filter hands on its
    whole kT/C noise whenever its pole lies above the 1 kHz bottom of the noise band. Filters of 3.7 Mohm with
    62 pF (VCM_FE) and 50 pF (VREF2) put both poles below 1 kHz, and the references now add 41 e- at tt instead
    of 123 e- (noise bench at tt).
@@ -108,6 +109,54 @@ Loop phase that started at 180 deg
    too high, a value that a lower bound alone would pass, and a two-stage CSA that was tried printed 438 deg for
    a 78 deg margin. The stability bench now takes the phase at crossover into (-180, 180] and counts a positive
    phase as a lag beyond 180 deg, so that an unstable loop cannot read as a stable one.
+
+Stretch ENC missed at every corner
+   The first cut gave 317 to 366 e- against the 300 e- stretch goal (noise bench at each corner, 366 e- at
+   ss_hot). The noise bench now prints each block's share as well (``noise.ota2_e``, ``noise.t_network_e`` and
+   so on), and at tt it put OTA 2 at 184 e-, the T network at 119 e-, OTA 1 at 99 e- and R1 at 92 e-. The CSA,
+   its feedback device and the leakage's shot noise are near their floor, so we reworked the shaper in the four
+   steps below, each measured with the noise bench at tt. The result gives 244 e- at tt, 235 e- at ss_cold,
+   267 e- at ss_hot and 255 e- at ff_hot (noise bench at each corner).
+
+Too little gain in the first stage
+   With C1 at 27 units of Cf the CR stage had a gain of 0.74, so every source after it was referred to the
+   input with that small gain. C1 is now 22 units (a gain of 0.91) with R1 at 115.5 kohm for the same 0.38 us.
+   OTA 2's gain drops from 8 to 6.5 to keep the full scale, and the VREF2 tap moves from 74.5 to 73.5 ladder
+   units so that V_BL stays near 0.33 V. ENC at tt fell from 329 to 308 e-. For 80 fC OTA 1's output now
+   falls from 0.79 V to 0.38 V at ff_hot and to 0.49 V at ss_cold (baseline bench's netlist with OTA 1's
+   output saved), which leaves room for a faster CSA. The ladder units are now 1.41 um wide, a width the kit
+   characterises, and still 2 kohm each.
+
+Wideband noise of OTA 2
+   Above its loop bandwidth OTA 2 passes its input noise times its noise gain out to about 20 MHz, and 126 e- of
+   its 172 e- lay between 10 and 100 MHz (noise bench at tt, per-device spectra split into bands). A 3 kohm
+   resistor and 12.8 pF after OTA 2 put a passive pole near 4 MHz outside the loop. That took OTA 2's share to
+   107 e- and ENC at tt to 274 e-, where a 10 pF shunt on the output alone gave 296 e-. The peak comes about
+   25 ns later (0.88 us at tt, baseline bench), and the capacitor also takes the detector's kickback.
+
+Noise of the T network
+   The T network adds the noise of RA + RB at OTA 1's output, so it falls with their value. The unit is now
+   8.1 kohm instead of 13.9 kohm, with 62 pF at the tee instead of 36 pF and C2 of 12 units, which took the T
+   network's share from 94 to 72 e- and ENC at tt to 265 e-. Other ratios gave less for the capacitor they
+   need: 1:1 with 70 pF gave 271 e- and 1:5 with 70 pF gave 266 e-. Every resistor of the lowpass is the same
+   0.69 um wide unit, so the gain of 6.5 is a ratio of identical units.
+
+Mirror noise in both OTAs
+   The NMOS mirrors made most of each OTA's noise, thermal noise above their pair's and flicker noise below
+   100 kHz. Each OTA now runs its pair at 40 uA instead of 20 uA, on 320/2 um devices that stay near weak
+   inversion, and its mirror is 24/10 um, which keeps the mirror's gm about half the pair's with eight times
+   the gate area. ENC at tt fell to 244 e-, with OTA 1 at 51 e- and OTA 2 at 69 e-, for 40 uA more supply
+   current (0.526 mA, power bench at tt). The larger pair also brings the spread of V_BL from 12.5 to 9.5 mV
+   sigma (operating point of the noise bench's netlist with the kit's mismatch on, 40 seeds at tt, development
+   run). Two mirrors failed on the way. The old 6/5 um mirror at 40 uA needed 0.99 V of gate voltage at
+   ff_hot, so the pair fell into triode, OTA 2's output stuck at 0.1 V and the noise bench read 541 e-.
+   Mirrors of lower W/L (6/10, 6/20 and 3/10 um) raised the bias block's share from 38 e- to between 50 and
+   61 e-, because D1 then sat far above D2 and the pair's imbalance let the tail current's noise through. With
+   the 24/10 um mirror the pair keeps 0.24 V of drain-source voltage at ff_hot.
+
+Output shunt no longer needed
+   With the output filter in place the 4 pF shunt on OTA 2's output only cost margin. Without it the stage 2
+   margin is 78 to 87 deg over the corners instead of 51 to 57 deg (stability bench), and ENC is unchanged.
 
 Peak detector, preamp and comparator
 ------------------------------------
@@ -181,3 +230,10 @@ An unknown output that was not there
 A save before .noise
    A ``save`` line ahead of the noise analysis makes ngspice report no data for it. The noise bench saves
    vectors only before its transient.
+
+Device names in the noise2 plot
+   With ``pts_per_summary`` ngspice lists a MOS as ``onoise_total.m.<path>.msky130_fd_pr__...``, a resistor of the
+   kit as ``onoise_total_r.<path>.rbody`` and ``.rhead``, and a resistor of the deck as ``onoise_total_<name>``,
+   each followed by its parts (``.id``, ``.1overf``, ``_thermal``) under longer names. The noise bench writes the
+   plot to a file, and the post script adds the devices up by instance path. It fails when a block has no device
+   or when the devices do not add up to the total, so a renamed instance cannot print a zero.

@@ -132,7 +132,7 @@ marks has left the shaper before the detector tracks again.
 | `cells/` | one block per file: `bias`, `references`, `feedback_device`, `csa`, `miller_ota`, `shaper`, `peak_detector`, `sar_dac`, `dac_switches`, `preamp`, `strongarm`, `ctrl_buffer`, and the analog top `sopulse` |
 | `rtl/sar_ctrl.sv` | SAR control |
 | `benches/` | ngspice decks; `harness.spice` and `host.spice` hold the whole channel and the host's sources, `frontend.spice` the front end for its block benches |
-| `sopulse/` | measurements (INL after an endpoint fit, codes in order, code spread, baseline error, ENC) and the figures printed after each whole-channel run |
+| `sopulse/` | measurements (INL after an endpoint fit, codes in order, code spread, baseline error, ENC and its split by block) and the figures printed after each whole-channel run |
 | `scripts/gen_dac.py` | generator of `cells/sar_dac.spice` and `cells/dac_switches.spice` |
 | `signoff/` | the configuration, the copy of the locked limits, and the open items (`signoff/pending`) |
 | `doc/` | the design review table and the design notes |
