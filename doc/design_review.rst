@@ -89,15 +89,17 @@ are hand arithmetic on the plan, not simulations; the figures in the other colum
      - Stepping INJ back to rest injected -80 fC, and the CSA output sat at its floor.
      - Moderate
      - INJ returns to rest at 10 mV/us or slower, outside conversions.
-     - Not covered yet. The ``test_paths`` bench steps INJ down and leaves it there, so no bench returns INJ to
-       rest, and the tester procedure that would do it is not built.
+     - ``test_paths`` bench at every corner (``injection_return`` row). After its last injection INJ ramps back to
+       1.0 V at 10 mV/us, and 1.6 fC from the sensor 18 us later must read within 2 LSB of 1.6 fC before any
+       injection. The tester procedure, which must do the same, is not built yet.
    * - R12
      - Hold droop allowed 1.3 nA over a 2.7 us hold, and 0.3 LSB of comparator noise alone limits SNDR to 58.8 dB.
      - Moderate
      - Under 0.9 nA on the hold node with the bleed off, and 0.2 LSB rms of comparator noise.
-     - Block runs outside CI: the detector's leakage with EN low and the bleed off (0.078 nA at ff_hot, with the
-       hold node swept from 0.3 to 1.5 V) and the preamp's ``.noise`` (0.10 to 0.15 mV rms at its input). No CI
-       row holds either yet.
+     - ``hold_leakage`` bench at every corner (detector isolated, bleed and reset off, ramp gate open and the
+       preamp's input, the hold node swept from 0.3 to 1.35 V) and ``comparator_noise`` bench at every corner
+       (``.noise`` of the preamp loaded by the StrongARM, referred to its input). The latch's own noise is not
+       in that estimate, because ngspice has no periodic noise analysis.
    * - S1
      - A pulse whose trigger is ignored during BUSY can peak just as the reset sink turns off. The 1 uA bleed
        then takes 6 us to bring the hold node down, and a small pulse that follows reads about 140 codes high.
