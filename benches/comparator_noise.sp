@@ -20,7 +20,7 @@ XOTA2_LOAD IB_OTA2 IB_OTA2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.
 XPD_LOAD IB_PD IB_PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Hold node at the threshold, where the decisions that matter are taken
-VIN HOLD 0 DC {vref*81/120} AC 1
+VIN HOLD 0 DC {vref*83/120} AC 1
 
 * StrongARM in reset, so its input pair loads the preamp
 VCLK CLK 0 0

@@ -3,7 +3,7 @@
 
 * bias
 XMB0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5 uA reference diode
-XMT TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 30 uA tail, low Vdsat under the 0.81 V input
+XMT TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 30 uA tail, low Vdsat under the 0.83 V input
 
 * input pair
 XM1 OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion for gm, 5 um2 keeps the hold load small

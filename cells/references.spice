@@ -2,9 +2,9 @@
 .subckt references VREF VSS VCM_FE VREF2 VCMP
 
 * Ladder of 120 identical 2 kohm units (5 uA), tap ratios independent of the contact heads
-* Taps at 81, 80 and 73.5 units from VSS; a half unit is two units in parallel
+* Taps at 83, 80 and 73.5 units from VSS; a half unit is two units in parallel
 
-* VREF to VCMP tap, 39 units
+* VREF to VCMP tap, 37 units
 XRL1 VREF lt1 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
 XRL2 lt1 lt2 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
 XRL3 lt2 lt3 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
@@ -41,12 +41,13 @@ XRL33 lt32 lt33 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
 XRL34 lt33 lt34 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
 XRL35 lt34 lt35 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
 XRL36 lt35 lt36 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
-XRL37 lt36 lt37 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
-XRL38 lt37 lt38 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
-XRL39 lt38 VCMP VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL37 lt36 VCMP VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
 
-* VCMP to VCM_FE tap, 1 unit
-XRL40 VCMP tap_cm VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+* VCMP to VCM_FE tap, 3 units
+* VCMP sits 30 mV above VCM_FE, which puts 80 fC at ff_hot 3 sigma of offset under code 985.
+XRL38 VCMP lc1 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL39 lc1 lc2 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
+XRL40 lc2 tap_cm VSS sky130_fd_pr__res_high_po w=1.41 l=7.48
 
 * VCM_FE to VREF2 tap, 6.5 units
 XRL41 tap_cm lm1 VSS sky130_fd_pr__res_high_po w=1.41 l=7.48

@@ -190,6 +190,14 @@ Preamp noise at ff_hot
 Converter and test paths
 ------------------------
 
+Full-scale code over the offset budget at ff_hot
+   With VCMP one ladder unit above VCM_FE, 16 mismatch samples of the offsets bench at ff_hot put the 80 fC
+   code at 953 on average with a sigma of 11.5 codes, so mean plus 3 sigma came to 988, over code 985. The
+   1.6 fC code had 31 codes to spare at mean less 3 sigma. Most of the spread is V_BL itself (9.7 mV sigma at
+   the shaper output in the same runs), which OTA 2 carries with its noise gain. VCMP now sits three units
+   above VCM_FE, 20 mV higher, which moves every code down by about 18. The same 16 samples then give 53 for
+   1.6 fC (at least 40) and 970 for 80 fC (at most 985), so the two ends have about equal margin.
+
 Ramp gate too weak at ss_cold
    With a 2/0.5 um NMOS and a 4/0.5 um PMOS, the ramp gate left the hold node 0.91 mV short of RAMP at 0.85 V
    and 1.04 mV short at 1.30 V at the end of the 2 us wait, about one LSB (test-path bench at ss_cold). Each
