@@ -12,8 +12,8 @@ XRB2 sb_2 sb_3 VSS sky130_fd_pr__res_high_po w=1 l=6
 XRB3 sb_3 sb_4 VSS sky130_fd_pr__res_high_po w=1 l=6
 XRB4 sb_4 sb_5 VSS sky130_fd_pr__res_high_po w=1 l=6
 XRB5 sb_5 VSS VSS sky130_fd_pr__res_high_po w=1 l=6
-* The gate line is filtered near 100 kHz to keep the bias block's noise out of the sinks and the tail.
-XRNB IBIAS nb VSS sky130_fd_pr__res_high_po w=0.5 l=150 $ 1.5 Mohm, with the 20 pF below a pole near 100 kHz
+* The gate line is filtered near 80 kHz to keep the bias block's noise out of the sinks and the tail.
+XRNB IBIAS nb VSS sky130_fd_pr__res_high_po w=0.5 l=150 $ 100.8 kohm at tt, with the 20 pF below a pole near 80 kHz
 XCNB1 nb VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF of the bias-line filter
 XCNB2 nb VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF of the bias-line filter
 
