@@ -1,4 +1,4 @@
-* Charge-sensitive amplifier, folded cascode with regulated NMOS cascodes
+* Charge-sensitive amplifier, folded cascode and a PMOS output stage with Miller compensation
 .subckt csa IN INJ OUT VCM_FE VG_F IBIAS VDD VSS
 
 * Bias from IBIAS
@@ -50,35 +50,43 @@ XRP7 sq_7 sq VSS sky130_fd_pr__res_high_po w=1 l=6
 XMP0 tail ptail VDD VDD sky130_fd_pr__pfet_01v8_lvt w=180 l=1 ad=52.2 as=52.2 pd=360.6 ps=360.6 $ 180 uA at Vov near 0.15 V
 
 * Input pair, 90 uA each, near weak inversion for white noise, area for 1/f
-XM1 f1 IN tail tail sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 ad=116 as=116 pd=800.6 ps=800.6 $ 400 um wide for gm at 90 uA, L=0.5 keeps the input capacitance near the sensor's share
-XM2 f2 VCM_FE tail tail sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 ad=116 as=116 pd=800.6 ps=800.6 $ matched to XM1
+* IN drives the mirror side, so the first stage's output falls when IN dips and the output stage turns it back up.
+XM1 f1 VCM_FE tail tail sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 ad=116 as=116 pd=800.6 ps=800.6 $ 400 um wide for gm at 90 uA, L=0.5 keeps the input capacitance near the sensor's share
+XM2 f2 IN tail tail sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 ad=116 as=116 pd=800.6 ps=800.6 $ matched to XM1
 
-* Folding sinks, 120 uA each
-XMN5 f1 nb s5 VSS sky130_fd_pr__nfet_01v8 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 120 uA, 12 copies of the unit, degenerated for low flicker noise
-XR5A s5 VSS VSS sky130_fd_pr__res_high_po w=1 l=6
-XR5B s5 VSS VSS sky130_fd_pr__res_high_po w=1 l=6
-XMN6 f2 nb s6 VSS sky130_fd_pr__nfet_01v8 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ matched to XMN5
-XR6A s6 VSS VSS sky130_fd_pr__res_high_po w=1 l=6
-XR6B s6 VSS VSS sky130_fd_pr__res_high_po w=1 l=6
+* Folding sinks, 105 uA each
+XMN5 f1 nb s5 VSS sky130_fd_pr__nfet_01v8 w=42 l=2 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ 105 uA, 10.5 units, degenerated for low flicker noise
+XR5 s5 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=4.58 $ 1.33 kohm, the unit's 14 kohm over 10.5
+XMN6 f2 nb s6 VSS sky130_fd_pr__nfet_01v8 w=42 l=2 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ matched to XMN5
+XR6 s6 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=4.58 $ matched to XR5
 
-* NMOS cascodes, 30 uA, wide for a low Vgs at ss_cold
-XMN7 OUT g7 f1 VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 30 uA at a low Vgs so the folding node keeps 0.15 V at ss_cold
-XMN8 mir g8 f2 VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched to XMN7
+* NMOS cascodes, 15 uA
+XMN7 stage1 gcas f1 VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide for a low Vgs, so the folding node sits near 0.5 V
+XMN8 mir gcas f2 VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched to XMN7
 
-* Cascode regulation, 2.5 uA each
-* A common-source booster holds each folding node at its own Vgs and multiplies the cascode's
-* output resistance by about 60. The mirror side is regulated too, so both folding nodes match.
-XMB1 g7 f1 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ booster, 2.5 uA, L=2 for its own gain
-XMPB1 g7 ptail VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 2.5 uA load of the booster, a quarter of MPT
-XMB2 g8 f2 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to XMB1
-XMPB2 g8 ptail VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ matched to XMPB1
+* Cascode gate, 9 uA
+* The diode is fed by a resistor from VDD. A PMOS copy of the tail bias here carried the tail line's noise
+* through the cascode gates and cost about 5 e- of ENC.
+XRGT VDD gcas VSS sky130_fd_pr__res_high_po w=0.69 l=136 $ 65 kohm
+XMNG gcas gcas sg VSS sky130_fd_pr__nfet_01v8 w=27 l=0.5 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ near the cascodes' current density, so the folding nodes sit at sg
+XRG sg VSS VSS sky130_fd_pr__res_high_po w=0.69 l=125 $ 59 kohm, sets the folding nodes near 0.5 V
 
-* PMOS cascode mirror, 30 uA
-* Long channels for output resistance, wide for a Vdsat near 0.1 V, so OUT reaches VDD - 0.4 V
-XMP3 x3 mir VDD VDD sky130_fd_pr__pfet_01v8_lvt w=400 l=3 ad=116 as=116 pd=800.6 ps=800.6 $ 30 uA at Vdsat near 0.1 V, L=3 for output resistance
-XMP4 x4 mir VDD VDD sky130_fd_pr__pfet_01v8_lvt w=400 l=3 ad=116 as=116 pd=800.6 ps=800.6 $ matched to XMP3
-XMP5 mir pcas x3 VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=2 ad=69.6 as=69.6 pd=480.6 ps=480.6 $ cascode, L=2 for output resistance
-XMP6 OUT pcas x4 VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=2 ad=69.6 as=69.6 pd=480.6 ps=480.6 $ matched to XMP5
+* PMOS cascode mirror, 15 uA
+* The first stage's output stays near VDD - 0.5 V, so the mirror is short and the pole at mir sits far above the loop's crossover.
+XMP3 x3 mir VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ dense enough to keep MP5 near saturation at ff_hot
+XMP4 x4 mir VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ matched to XMP3
+XMP5 mir pcas x3 VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ cascode, L=2 for output resistance
+XMP6 stage1 pcas x4 VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ matched to XMP5
+
+* Output stage, 60 uA
+* The PMOS sources the fast rising edge into C_d (210 uA at 80 fC at ff_hot), so the sink only carries the slow decay.
+XMP9 OUT stage1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ dense, so its gate sits low enough to keep MP6 saturated at ff_hot
+XMN9 OUT nb s9 VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 6 units
+XR9 s9 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=8.9 $ 2.33 kohm, the unit's 14 kohm over 6
+
+* Compensation
+XCC OUT cz sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ 0.73 pF, crossover near 13 MHz
+XRZ cz stage1 VSS sky130_fd_pr__res_high_po w=1.41 l=45 $ 10.6 kohm, zero above the crossover
 
 * Feedback and injection
 XCF IN OUT sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ Cf, 0.15 pF at tt
@@ -92,7 +100,8 @@ CW3 f1 VSS 5f
 CW4 f2 VSS 5f
 CW5 mir VSS 5f
 CW6 tail VSS 5f
-CW7 g7 VSS 2f
-CW8 g8 VSS 2f
+CW7 gcas VSS 5f
+CW8 stage1 VSS 5f
+CW9 cz VSS 2f
 
 .ends csa
