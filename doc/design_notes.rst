@@ -47,9 +47,72 @@ CSA too slow for the pole-zero copy
    front-end runs in which the CSA or OTA 1 was an ideal amplifier. What is left comes from the loop's
    speed into the 3 pF of C_d (IN dips for 100 to 200 ns, deeper per fC at large charges), not from its gain.
 
+Where the remaining bow came from
+   The second cut still left codes of 24 to 40 fC two to four codes under the endpoint line. Front-end runs
+   with six charges (1.6, 8, 24, 40, 64 and 80 fC) split the bow as in the table, with the spread from 8 to
+   80 fC and the INL of an endpoint fit over the six charges in % FS. The detector adds almost nothing, and
+   with an ideal fast amplifier in place of the CSA the shaper is straight to 0.04% FS at tt. An ideal
+   amplifier with the CSA's own loop bandwidth gave 0.52% FS at tt, and 0.26% and 0.13% at two and four
+   times that bandwidth, while a linear 22 Mohm resistor in place of the feedback device and its copies took
+   the slow ideal amplifier down to 0.02%. So the bow is the feedback device's nonlinearity acting while IN
+   is away from VCM_FE, and it falls in proportion to the loop bandwidth. The CSA's step per fC is no guide,
+   because the feedback device already bends the step during its rise and the copy takes that out again.
+
+   ==========================  ==============  ==============  ==============
+   front-end run               tt              ff_hot          ss_cold
+   ==========================  ==============  ==============  ==============
+   shaper peak, second cut     +1.02%, 0.26%   +1.15%, 0.33%   +0.99%, 0.23%
+   hold peak, second cut       +0.96%, 0.25%   +1.11%, 0.32%   +0.91%, 0.21%
+   shaper peak, ideal CSA      +0.17%, 0.04%   +0.32%, 0.08%
+   shaper peak, third cut      +0.51%, 0.11%   +0.66%, 0.15%   +0.40%, 0.08%
+   hold peak, third cut        +0.46%, 0.10%   +0.63%, 0.14%   +0.33%, 0.07%
+   ==========================  ==============  ==============  ==============
+
+More pair current bought nothing
+   A 240 uA tail with the sinks raised to match raised the pair's gm by 27%, but the shaper's INL stayed at
+   0.27% FS (front-end run at tt). The cascode branch fell to 17 uA, so the output of the single stage ran out
+   of current on the rising edge of the large charges.
+
+Two-stage CSA, first cut
+   A PMOS common-source stage after the folded cascode, with the Miller capacitor from OUT to the first
+   stage's output, takes C_d off the input pair. The first try had 27 deg of margin at 10 MHz (CSA loop-gain
+   deck at tt). The 400/3 um mirror put about 7.6 pF on its gate node, a pole near 9 MHz, and a 40 um output
+   device had too little gm for 3 pF. The mirror is now 80/1 um at 15 uA and the output stage carries 60 uA.
+   The mirror's share of the ENC fell from 27 to 24 e- per device (noise development runs at tt).
+
+Regulated cascodes and the loop-gain bench
+   With regulated cascodes the first stage's output had no load at all, and the stability bench's
+   operating point failed at some corners (copies of its CSA section in development decks), which left VCM_FE of the copies unsettled after the transient
+   fallback and gave margins from a wrong bias point. The cascodes are now plain, with their gates on a
+   diode fed from VDD through a resistor. The loop gain at 1 kHz is 55.5 dB against 58.1 dB for the second
+   cut (stability bench's CSA section at tt). Every stability, noise, power and channel run of the third cut converges without the transient
+   fallback.
+
+Output stage pushed the mirror cascode into triode
+   A 200/0.5 um output device needed only 0.24 V of gate drive at ff_hot, which left MP6 with 0.05 V and cut
+   the margin to 47 deg (CSA block runs at ff_hot). An 80/1 um device leaves MP6 0.24 V at ff_hot and the
+   first stage's output still about 0.5 V above the cascode's source at ss_cold.
+
+Large nulling resistor slowed the settling
+   A 1.35 pF Miller capacitor with 14 kohm in series gave 75 to 100 deg of margin, but the pole-zero pair it
+   made settled slowly and the shaper's INL rose to 0.18% FS at tt (front-end run), against 0.11% for
+   0.73 pF and 10.6 kohm.
+
+Cascode gate noise
+   The first cascode-gate diode was fed by a PMOS copy of the tail bias. The tail line's noise then reached
+   the output through the cascode gates, and the ENC rose to 329.6 e- at tt against 324.0 e- with the
+   resistor feed (noise development runs with their contributions listed).
+
+Third cut of the CSA
+   The CSA's loop now crosses 0 dB at 11.4 to 14.5 MHz with 56.7 to 77.9 deg of margin (stability bench at
+   the four corners), against about 3 MHz before. The channel INL is 0.23% FS at tt, 0.29% at ff_hot and 0.14%
+   at ss_cold (channel bench), the ENC is 325 e- at tt and 362 e- at ss_hot (noise bench), and the supply
+   current is 0.519 mA at tt (power bench), 33 uA more than the second cut.
+
 Bias noise through the CSA's bias line
    About 149 e- of the constant-gm master's noise reached the output through the CSA's IBIAS. The gate line is
-   now filtered by 100 kohm of res_high_po and 2 x 70 x 70 um of MIM (about 100 kHz), which leaves 38 e- (noise bench at tt). A long
+   now filtered by 100 kohm of res_high_po and 2 x 70 x 70 um of MIM (80 kHz in a development deck of the resistor and the two capacitors at tt, where the resistor
+   alone reads 100.8 kohm in ``.op``), which leaves 38 e- (noise bench at tt). A long
    triode NMOS tried first as the filter resistor made the operating point fail at ss_cold and ss_hot.
 
 Shaper
