@@ -108,7 +108,8 @@ Third cut of the CSA
    The CSA's loop now crosses 0 dB at 11.4 to 14.5 MHz with 56.7 to 77.9 deg of margin (stability bench at
    the four corners), against about 3 MHz before. The channel INL is 0.23% FS at tt, 0.29% at ff_hot and 0.14%
    at ss_cold (channel bench), the ENC is 325 e- at tt and 362 e- at ss_hot (noise bench), and the supply
-   current is 0.519 mA at tt (power bench), 33 uA more than the second cut.
+   current is 0.519 mA at tt (power bench), 33 uA more than the second cut. These runs had the shaper as it
+   was before its noise rework; the README gives the figures of the two together.
 
 Bias noise through the CSA's bias line
    About 149 e- of the constant-gm master's noise reached the output through the CSA's IBIAS. The gate line is
@@ -180,7 +181,7 @@ Stretch ENC missed at every corner
    so on), and at tt it put OTA 2 at 184 e-, the T network at 119 e-, OTA 1 at 99 e- and R1 at 92 e-. The CSA,
    its feedback device and the leakage's shot noise are near their floor, so we reworked the shaper in the four
    steps below, each measured with the noise bench at tt. The result gives 244 e- at tt, 235 e- at ss_cold,
-   267 e- at ss_hot and 255 e- at ff_hot (noise bench at each corner).
+   267 e- at ss_hot and 255 e- at ff_hot (noise bench at each corner, with the CSA's second cut).
 
 Too little gain in the first stage
    With C1 at 27 units of Cf the CR stage had a gain of 0.74, so every source after it was referred to the
