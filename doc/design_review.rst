@@ -4,8 +4,10 @@ Design review
 The plan was reviewed against the requirements before design work, with concrete cases worked through it by
 hand. The table keeps each finding with its failing case, its severity, the fix that the design carries and
 the bench or run that covers it. A later reading of the plan added the cases S1 to S3, each checked by the shortest
-simulation that shows it and listed the same way. The figures in the failing cases of R1 to R12 and S1 to S3
-are hand arithmetic on the plan, not simulations; the figures in the other columns name their runs.
+simulation that shows it and listed the same way. A reading of the revised plan after the first landing added
+T1 to T5, each then checked against the landed design, by simulation where one could settle it. The figures in
+the failing cases of R1 to R12, S1 to S3 and T1 to T5 are hand arithmetic on the plan, not simulations, except
+where a case says it was measured; the figures in the other columns name their runs.
 
 .. list-table::
    :header-rows: 1
@@ -125,3 +127,43 @@ are hand arithmetic on the plan, not simulations; the figures in the other colum
        the next one.
      - ``sequence`` bench on the whole channel at every corner (``trigger_edges`` row: a 5 us trigger and one
        over the end of BUSY), and the logic bench.
+   * - T1
+     - At ss, 1.7 V, -40 C with fast passives the CSA's ceiling was put at 1.30 V, so charges above about 61 fC
+       would clip. Measured instead, nothing clipped (CSA output 1.36 V, 80 fC at code 948), but the channel's
+       INL there was 0.475% FS, the least margin of any case, before extraction and mismatch.
+     - Serious
+     - The bow, the same at every corner, came from the CSA's loop speed into C_d acting on the feedback
+       device's nonlinearity. The CSA's third cut adds a Miller output stage and crosses at 11 to 15 MHz
+       instead of 3 MHz, which took the channel INL to 0.23% FS at tt and 0.29% at ff_hot (channel bench on
+       the branch of that change, design notes). The crossing is a corner of its own in ``make crossings``,
+       with a mismatch run of the channel there.
+     - ``make crossings`` (``doc/corners.rst``), the ``inl`` row at every corner on the extracted DAC, and the
+       ``inl_mismatch`` row (eight samples at tt).
+   * - T2
+     - Taking tau = 0.43 us from the 0.86 us peaking at tt gave a 0.5 to 0.6% tail at 6 us at ss_hot.
+     - Rejected
+     - No change. A fit of the 64 fC pulse at tt gives tau = 0.384 us and a 75 ns delay from the CSA's rise and
+       the OTAs' bandwidth, and the baseline bench measured 0.115% FS at ss_hot.
+     - ``baseline`` row at every corner.
+   * - T3
+     - The analog blocks drew 0.486 mA at tt, and the logic, which runs in Icarus and draws nothing from VDD in
+       the power bench, may add up to 0.04 mA, so the supply row could pass while the chip is over.
+     - Serious
+     - The analog figure stays at or under 0.68 mA until the power bench counts the logic's share.
+     - ``power`` bench at tt. The logic's share is an open item (``logic-supply-share``).
+   * - T4
+     - Returning INJ to rest at 10 mV/us drives 1 nA into IN against the leakage, so V_BL falls by about 16 mV
+       and recovers with R_f Cf. A step taken right after a return would read up to 11 LSB low.
+     - Moderate
+     - The injection bench, and the tester procedure once built, wait 18 us after each return.
+     - ``test_paths`` bench at every corner (``injection_return`` row). At tt the shaper's output sat 15 mV low
+       at the end of the return and was back within 0.2 mV after the wait.
+   * - T5
+     - Once the array is drawn its schematic is only LVS's reference, so a unit count slip in the DAC generator
+       moves no simulation, and a comparator offset or noise cannot move DNL either.
+     - Serious
+     - The drawn array gets its own row (each bit line's extracted capacitance against 2^k times the BD unit),
+       and its planted fault moves one MSB unit onto the B8 line. The model's weights will come from a
+       transient of the extracted array through the schematic switches.
+     - ``signoff/sar_dac.toml`` (``unit_ratio`` row and its fault, which LVS also refuses). The model and its
+       fault are not built yet.
