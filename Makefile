@@ -8,6 +8,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIG := signoff/sopulse.toml
 DAC_CONFIG := signoff/sar_dac.toml
+CROSSING_CONFIG := signoff/sopulse_crossings.toml
 
 .PHONY: all rtl gds layout-png cells test pytest signoff convert crossings pending clean
 
@@ -36,13 +37,15 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	$(SIGNOFF) run $(DAC_CONFIG) && $(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(DAC_CONFIG) && $(SIGNOFF) run $(CROSSING_CONFIG) && $(SIGNOFF) run $(CONFIG)
 
-# Both sign-offs run whole; the open items are printed whatever their verdicts.
+# Every sign-off runs whole; the open items are printed whatever the verdicts.
 test: all pytest
 	$(SIGNOFF) run $(DAC_CONFIG); dac=$$?; \
+	$(SIGNOFF) run $(CROSSING_CONFIG); crossings=$$?; \
 	$(SIGNOFF) run $(CONFIG); status=$$?; \
-	$(MAKE) --no-print-directory pending; [ $$dac -eq 0 ] && exit $$status; exit $$dac
+	$(MAKE) --no-print-directory pending; \
+	for result in $$dac $$crossings $$status; do [ $$result -eq 0 ] || exit $$result; done
 
 pending:
 	@echo "Open items (signoff/pending):"

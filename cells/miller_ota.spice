@@ -4,7 +4,7 @@
 * bias
 XMB0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA reference diode
 XMB1 PDIODE IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA into the PMOS diode
-XMB2 PDIODE PDIODE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit for the 1:8 and 1:6 copies
+XMB2 PDIODE PDIODE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit for the 1:8 and 1:10 copies
 XMT TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 40 uA for the pair's gm, 0.07 V spare Vds at ss_cold with 0.8 V inputs
 
 * bias noise filter, pole near 80 kHz
@@ -24,7 +24,7 @@ XM4 D2 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=10 ad=6.96 as=6.96 pd=48.58 ps=
 * M6 runs near weak inversion, far denser than the mirror. It then stays saturated with the
 * output at V_BL, where a mirror-matched device would sit at the triode edge and lose its gain.
 XM6 OUT D2 VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ Vdsat near 0.1 V at 33 uA, gm for the 5 pF load
-XM7 OUT PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 30 uA, output up to VDD - 0.3 V
+XM7 OUT PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 50 uA, so OTA 2 does not slew at 80 fC with fast passives
 
 * compensation
 XRZ D2 CZ VSS sky130_fd_pr__res_high_po w=1 l=36 $ about 12 kohm, zero in the left half plane

@@ -223,6 +223,17 @@ Output shunt no longer needed
    With the output filter in place the 4 pF shunt on OTA 2's output only cost margin. Without it the stage 2
    margin is 78 to 87 deg over the corners instead of 51 to 57 deg (stability bench), and ENC is unchanged.
 
+OTA 2 slewed at full scale with slow transistors and fast passives
+   At ss, 1.7 V, -40 C with res and cap low (``make crossings``), the channel's INL was 2.57% FS, because the
+   80 fC code sat 22 codes under the line through the 64 and 56 fC codes. The shaper's peak per fC was flat to
+   64 fC and 2.8% short at 80 fC (front-end run with 48, 64 and 80 fC), while the CSA's step stayed linear.
+   With low capacitors the signal is 29% larger and the time constants 22% shorter, so OTA 2's output must
+   rise about 1.7 times as fast as at tt into the output filter's 12.8 pF, and its 30 uA output source ran
+   out. A wider OTA 1 output device changed nothing. Each OTA's output source now carries 50 uA (80/2 um),
+   which takes the front end's INL there from 2.35% to 0.10% FS (``front_end`` bench), leaves the ENC and the
+   phase margins as they were or better, and costs 40 uA of supply. The case is now a row of its own: the
+   ``sopulse_crossings`` configuration runs the ``front_end`` bench at the four crossings in CI.
+
 Peak detector, preamp and comparator
 ------------------------------------
 

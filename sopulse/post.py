@@ -17,6 +17,7 @@ FULL_SCALE_FC = 80.0
 CHANNEL_CHARGES_FC = (80, 1.6, 64, 8, 56, 16, 48, 24, 40, 32)
 LINEARITY_CHARGES_FC = (80, 1.6, 48, 24, 32)
 OFFSET_CHARGES_FC = (1.6, 80)
+FRONT_END_CHARGES_FC = (80, 1.6, 64, 8, 48, 24)
 SHAPES = ("fast_triangle", "slow_triangle", "square")
 
 
@@ -120,6 +121,13 @@ def noise(folder):
     return figures | {f"{name}_e": value for name, value in shares.items()}
 
 
+def front_end(folder):
+    heights = [_printed(folder, f"peak{index}_v") - _printed(folder, f"base{index}_v") for index in range(len(FRONT_END_CHARGES_FC))]
+    figures = {f"height_{str(charge).replace('.', 'p')}fc_mv": height * 1e3 for charge, height in zip(FRONT_END_CHARGES_FC, heights)}
+    figures["inl_pct_fs"] = measure.inl_pct_fs(FRONT_END_CHARGES_FC, heights, FULL_SCALE_FC)
+    return figures
+
+
 # Conversions the sequence bench expects, by the window in which each one is strobed (us); the first in a window counts
 SEQUENCE = {"reference": (4, 12), "first": (12, 22), "after_ignored": (22, 30), "long_trigger": (30, 38), "over_busy": (38, 50)}
 
@@ -177,7 +185,7 @@ def test_paths(folder):
 
 
 BENCHES = {"test_paths": test_paths, "sequence": sequence, "convert": convert, "channel": channel, "linearity": linearity,
-           "offsets": offsets, "shapes": shapes, "noise": noise, "baseline": baseline}
+           "offsets": offsets, "front_end": front_end, "shapes": shapes, "noise": noise, "baseline": baseline}
 
 
 def main(argv=None):

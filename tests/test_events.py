@@ -178,3 +178,22 @@ def test_offsets_need_both_conversions(tmp_path):
     (tmp_path / "codes.txt").write_text(sequence_listing([(7.7e-6, 58)]))
     with pytest.raises(MeasurementError):
         post.offsets(tmp_path)
+
+
+def write_front_end_run(folder, peaks):
+    lines = [f"base{index}_v = 0.3\npeak{index}_v = {peak}\n" for index, peak in enumerate(peaks)]
+    (folder / "run.log").write_text("".join(lines))
+
+
+def test_front_end_inl_from_shaper_peaks(tmp_path):
+    # 80, 1.6, 64, 8, 48 and 24 fC at 10 mV/fC, with the 48 fC peak 4.8 mV short of the line
+    write_front_end_run(tmp_path, [1.1, 0.316, 0.94, 0.38, 0.7752, 0.54])
+    figures = post.front_end(tmp_path)
+    assert figures["height_80fc_mv"] == pytest.approx(800)
+    assert figures["inl_pct_fs"] == pytest.approx(0.6)
+
+
+def test_front_end_needs_every_peak(tmp_path):
+    write_front_end_run(tmp_path, [1.1, 0.316, 0.94, 0.38, 0.7752])
+    with pytest.raises(MeasurementError):
+        post.front_end(tmp_path)
