@@ -265,6 +265,25 @@ Preamp noise at ff_hot
 Converter and test paths
 ------------------------
 
+Ramp gate dead near 1.1 V at ss_cold
+   At ss, 1.7 V, -40 C the ramp gate left the hold node 10 to 158 mV short of RAMP between 0.95 and 1.2 V at
+   the end of the wait, 158 mV at 1.15 V (``ramp_gate`` bench, RAMP stepped from 0.30 to 1.35 V), so ramp
+   conversions there read up to 125 codes low (a whole-channel run of ramp conversions at 0.9 to 1.32 V). In
+   that range the NMOS has lost its gate drive and the PMOS, with its well at VDD, is still under threshold.
+   The test-path bench tests 0.35, 0.85 and 1.30 V only, on either side of the gap. The PMOS of the gate is
+   now low-Vt, which leaves 0.022 mV at worst over the range at every corner. Its gate sits at VDD while the
+   gate is open, so it adds no leakage (0.111 nA on the hold node at ff_hot, ``hold_leakage`` bench).
+
+DAC plates too slow at the slow corners
+   The channel bench at ss, 1.7 V, -40 C with fast passives put 80 fC 9 codes under the line of the 48 and
+   64 fC codes, although the hold levels were in line. Its fifth decision saw the hold node 10.7 mV short of
+   its settled value, because B6's plate rose through its regular-Vt PMOS with a time constant near 25 ns,
+   against 50 ns per step. The ``dac_settle`` bench, which switches B9 to B4 each way and compares the hold
+   node 45 ns later with its settled level, gave 13.4 mV at ss_cold (rising plates) and 5.3 mV at ss_hot
+   (falling plates, whose NMOS had been held at the kit's minimum width from B7 down). The pull-ups are now
+   low-Vt PMOS of L = 0.35 um, 46 um wide for the MSB, and the pull-downs start from 6 um, which leaves
+   0.05 mV at worst over the corners. Ramp conversions at ss_cold now rise by 885 codes/V from 0.9 to 1.32 V.
+
 Full-scale code over the offset budget at ff_hot
    With VCMP one ladder unit above VCM_FE, 16 mismatch samples of the offsets bench at ff_hot put the 80 fC
    code at 953 on average with a sigma of 11.5 codes, so mean plus 3 sigma came to 988, over code 985. The

@@ -7,10 +7,10 @@ from pathlib import Path
 from dac_plan import BITS, UNIT_UM, dummies, placement, units_per_line
 
 
-# MSB plate driver: about 600 ohm each way at ss_cold, so 2.4 pF of effective load settles in 1.4 ns;
-# each lower bit halves the width, down to the kit's minimum.
-MSB_NMOS_W = 1.5
-MSB_PMOS_W = 20.0
+# MSB plate driver, sized so that every upper plate settles the hold node to 0.05 mV within 45 ns at every
+# corner (dac_settle bench); each lower bit halves the width, down to the kit's minimum.
+MSB_NMOS_W = 6.0
+MSB_PMOS_W = 46.0
 MIN_W = 0.42
 DIFFUSION = 0.29
 
@@ -58,7 +58,7 @@ def switches_netlist():
             f"* Bit {bit}: plate at VREF while D{bit} is high",
             f"XMPI{bit} X{bit} D{bit} VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 {junctions(1)} $ predriver, a few tens of fF of gate",
             f"XMNI{bit} X{bit} D{bit} VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 {junctions(0.5)}",
-            f"XMPO{bit} B{bit} X{bit} VREF VREF sky130_fd_pr__pfet_01v8 w={wp} l=0.15 {junctions(wp)} $ pull-up from VREF in its own well, sized with the bit's load",
+            f"XMPO{bit} B{bit} X{bit} VREF VREF sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 {junctions(wp)} $ low-Vt pull-up from VREF in its own well, sized with the bit's load",
             f"XMNO{bit} B{bit} X{bit} VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 {junctions(wn)} $ pull-down, sized with the bit's load",
             f"CX{bit}_WIRE X{bit} VSS 3f $ wire estimate",
         ]
@@ -68,7 +68,7 @@ def switches_netlist():
         "XMPR RAMP_SELB RAMP_SEL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 " + junctions(1),
         "XMNR RAMP_SELB RAMP_SEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 " + junctions(0.5),
         "XMNG TOP RAMP_SEL RAMP VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 " + junctions(8) + " $ settles 9.9 pF to 0.1 LSB in the wait at ss_cold mid-scale; 0.5 um keeps its leakage low",
-        "XMPG TOP RAMP_SELB RAMP VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 " + junctions(16) + " $ twice the NMOS width for a flat on-resistance over the range",
+        "XMPG TOP RAMP_SELB RAMP VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 " + junctions(16) + " $ low-Vt, so that the gate keeps no dead zone near 1.1 V at ss, 1.7 V, -40 C; twice the NMOS width",
         "CRAMP_WIRE RAMP VSS 20f $ wire estimate",
         ".ends dac_switches",
         "",
