@@ -268,7 +268,7 @@ Converter and test paths
 Ramp gate dead near 1.1 V at ss_cold
    At ss, 1.7 V, -40 C the ramp gate left the hold node 10 to 158 mV short of RAMP between 0.95 and 1.2 V at
    the end of the wait, 158 mV at 1.15 V (``ramp_gate`` bench, RAMP stepped from 0.30 to 1.35 V), so ramp
-   conversions there read up to 125 codes low (a whole-channel run of ramp conversions at 0.9 to 1.32 V). In
+   conversions there read up to 121 codes low (a whole-channel run of ramp conversions at 0.9 to 1.32 V). In
    that range the NMOS has lost its gate drive and the PMOS, with its well at VDD, is still under threshold.
    The test-path bench tests 0.35, 0.85 and 1.30 V only, on either side of the gap. The PMOS of the gate is
    now low-Vt, which leaves 0.022 mV at worst over the range at every corner. Its gate sits at VDD while the
