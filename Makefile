@@ -56,7 +56,8 @@ convert: all
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt --samples 0
 
 # Crossings of the ranges outside the locked corners, each block's shortest bench and the channel, then two
-# mismatch runs. Not part of CI; the figures are kept in doc/corners.rst.
+# mismatch runs. Not part of CI; the figures are kept in doc/corners.rst. signoff sim exits non-zero while the
+# channel's model_agreement row has no model, so each step goes on past it and its rows are read in the logs.
 CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := ff_hot_1v7,ff_hot_1v7_slow_rc,ss_cold_fast_rc,ff_cold_slow_rc
 BLOCK_BENCHES := startup stability noise baseline hold_leakage comparator_noise dac_weights
@@ -64,11 +65,11 @@ JOBS ?= 4
 
 crossings: all
 	mkdir -p build/crossings
-	$(SIGNOFF) sim $(CROSSINGS) $(BLOCK_BENCHES) channel --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
+	-$(SIGNOFF) sim $(CROSSINGS) $(BLOCK_BENCHES) channel --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
 		--out build/crossings/corners | tee build/crossings/corners.txt
-	$(SIGNOFF) sim $(CROSSINGS) convert --corner ff_hot_1v7 --samples 5 -j $(JOBS) \
+	-$(SIGNOFF) sim $(CROSSINGS) convert --corner ff_hot_1v7 --samples 5 -j $(JOBS) \
 		--out build/crossings/convert_mismatch | tee build/crossings/convert_mismatch.txt
-	$(SIGNOFF) sim $(CROSSINGS) channel --corner ss_cold_fast_rc --samples 4 -j $(JOBS) \
+	-$(SIGNOFF) sim $(CROSSINGS) channel --corner ss_cold_fast_rc --samples 4 -j $(JOBS) \
 		--out build/crossings/channel_mismatch | tee build/crossings/channel_mismatch.txt
 
 clean:
