@@ -136,7 +136,8 @@ where a case says it was measured; the figures in the other columns name their r
        device's nonlinearity. The CSA's third cut adds a Miller output stage and crosses at 11 to 15 MHz
        instead of 3 MHz, which took the channel INL to 0.23% FS at tt and 0.29% at ff_hot (channel bench on
        the branch of that change, design notes). The crossing is a corner of its own in ``make crossings``,
-       with a mismatch run of the channel there.
+       with a mismatch run of the channel there: 0.175% FS without mismatch and 0.099 to 0.184% FS over four
+       samples, 80 fC at code 931 to 941 (extracted DAC, ``doc/corners.rst``).
      - ``make crossings`` (``doc/corners.rst``), the ``inl`` row at every corner on the extracted DAC, and the
        ``inl_mismatch`` row (eight samples at tt).
    * - T2
