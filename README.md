@@ -30,58 +30,89 @@ device's terminal voltages at every instant and the cancellation holds even wher
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/sopulse.toml` of the CI (`make test`) on the schematic
-netlists: each block is simulated from its SPICE file, with junction areas and estimated wire loads, and the DAC
-array is its schematic with wire estimates because it is not drawn yet. No figure comes from an extracted
-layout or from a model. The worst value over the corners is given with its corner. INL is in percent of the
-code span that the endpoint line gives to 80 fC, and the baseline error in percent of the pulse's own peak.
+Every figure below comes from the CI run of commit 5959ef8 (`.ci/run` on a clean clone, which runs `make test`:
+`signoff run` on `signoff/sar_dac.toml`, `signoff/sopulse_crossings.toml` and `signoff/sopulse.toml`). Each
+block is simulated from its SPICE file, with junction areas and estimated wire loads, except the DAC array, which
+every bench simulates as its extraction from the drawn layout (capacitance only). No figure comes from a model.
+The worst value over the corners is given with its corner. INL is in percent of the code span that the endpoint
+line gives to 80 fC, and the baseline error in percent of the pulse's own peak.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| channel INL, 1.6 to 80 fC, endpoint fit (`channel`) | 0.5% FS | 0.43% FS | ff_hot | met (schematic DAC) |
+| channel INL, 1.6 to 80 fC, endpoint fit (`channel`) | 0.5% FS | 0.26% FS | ff_hot | met |
 | charges converted in order (`channel`) | 10 | 10 | every corner | met |
 | 1.6 and 80 fC in order, five mismatch samples (`convert`) | 2 | 2 | tt | met |
-| shape spread of 64 fC (`shapes`) | 2 LSB | 1 LSB | tt, ff_hot | met |
-| baseline 6 us after 80 fC (`baseline`) | 0.5% FS | 0.11% FS | ss_hot | met |
-| ENC (`noise`) | 500 e- | 366 e- | ss_hot | met |
-| ENC, stretch (`noise`) | 300 e- | 366 e- | ss_hot | missed (stretch) |
-| supply current, one event in 100 us (`power`) | 0.72 mA | 0.486 mA | tt | met, analog blocks only |
-| CSA phase margin (`stability`) | 45 deg | 79 deg | ff_hot | met |
-| shaper stage 1 phase margin (`stability`) | 45 deg | 69 deg | ff_hot | met |
-| shaper stage 2 phase margin (`stability`) | 45 deg | 52 deg | ff_hot | met |
-| peak detector phase margin (`stability`) | 60 deg | 66 deg | ff_hot | met |
+| shape spread of 64 fC (`shapes`) | 2 LSB | 1 LSB | ff_hot | met |
+| baseline 6 us after 80 fC (`baseline`) | 0.5% FS | 0.12% FS | ss_hot | met |
+| ENC (`noise`) | 500 e- | 262 e- | ss_hot | met |
+| ENC, stretch (`noise`) | 300 e- | 262 e- | ss_hot | met |
+| supply current, one event in 100 us (`power`) | 0.72 mA | 0.601 mA | tt | met, analog blocks only (T3: at most 0.68 mA until the logic's share is added) |
+| CSA phase margin (`stability`) | 45 deg | 54 deg | ff_hot | met |
+| shaper stage 1 phase margin (`stability`) | 45 deg | 84 deg | ss_cold | met |
+| shaper stage 2 phase margin (`stability`) | 45 deg | 85 deg | ff_hot | met |
+| peak detector phase margin (`stability`) | 60 deg | 69 deg | ff_hot | met |
 | bias start-up after VDD reaches 90% (`startup`) | 10 us | 0 us | every corner | met |
 | SAR control bench failures, unknown outputs after reset (`logic`) | 0, 0 | 0, 0 | Icarus | met |
-| DAC bit weights against binary (`dac_weights`) | 0.05% | under 1e-12% | every corner | met |
-| 8 fC after an ignored 80 fC trigger (`sequence`) | 2 LSB | 1 LSB | tt | met |
+| DAC bit weights against binary, extracted array (`dac_weights`) | 0.05% | 0.042% | ff_hot | met |
+| 8 fC after an ignored 80 fC trigger (`sequence`) | 2 LSB | 0 LSB | every corner | met |
 | extra conversions from a long or late trigger (`sequence`) | 0 | 0 | every corner | met |
-| hold node against RAMP at the end of the wait (`test_paths`) | 0.28 mV | 0.001 mV | ss_cold | met |
-| INJ step against the sensor at equal charge (`test_paths`) | 2 LSB | 0.38 LSB | ss_cold | met |
-| 1.6 fC injected after a ramp conversion at 1.30 V (`test_paths`) | 2 LSB | 0.96 LSB | ss_cold | met |
+| hold node against RAMP at the end of the wait (`test_paths`) | 0.28 mV | 0.0006 mV | ss_cold | met |
+| INJ step against the sensor at equal charge (`test_paths`) | 2 LSB | 0.49 LSB | ss_cold | met |
+| 1.6 fC injected after a ramp conversion at 1.30 V (`test_paths`) | 2 LSB | 0.42 LSB | ff_hot | met |
+| 1.6 fC from the sensor 18 us after INJ returns to rest at 10 mV/us (`test_paths`, R11, T4) | 2 LSB | 0 LSB | every corner | met |
+| hold node leakage, EN low, bleed off, 0.3 to 1.35 V (`hold_leakage`, R12) | 0.9 nA | 0.111 nA | ff_hot | met |
+| comparator noise referred to the preamp input (`comparator_noise`, R12) | 0.23 mV rms | 0.144 mV rms | ff_hot | met |
+| ramp gate, hold node against RAMP from 0.30 to 1.35 V (`ramp_gate`) | 0.28 mV | 0.022 mV | ss_cold | met |
+| DAC plates, hold node 45 ns after a switch (`dac_settle`) | 0.28 mV | 0.05 mV | ss_hot | met |
+| INL over eight mismatch samples, 80, 1.6, 48, 24, 32 fC (`linearity`) | 0.5% FS | 0.23% FS | tt | met |
+| 1.6 fC code, mean less 3 sigma of 16 mismatch samples (`offsets`) | at least 40 | 60.2 | ff_hot | met |
+| 80 fC code, mean plus 3 sigma of 16 mismatch samples (`offsets`) | at most 985 | 954.6 | ff_hot | met |
 | DNL, missing codes, SNDR (`adc_model`) | | | | not built yet |
 | model against transistor codes (`channel`) | 2 LSB | | | not built yet |
 | SAR control through the stock flow (`flow`) | | | | not built yet |
 
-At tt without mismatch the channel bench converts 80, 1.6, 64, 8, 56, 16, 48, 24, 40 and 32 fC to codes 840,
-99, 688, 158, 612, 233, 536, 308, 460 and 384. The convert bench's five mismatch samples give 79 to 116 for a
-trigger with no pulse, 93 to 130 for 1.6 fC and 836 to 866 for 80 fC, so the 1.6 fC pulse stands 14 or 15 codes
-above the pedestal in every sample.
+`signoff/sopulse_crossings.toml` runs the front end's rows at the four crossings of `benches/crossing_corners.toml`
+(1.7 V at ff 85 C with fast and with slow passives, ss -40 C with fast passives, and 1.9 V at ff -40 C with slow
+passives), where the locked corners leave the ranges out. In the same CI run: shaper peaks of six charges after an
+endpoint fit (`front_end`) at most 0.25% FS, worst 0.138% at ff_hot_1v7; baseline 0.175% FS at ff_hot_1v7_slow_rc;
+phase margins of at least 55.8, 78.4, 84.4 and 67.9 deg (CSA, shaper stages, detector); ramp gate 0.022 mV and DAC
+plates 0.049 mV. `make crossings` runs every bench there, with two mismatch runs; `doc/corners.rst` keeps those
+figures and the failures they found.
+
+At tt without mismatch the channel bench converts 80, 1.6, 64, 8, 56, 16, 48, 24, 40 and 32 fC to codes 829,
+87, 678, 147, 602, 222, 526, 298, 449 and 373. The convert bench's five mismatch samples at tt give 65 to 81 for a
+trigger with no pulse, 80 to 95 for 1.6 fC and 826 to 835 for 80 fC, so the 1.6 fC pulse stands 14 or 15 codes
+above the pedestal in every sample. Over the 16 samples of the offsets bench at ff_hot the 1.6 fC code has a mean
+of 80.0 and a sigma of 6.6 codes, and the 80 fC code a mean of 935.5 and a sigma of 6.4 codes.
+
+Two planted faults, each a patch that `signoff` applies to a copy, are caught in the same run:
+`tests/faults/pz_copy_on_vcm_fe.patch` (the pole-zero copy's gate bias on VCM_FE) by the baseline row, 1.4 to
+11.0% FS against 0.5% at all four corners, and `tests/faults/dac_unit_on_neighbour_line.patch` (one unit's bottom
+plate on the neighbouring bit line in the layout script) by the array's `unit_ratio` row, 1.05 to 1.08 LSB against
+0.25 LSB.
 
 ### Bench times
 
-Measured in a CI run of the same benches, one ngspice thread per run, on 8 cores. The whole `signoff run` took
-8.5 minutes.
+Measured in the same CI run, one ngspice thread per run, on 8 cores: the time of each run from its deck to its last
+file. `.ci/run` took 15.7 minutes from start to end, of which `signoff run` on `sopulse.toml` took 12.8 minutes. The
+runs add up to about 110 core-minutes.
 
-| bench | runs | time of the longest run |
-|---|---|---|
-| channel | 4 corners | 5.3 min |
-| power | tt | 4.2 min |
-| test_paths | 4 corners | 2.7 min |
-| sequence | 4 corners | 2.6 min |
-| shapes | 4 corners | 1.8 min |
-| convert | 5 mismatch samples at tt | 1.6 min |
-| stability, noise, baseline, startup, dac_weights | 4 corners each | under 25 s |
-| logic | once, in Icarus | under 1 s |
+| bench | runs | longest run | sum of runs |
+|---|---|---|---|
+| channel | 4 corners | 5.5 min | 20.9 min |
+| test_paths | 4 corners | 4.7 min | 18.4 min |
+| linearity | 8 mismatch samples at tt | 2.3 min | 17.4 min |
+| offsets | 16 mismatch samples at ff_hot | 0.6 min | 9.4 min |
+| sequence | 4 corners | 2.2 min | 8.6 min |
+| convert | 5 mismatch samples at tt | 1.6 min | 7.3 min |
+| shapes | 4 corners | 1.6 min | 6.3 min |
+| stability | 4 corners | 2.6 min | 6.1 min |
+| power | tt | 4.0 min | 4.0 min |
+| ramp_gate, dac_settle | 4 corners each | 0.3 min | 2.0 min |
+| baseline, noise, startup, hold_leakage, comparator_noise, dac_weights | 4 corners each | under 0.1 min | 1.0 min |
+| `sopulse_crossings`: stability, dac_settle, ramp_gate, front_end, baseline | 4 crossings each | 2.4 min | 7.1 min |
+| `sar_dac`: DRC, LVS, extraction, dac_units, fault | | 6 s (DRC) | under 0.5 min |
+| logic | once, in Icarus | under 1 s | |
 
 ## Running
 
@@ -90,9 +121,14 @@ codes (it takes about two minutes):
 
     make convert
 
-The tests (pytest on the measurement package, then the whole sign-off at every corner) run with:
+The tests (pytest on the measurement package, then the whole sign-off of the DAC array, of the front end at the
+crossings and of the channel at every corner) run with:
 
     make test
+
+The crossings outside CI, each block's shortest bench and the channel bench at four corners and two mismatch runs,
+run with
+`make crossings`; their figures are in `doc/corners.rst`.
 
 `.ci/run` installs the Python packages, checks the tools, builds everything and runs `make test`.
 
@@ -125,13 +161,14 @@ extracted netlist).
 |---|---|
 | DRC in the kit's KLayout deck and in Magic (`signoff run signoff/sar_dac.toml`) | no violation |
 | LVS (same run) | 1,156 devices and 13 ports match |
-| extraction of capacitance (`signoff extract signoff/sar_dac.toml sar_dac`) | 2.7 s, one MIM device of 2 x 2 um per unit and per dummy |
+| extraction of capacitance (same run) | 1.5 s, 7,858 fF of wiring, one MIM device of 2 x 2 um per unit and per dummy |
 | largest error of a line against 2^k BD units (`dac_units`, four corners) | 0.054 to 0.077 LSB, worst at ff_hot, against 0.25 LSB |
 | largest error of a line against its binary weight (`dac_weights`, four corners) | 0.029 to 0.042%, worst at ff_hot, against 0.05% |
 
-With the extracted array, the channel bench at tt converts 80, 1.6, 64, 8, 56, 16, 48, 24, 40 and 32 fC to codes
-840, 99, 688, 159, 612, 233, 536, 308, 459 and 384, all ten in order, for an INL of 0.39% FS. That run took 10.2
-minutes on a shared machine, against 8.5 minutes for the same bench on the array's schematic just after it.
+Every whole-channel bench simulates the extracted array. In the CI run above the channel bench took 5.5 minutes
+at its longest corner, and the extraction 1.5 s (the `pex` check of `signoff run signoff/sar_dac.toml`). When the
+array was first drawn, the channel bench at tt took 10.2 minutes with the extraction against 8.5 minutes with the
+array's schematic, run one after the other on a shared machine, on the circuit of that time.
 
 ## Pins
 
@@ -170,13 +207,14 @@ marks has left the shaper before the detector tracks again.
 |---|---|
 | `cells/` | one block per file: `bias`, `references`, `feedback_device`, `csa`, `miller_ota`, `shaper`, `peak_detector`, `sar_dac`, `dac_switches`, `preamp`, `strongarm`, `ctrl_buffer`, and the analog top `sopulse` |
 | `rtl/sar_ctrl.sv` | SAR control |
-| `benches/` | ngspice decks; `harness.spice` and `host.spice` hold the whole channel and the host's sources, `frontend.spice` the front end for its block benches |
+| `benches/` | ngspice decks; `harness.spice` and `host.spice` hold the whole channel and the host's sources, `frontend.spice` the front end for its block benches; `cells.toml` lists the blocks and the DAC array's layout for both channel configurations, `crossing_corners.toml` the crossings, and `crossings.toml` the configuration of `make crossings` |
 | `sopulse/` | measurements (INL after an endpoint fit, codes in order, code spread, baseline error, ENC and its split by block) and the figures printed after each whole-channel run |
 | `scripts/dac_plan.py` | the DAC array's unit, placement and dummy ring |
 | `scripts/gen_dac.py` | generator of `cells/sar_dac.spice` and `cells/dac_switches.spice` |
 | `scripts/draw_dac.py` | the DAC array's layout, written to `build/gds/sar_dac.gds` |
-| `signoff/` | the configurations (`sopulse.toml` for the channel, `sar_dac.toml` for the drawn DAC array), the copy of the locked limits, and the open items (`signoff/pending`) |
-| `doc/` | the design review table, the design notes, and the DAC array's picture with its generator |
+| `signoff/` | the configurations (`sopulse.toml` for the channel, `sopulse_crossings.toml` for the front end and converter blocks at the crossings, `sar_dac.toml` for the drawn DAC array), the copy of the locked limits, and the open items (`signoff/pending`) |
+| `tests/` | pytest of the measurements with their inputs in `tests/cases/`, and `tests/faults/` with the planted faults' patches |
+| `doc/` | the design review table, the design notes, the crossings (`corners.rst`), and the DAC array's picture with its generator |
 
 ## Open items
 
