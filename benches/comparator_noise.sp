@@ -4,6 +4,7 @@ Sopulse comparator noise: preamp into the StrongARM's input, referred to the hol
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/references.spice
 .include $ROOT/cells/preamp.spice
+.include $ROOT/cells/ctrl_buffer.spice
 .include $ROOT/cells/strongarm.spice
 
 * Supplies, reference and bias
@@ -23,7 +24,8 @@ XPD_LOAD IB_PD IB_PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=
 VIN HOLD 0 DC {vref*83/120} AC 1
 
 * StrongARM in reset, so its input pair loads the preamp
-VCLK CLK 0 0
+VCLK CLK_SRC 0 0
+XbufClock CLK_SRC CLK VDD VSS ctrl_buffer
 Xpreamp HOLD VCMP PRE_P PRE_N IB_PRE VDD VSS preamp
 Xcomparator PRE_P PRE_N CLK CMP VDD VSS strongarm
 CPRE_P_WIRE PRE_P VSS 5f

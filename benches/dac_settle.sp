@@ -27,7 +27,8 @@ RIN IN_SRC IN 1k
 VEN EN_SRC 0 PWL(0 {vdd} 0.5u {vdd} 0.502u 0)
 XbufEnable EN_SRC EN VDD VSS ctrl_buffer
 XbufBleed EN_SRC BLEED VDD VSS ctrl_buffer
-VRST RST 0 0
+VRST RST_SRC 0 0
+XbufReset RST_SRC RST VDD VSS ctrl_buffer
 Xpd IN HOLD EN BLEED RST IB_PD VDD VSS peak_detector
 
 * Each of B9 to B4 switches and returns, 1 us apart, through the control buffers
@@ -51,7 +52,8 @@ XbufD3 D3_SRC D3 VDD VSS ctrl_buffer
 XbufD2 D2_SRC D2 VDD VSS ctrl_buffer
 XbufD1 D1_SRC D1 VDD VSS ctrl_buffer
 XbufD0 D0_SRC D0 VDD VSS ctrl_buffer
-VSEL RAMP_SEL 0 0
+VSEL SEL_SRC 0 0
+XbufRamp SEL_SRC RAMP_SEL VDD VSS ctrl_buffer
 VRAMP RAMP 0 0
 Xswitches D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 RAMP_SEL HOLD B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 RAMP VREF VDD VSS dac_switches
 Xdac HOLD B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 VSS VSS sar_dac

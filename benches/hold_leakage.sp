@@ -6,6 +6,7 @@ Sopulse hold leakage: every device on the hold node with the detector isolated a
 .include $ROOT/cells/peak_detector.spice
 .include $ROOT/cells/dac_switches.spice
 .include $ROOT/cells/preamp.spice
+.include $ROOT/cells/ctrl_buffer.spice
 
 * Supplies, reference and bias
 VDD VDD_SRC 0 {vdd}
@@ -28,12 +29,15 @@ RIN IN_SRC IN 1k
 
 * Detector isolated, bleed and reset off
 VCTRL CTRL_SRC 0 0
-RCTRL CTRL_SRC CTRL 50
+XbufControl CTRL_SRC CTRL VDD VSS ctrl_buffer
 Xpd IN HOLD CTRL CTRL CTRL IB_PD VDD VSS peak_detector
 
 * Ramp gate off with RAMP at rest, plates in their sampling state
 VRAMP RAMP 0 0
-Xswitches VDD VDD VDD VDD VDD VDD VDD VDD VDD VSS CTRL HOLD B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 RAMP VREF VDD VSS dac_switches
+VPLATES PLATES_SRC 0 {vdd}
+XbufPlates PLATES_SRC D_HIGH VDD VSS ctrl_buffer
+XbufLsb CTRL_SRC D_LOW VDD VSS ctrl_buffer
+Xswitches D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH D_LOW CTRL HOLD B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 RAMP VREF VDD VSS dac_switches
 
 * Preamp input
 Xpreamp HOLD VCMP PRE_P PRE_N IB_PRE VDD VSS preamp

@@ -27,7 +27,8 @@ RIN IN_SRC IN 1k
 VEN EN_SRC 0 PWL(0 {vdd} 1u {vdd} 1.002u 0)
 XbufEnable EN_SRC EN VDD VSS ctrl_buffer
 XbufBleed EN_SRC BLEED VDD VSS ctrl_buffer
-VRST RST 0 0
+VRST RST_SRC 0 0
+XbufReset RST_SRC RST VDD VSS ctrl_buffer
 Xpd IN HOLD EN BLEED RST IB_PD VDD VSS peak_detector
 
 * Ramp gate closed for the 2 us wait, plates in their sampling state
@@ -35,7 +36,10 @@ VSEL SEL_SRC 0 PWL(0 0 1u 0 1.002u {vdd})
 XbufRamp SEL_SRC RAMP_SEL VDD VSS ctrl_buffer
 VRAMP RAMP_SRC 0 0.8
 RRAMP RAMP_SRC RAMP 50
-Xswitches VDD VDD VDD VDD VDD VDD VDD VDD VDD VSS RAMP_SEL HOLD B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 RAMP VREF VDD VSS dac_switches
+VPLATES PLATES_SRC 0 {vdd}
+XbufPlates PLATES_SRC D_HIGH VDD VSS ctrl_buffer
+XbufLsb RST_SRC D_LOW VDD VSS ctrl_buffer
+Xswitches D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH D_LOW RAMP_SEL HOLD B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 RAMP VREF VDD VSS dac_switches
 Xdac HOLD B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 VSS VSS sar_dac
 Xpreamp HOLD VCMP PRE_P PRE_N IB_PRE VDD VSS preamp
 CHOLD_WIRE HOLD VSS 60f

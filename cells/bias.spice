@@ -3,62 +3,62 @@
 
 * Constant-gm master, 5 uA a side
 * 5 uA at Vov near 0.2 V, L=2 for output resistance
-XMN1 nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN1 nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA diode, Vov near 0.2 V; L=2 for output resistance
 * four units beside MN1 give gm1 = 1/RS
-XMN2A pb nb ns VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN2B pb nb ns VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN2C pb nb ns VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN2D pb nb ns VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN2A pb nb ns VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one of four units beside MN1, so gm1 = 1/RS
+XMN2B pb nb ns VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMN2A
+XMN2C pb nb ns VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMN2A
+XMN2D pb nb ns VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMN2A
 * PMOS unit, 5 uA at Vov near 0.2 V
-XMP1 nb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMP2 pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XRS ns VSS VSS sky130_fd_pr__res_high_po w=1 l=43
+XMP1 nb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ PMOS unit, 5 uA at Vov near 0.2 V; L=4 for matching and output resistance
+XMP2 pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to XMP1
+XRS ns VSS VSS sky130_fd_pr__res_high_po w=1 l=43 $ gm1 = 1/RS, which sets the 5 uA with the 4:1 pair
 
 * Start-up
 * The pull-up stays on and draws about 0.2 uA. MS2 holds su low once the master runs.
-XMSUA sua VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSUB sub VSS sua VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSUC su VSS sub VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS2 su nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS1 pb su VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSUA sua VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ start-up pull-up, three long devices in series keep it near 0.2 uA
+XMSUB sub VSS sua VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMSUA
+XMSUC su VSS sub VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMSUA
+XMS2 su nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds su low once the master runs, against the 0.2 uA pull-up
+XMS1 pb su VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ start-up kick into pb, off once su is low
 
 * Cascode gate
 * half of MN1, 2.5 uA
-XMNC pc nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNC pc nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of MN1, 2.5 uA for the cascode gate
 * W/L 1/24 of the unit at half its current leaves the output units about 0.45 V of Vds
-XMPC pc pc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPC pc pc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L 1/24 of the unit at half its current, about 0.45 V of Vds for the output units
 
 * Outputs, unit and cascode per 5 uA, 10 uA for the CSA
-XMO1 o1 pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMC1 IB_CSA pc o1 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMO2 o2 pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMC2 IB_OTA1 pc o2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMO3 o3 pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMC3 IB_OTA2 pc o3 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMO4 o4 pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMC4 IB_PD pc o4 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMO5 o5 pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMC5 IB_PRE pc o5 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMO1 o1 pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ two units, 10 uA for the CSA
+XMC1 IB_CSA pc o1 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode for the CSA copy, L=1 for a low Vgs
+XMO2 o2 pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit, 5 uA for OTA 1
+XMC2 IB_OTA1 pc o2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode, L=1 for a low Vgs
+XMO3 o3 pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit, 5 uA for OTA 2
+XMC3 IB_OTA2 pc o3 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode, L=1 for a low Vgs
+XMO4 o4 pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit, 5 uA for the peak detector
+XMC4 IB_PD pc o4 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode, L=1 for a low Vgs
+XMO5 o5 pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit, 5 uA for the preamp
+XMC5 IB_PRE pc o5 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode, L=1 for a low Vgs
 
 * Replica current, 0.3 uA then 2.4 nA in weak inversion
 * W/L a twentieth of the unit
-XMPR nr pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNRD nr nr VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPR nr pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L a twentieth of the unit, about 0.3 uA
+XMNRD nr nr VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode for the replica sinks, 0.3 uA
 * 0.5/40 stays saturated with VG_F near 0.1 V at ss_cold. W=0.42 at L=20 fails to converge in the ss models.
-XMNRS1 VG_F nr rs1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNRS2 rs1 nr VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XFR VCM_FE VG_F VG_F feedback_device
+XMNRS1 VG_F nr rs1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half of the 0.5/40 replica sink, 2.4 nA; W=0.5 as W=0.42 at L=20 does not converge in the ss models
+XMNRS2 rs1 nr VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ second half of the replica sink
+XFR VCM_FE VG_F VG_F feedback_device $ diode-connected copy of the feedback device, so VG_F carries the replica current through it
 * The PZ copies couple the CSA output into VG_F through their gate capacitance, about 2 pF in all.
 * 20 pF keeps the bump on VG_F near 10% of the output step.
-XCG1 VG_F VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-XCG2 VG_F VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+XCG1 VG_F VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF of the 20 pF on VG_F
+XCG2 VG_F VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF of the 20 pF on VG_F
 
 * Return of the replica current into VCM_FE
 * An equal sink and a PMOS mirror put the replica current back, so the VCM_FE filter carries no DC.
-XMNRC1 pr nr rc1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNRC2 rc1 nr VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPRD pr pr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPRS VCM_FE pr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNRC1 pr nr rc1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ equal sink to the replica's, for its current's return
+XMNRC2 rc1 nr VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ second half of the equal sink
+XMPRD pr pr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode of the return mirror, at the replica current
+XMPRS VCM_FE pr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ return into VCM_FE; 4.6 um against the diode's 4 um sets the return a little under the replica current
 
 * Wire estimates
 CW1 pb VSS 20f

@@ -6,12 +6,12 @@
 * which suppresses the flicker noise of the folding sinks.
 * 10 uA at Vov near 0.15 V
 XMNB IBIAS IBIAS sb VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA diode, unit of the degenerated NMOS family
-XRB0 sb sb_1 VSS sky130_fd_pr__res_high_po w=1 l=6
-XRB1 sb_1 sb_2 VSS sky130_fd_pr__res_high_po w=1 l=6
-XRB2 sb_2 sb_3 VSS sky130_fd_pr__res_high_po w=1 l=6
-XRB3 sb_3 sb_4 VSS sky130_fd_pr__res_high_po w=1 l=6
-XRB4 sb_4 sb_5 VSS sky130_fd_pr__res_high_po w=1 l=6
-XRB5 sb_5 VSS VSS sky130_fd_pr__res_high_po w=1 l=6
+XRB0 sb sb_1 VSS sky130_fd_pr__res_high_po w=1 l=6 $ one of six degeneration units, about 14 kohm under 10 uA; the unit width of the first cut, not a characterised one
+XRB1 sb_1 sb_2 VSS sky130_fd_pr__res_high_po w=1 l=6 $ one of six degeneration units, about 14 kohm under 10 uA; the unit width of the first cut, not a characterised one
+XRB2 sb_2 sb_3 VSS sky130_fd_pr__res_high_po w=1 l=6 $ one of six degeneration units, about 14 kohm under 10 uA; the unit width of the first cut, not a characterised one
+XRB3 sb_3 sb_4 VSS sky130_fd_pr__res_high_po w=1 l=6 $ one of six degeneration units, about 14 kohm under 10 uA; the unit width of the first cut, not a characterised one
+XRB4 sb_4 sb_5 VSS sky130_fd_pr__res_high_po w=1 l=6 $ one of six degeneration units, about 14 kohm under 10 uA; the unit width of the first cut, not a characterised one
+XRB5 sb_5 VSS VSS sky130_fd_pr__res_high_po w=1 l=6 $ one of six degeneration units, about 14 kohm under 10 uA; the unit width of the first cut, not a characterised one
 * The gate line is filtered near 80 kHz to keep the bias block's noise out of the sinks and the tail.
 XRNB IBIAS nb VSS sky130_fd_pr__res_high_po w=0.5 l=150 $ 100.8 kohm at tt, with the 20 pF below a pole near 80 kHz
 XCNB1 nb VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF of the bias-line filter
@@ -19,32 +19,32 @@ XCNB2 nb VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF of the bias-line filte
 
 * Tail gate, 10 uA
 XMNT ptail nb st VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit copy, 10 uA for the tail's PMOS diode
-XRT0 st st_1 VSS sky130_fd_pr__res_high_po w=1 l=6
-XRT1 st_1 st_2 VSS sky130_fd_pr__res_high_po w=1 l=6
-XRT2 st_2 st_3 VSS sky130_fd_pr__res_high_po w=1 l=6
-XRT3 st_3 st_4 VSS sky130_fd_pr__res_high_po w=1 l=6
-XRT4 st_4 st_5 VSS sky130_fd_pr__res_high_po w=1 l=6
-XRT5 st_5 VSS VSS sky130_fd_pr__res_high_po w=1 l=6
+XRT0 st st_1 VSS sky130_fd_pr__res_high_po w=1 l=6 $ one of six degeneration units, about 14 kohm under 10 uA; the unit width of the first cut, not a characterised one
+XRT1 st_1 st_2 VSS sky130_fd_pr__res_high_po w=1 l=6 $ one of six degeneration units, about 14 kohm under 10 uA; the unit width of the first cut, not a characterised one
+XRT2 st_2 st_3 VSS sky130_fd_pr__res_high_po w=1 l=6 $ one of six degeneration units, about 14 kohm under 10 uA; the unit width of the first cut, not a characterised one
+XRT3 st_3 st_4 VSS sky130_fd_pr__res_high_po w=1 l=6 $ one of six degeneration units, about 14 kohm under 10 uA; the unit width of the first cut, not a characterised one
+XRT4 st_4 st_5 VSS sky130_fd_pr__res_high_po w=1 l=6 $ one of six degeneration units, about 14 kohm under 10 uA; the unit width of the first cut, not a characterised one
+XRT5 st_5 VSS VSS sky130_fd_pr__res_high_po w=1 l=6 $ one of six degeneration units, about 14 kohm under 10 uA; the unit width of the first cut, not a characterised one
 XMPT ptail ptail VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ diode, an eighteenth of the tail device
 
 * PCAS, 10 uA
 XMNP pcas nb sp VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit copy, 10 uA for the PMOS cascode bias
-XRNP0 sp sp_1 VSS sky130_fd_pr__res_high_po w=1 l=6
-XRNP1 sp_1 sp_2 VSS sky130_fd_pr__res_high_po w=1 l=6
-XRNP2 sp_2 sp_3 VSS sky130_fd_pr__res_high_po w=1 l=6
-XRNP3 sp_3 sp_4 VSS sky130_fd_pr__res_high_po w=1 l=6
-XRNP4 sp_4 sp_5 VSS sky130_fd_pr__res_high_po w=1 l=6
-XRNP5 sp_5 VSS VSS sky130_fd_pr__res_high_po w=1 l=6
+XRNP0 sp sp_1 VSS sky130_fd_pr__res_high_po w=1 l=6 $ one of six degeneration units, about 14 kohm under 10 uA; the unit width of the first cut, not a characterised one
+XRNP1 sp_1 sp_2 VSS sky130_fd_pr__res_high_po w=1 l=6 $ one of six degeneration units, about 14 kohm under 10 uA; the unit width of the first cut, not a characterised one
+XRNP2 sp_2 sp_3 VSS sky130_fd_pr__res_high_po w=1 l=6 $ one of six degeneration units, about 14 kohm under 10 uA; the unit width of the first cut, not a characterised one
+XRNP3 sp_3 sp_4 VSS sky130_fd_pr__res_high_po w=1 l=6 $ one of six degeneration units, about 14 kohm under 10 uA; the unit width of the first cut, not a characterised one
+XRNP4 sp_4 sp_5 VSS sky130_fd_pr__res_high_po w=1 l=6 $ one of six degeneration units, about 14 kohm under 10 uA; the unit width of the first cut, not a characterised one
+XRNP5 sp_5 VSS VSS sky130_fd_pr__res_high_po w=1 l=6 $ one of six degeneration units, about 14 kohm under 10 uA; the unit width of the first cut, not a characterised one
 * MP6's current density over an 18 kohm stack, which leaves MP3 and MP4 about 0.18 V at tt
 XMPP pcas pcas sq VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ same current density as MP5 and MP6
-XRP0 VDD sq_1 VSS sky130_fd_pr__res_high_po w=1 l=6
-XRP1 sq_1 sq_2 VSS sky130_fd_pr__res_high_po w=1 l=6
-XRP2 sq_2 sq_3 VSS sky130_fd_pr__res_high_po w=1 l=6
-XRP3 sq_3 sq_4 VSS sky130_fd_pr__res_high_po w=1 l=6
-XRP4 sq_4 sq_5 VSS sky130_fd_pr__res_high_po w=1 l=6
-XRP5 sq_5 sq_6 VSS sky130_fd_pr__res_high_po w=1 l=6
-XRP6 sq_6 sq_7 VSS sky130_fd_pr__res_high_po w=1 l=6
-XRP7 sq_7 sq VSS sky130_fd_pr__res_high_po w=1 l=6
+XRP0 VDD sq_1 VSS sky130_fd_pr__res_high_po w=1 l=6 $ one of eight units of the 18 kohm stack; the unit width of the first cut, not a characterised one
+XRP1 sq_1 sq_2 VSS sky130_fd_pr__res_high_po w=1 l=6 $ one of eight units of the 18 kohm stack; the unit width of the first cut, not a characterised one
+XRP2 sq_2 sq_3 VSS sky130_fd_pr__res_high_po w=1 l=6 $ one of eight units of the 18 kohm stack; the unit width of the first cut, not a characterised one
+XRP3 sq_3 sq_4 VSS sky130_fd_pr__res_high_po w=1 l=6 $ one of eight units of the 18 kohm stack; the unit width of the first cut, not a characterised one
+XRP4 sq_4 sq_5 VSS sky130_fd_pr__res_high_po w=1 l=6 $ one of eight units of the 18 kohm stack; the unit width of the first cut, not a characterised one
+XRP5 sq_5 sq_6 VSS sky130_fd_pr__res_high_po w=1 l=6 $ one of eight units of the 18 kohm stack; the unit width of the first cut, not a characterised one
+XRP6 sq_6 sq_7 VSS sky130_fd_pr__res_high_po w=1 l=6 $ one of eight units of the 18 kohm stack; the unit width of the first cut, not a characterised one
+XRP7 sq_7 sq VSS sky130_fd_pr__res_high_po w=1 l=6 $ one of eight units of the 18 kohm stack; the unit width of the first cut, not a characterised one
 
 * Tail, 180 uA, 0.3 V of headroom at ss_cold
 XMP0 tail ptail VDD VDD sky130_fd_pr__pfet_01v8_lvt w=180 l=1 ad=52.2 as=52.2 pd=360.6 ps=360.6 $ 180 uA at Vov near 0.15 V

@@ -23,11 +23,11 @@ XM4 D2 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=10 ad=6.96 as=6.96 pd=48.58 ps=
 * second stage
 * M6 runs near weak inversion, far denser than the mirror. It then stays saturated with the
 * output at V_BL, where a mirror-matched device would sit at the triode edge and lose its gain.
-XM6 OUT D2 VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ Vdsat near 0.1 V at 33 uA, gm for the 5 pF load
+XM6 OUT D2 VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ Vdsat 0.075 V at 50 uA (tt), gm for the 5 pF load
 XM7 OUT PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 50 uA, so OTA 2 does not slew at 80 fC with fast passives
 
 * compensation
-XRZ D2 CZ VSS sky130_fd_pr__res_high_po w=1 l=36 $ about 12 kohm, zero in the left half plane
+XRZ D2 CZ VSS sky130_fd_pr__res_high_po w=0.69 l=24.5 $ 12.1 kohm at tt, zero in the left half plane; a characterised width
 XCC OUT CZ sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ about 0.58 pF
 
 * wire estimates

@@ -13,6 +13,8 @@ MSB_NMOS_W = 6.0
 MSB_PMOS_W = 46.0
 MIN_W = 0.42
 DIFFUSION = 0.29
+# Route from each plate driver to its bit line's pin at the array's edge (the array's own wiring is extracted)
+BIT_LINE_WIRE = "20f"
 
 
 def dac_netlist():
@@ -44,6 +46,12 @@ def width(msb, bit):
     return round(max(MIN_W, msb / 2 ** (BITS - 1 - bit)), 2)
 
 
+def driver_reason(device, msb, bit):
+    if width(msb, bit) == MIN_W:
+        return f"{device}, the kit's least width; its bit's load settles well inside a step"
+    return f"{device}, the MSB's width over 2^{BITS - 1 - bit} for its bit's load" if bit < BITS - 1 else f"{device}, sized so that the hold node settles to 0.05 mV in 45 ns at every corner (dac_settle bench)"
+
+
 def switches_netlist():
     data = " ".join(f"D{bit}" for bit in reversed(range(BITS)))
     plates = " ".join(f"B{bit}" for bit in reversed(range(BITS)))
@@ -57,16 +65,17 @@ def switches_netlist():
             "",
             f"* Bit {bit}: plate at VREF while D{bit} is high",
             f"XMPI{bit} X{bit} D{bit} VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 {junctions(1)} $ predriver, a few tens of fF of gate",
-            f"XMNI{bit} X{bit} D{bit} VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 {junctions(0.5)}",
-            f"XMPO{bit} B{bit} X{bit} VREF VREF sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 {junctions(wp)} $ low-Vt pull-up from VREF in its own well, sized with the bit's load",
-            f"XMNO{bit} B{bit} X{bit} VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 {junctions(wn)} $ pull-down, sized with the bit's load",
+            f"XMNI{bit} X{bit} D{bit} VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 {junctions(0.5)} $ half the predriver's PMOS width for equal edges",
+            f"XMPO{bit} B{bit} X{bit} VREF VREF sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 {junctions(wp)} $ {driver_reason('low-Vt pull-up from VREF in its own well', MSB_PMOS_W, bit)}; L is the kit's least for low-Vt",
+            f"XMNO{bit} B{bit} X{bit} VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 {junctions(wn)} $ {driver_reason('pull-down', MSB_NMOS_W, bit)}",
             f"CX{bit}_WIRE X{bit} VSS 3f $ wire estimate",
+            f"CB{bit}_WIRE B{bit} VSS {BIT_LINE_WIRE} $ wire estimate: the bit line from its driver to the array's pin",
         ]
     text += [
         "",
         "* Ramp gate",
-        "XMPR RAMP_SELB RAMP_SEL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 " + junctions(1),
-        "XMNR RAMP_SELB RAMP_SEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 " + junctions(0.5),
+        "XMPR RAMP_SELB RAMP_SEL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 " + junctions(1) + " $ inverter that gives the PMOS of the gate its opposite phase; a small load",
+        "XMNR RAMP_SELB RAMP_SEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 " + junctions(0.5) + " $ half the PMOS width for equal edges",
         "XMNG TOP RAMP_SEL RAMP VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 " + junctions(8) + " $ settles 9.9 pF to 0.1 LSB in the wait at ss_cold mid-scale; 0.5 um keeps its leakage low",
         "XMPG TOP RAMP_SELB RAMP VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 " + junctions(16) + " $ low-Vt, so that the gate keeps no dead zone near 1.1 V at ss, 1.7 V, -40 C; twice the NMOS width",
         "CRAMP_WIRE RAMP VSS 20f $ wire estimate",

@@ -5,7 +5,8 @@ solid-state radiation sensor (up to 80 fC, with 1 nA of leakage) in a charge-sen
 a CR-(RC)^2 filter of 0.38 us time constants, holds its peak on the top plate of a binary capacitor DAC and
 converts it to a 10-bit code with a SAR loop. It runs from 1.7 to 1.9 V over -40 to 85 C, takes a 1.2 V
 reference and a 10 MHz clock from the host chip, and starts a conversion on a trigger pin. The SAR control is
-synthesisable SystemVerilog. Every analog block is a hand-written SPICE subcircuit on the kit's devices.
+synthesisable SystemVerilog. Every analog block is a SPICE subcircuit on the kit's devices, written by hand
+except the DAC array and its switches, whose netlists `scripts/gen_dac.py` writes; the array is also drawn.
 
 ## Block diagram
 
