@@ -49,8 +49,9 @@ Each block's shortest bench and the channel
 
 Run: ``make crossings``, first step (``signoff sim benches/crossings.toml startup stability noise baseline
 hold_leakage comparator_noise dac_weights channel --corner`` with the four corners, ``--samples 0``), on the
-circuit of commit ea6a876 (low-Vt ramp gate and plate pull-ups), which is the circuit CI signs off. Every row of
-the specification and of the project that these benches carry is met at all four crossings.
+circuit of commit 6dc94ea, which is the circuit CI signs off; the whole target, with its two mismatch runs, took
+10.3 minutes with 8 jobs on 8 cores. Every row of the specification and of the project that these benches carry
+is met at all four crossings.
 
 .. list-table::
    :header-rows: 1
@@ -76,16 +77,16 @@ the specification and of the project that these benches carry is met at all four
      - 71.1
    * - ``stability.shaper1_pm_deg`` (min 45)
      - deg
-     - 84.5
-     - 89.6
-     - 78.4
-     - 90.4
+     - 84.6
+     - 89.7
+     - 78.3
+     - 90.6
    * - ``stability.shaper2_pm_deg`` (min 45)
      - deg
-     - 84.4
-     - 91.6
-     - 88.1
-     - 96.0
+     - 84.6
+     - 91.7
+     - 87.9
+     - 96.2
    * - ``stability.pd_pm_deg`` (min 60)
      - deg
      - 69.7
@@ -147,7 +148,7 @@ the specification and of the project that these benches carry is met at all four
      - 82
      - 91
 
-At ``ff_hot_1v7`` the 80 fC peak holds at 1.2999 V, 50 mV under the detector's 1.35 V ceiling. The channel's
+At ``ff_hot_1v7`` the channel bench holds 80 fC at 1.3001 V, 50 mV under the detector's 1.35 V ceiling. The channel's
 ``model_error_lsb`` is not printed at any corner, because the channel model is not built yet (pending row
 ``sopulse:spec:model_agreement``); ``signoff sim`` exits non-zero for that row alone, which is why the target goes
 on past each step.
@@ -192,7 +193,7 @@ device mismatch, the extracted array's MIM units included, from the fixed seed t
 sample number, so a rerun gives the same samples.
 
 ``convert`` at ``ff_hot_1v7``, five samples (``signoff sim benches/crossings.toml convert --corner ff_hot_1v7
---samples 5``). The 80 fC peak holds at 1.2979 to 1.3095 V (sigma 4.3 mV), so the highest of the five leaves the
+--samples 5``). The 80 fC peak holds at 1.2979 to 1.3095 V (sigma 4.2 mV), so the highest of the five leaves the
 detector 40 mV under its 1.35 V ceiling. The codes of the five samples:
 
 .. list-table::
@@ -210,7 +211,7 @@ detector 40 mV under its 1.35 V ceiling. The codes of the five samples:
    * - Code of 1.6 fC
      - 71
      - 87
-     - 6.3
+     - 6.2
    * - Code of 80 fC
      - 932
      - 945
@@ -218,7 +219,7 @@ detector 40 mV under its 1.35 V ceiling. The codes of the five samples:
    * - Step from no pulse to 1.6 fC (``small_step_codes``)
      - 15
      - 16
-     - 0.45
+     - 0.55
 
 Both charges are in order in every sample (row ``function_typical``, 2 of 2).
 
