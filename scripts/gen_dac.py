@@ -7,7 +7,7 @@ from pathlib import Path
 from dac_plan import BITS, UNIT_UM, dummies, placement, units_per_line
 
 
-# MSB plate driver, sized so that every upper plate settles the hold node to 0.05 mV within 45 ns at every
+# MSB plate driver, sized so that every upper plate settles the hold node to about 0.05 mV within 45 ns at every
 # corner (dac_settle bench); each lower bit halves the width, down to the kit's minimum.
 MSB_NMOS_W = 6.0
 MSB_PMOS_W = 46.0
@@ -49,7 +49,7 @@ def width(msb, bit):
 def driver_reason(device, msb, bit):
     if width(msb, bit) == MIN_W:
         return f"{device}, the kit's least width; its bit's load settles well inside a step"
-    return f"{device}, the MSB's width over 2^{BITS - 1 - bit} for its bit's load" if bit < BITS - 1 else f"{device}, sized so that the hold node settles to 0.05 mV in 45 ns at every corner (dac_settle bench)"
+    return f"{device}, the MSB's width over 2^{BITS - 1 - bit} for its bit's load" if bit < BITS - 1 else f"{device}, sized so that the hold node settles to about 0.05 mV in 45 ns at every corner (dac_settle bench)"
 
 
 def switches_netlist():

@@ -31,7 +31,7 @@ device's terminal voltages at every instant and the cancellation holds even wher
 
 ## Results
 
-Every figure below comes from the CI run of commit 5959ef8 (`.ci/run` on a clean clone, which runs `make test`:
+Every figure below comes from the CI run of commit f143a40 (`.ci/run` on a clean clone, which runs `make test`:
 `signoff run` on `signoff/sar_dac.toml`, `signoff/sopulse_crossings.toml` and `signoff/sopulse.toml`). Each
 block is simulated from its SPICE file, with junction areas and estimated wire loads, except the DAC array, which
 every bench simulates as its extraction from the drawn layout (capacitance only). No figure comes from a model.
@@ -49,7 +49,7 @@ line gives to 80 fC, and the baseline error in percent of the pulse's own peak.
 | ENC, stretch (`noise`) | 300 e- | 262 e- | ss_hot | met |
 | supply current, one event in 100 us (`power`) | 0.72 mA | 0.601 mA | tt | met, analog blocks only (T3: at most 0.68 mA until the logic's share is added) |
 | CSA phase margin (`stability`) | 45 deg | 54 deg | ff_hot | met |
-| shaper stage 1 phase margin (`stability`) | 45 deg | 84 deg | ss_cold | met |
+| shaper stage 1 phase margin (`stability`) | 45 deg | 84.0 deg | ss_cold | met |
 | shaper stage 2 phase margin (`stability`) | 45 deg | 85 deg | ff_hot | met |
 | peak detector phase margin (`stability`) | 60 deg | 69 deg | ff_hot | met |
 | bias start-up after VDD reaches 90% (`startup`) | 10 us | 0 us | every corner | met |
@@ -58,13 +58,13 @@ line gives to 80 fC, and the baseline error in percent of the pulse's own peak.
 | 8 fC after an ignored 80 fC trigger (`sequence`) | 2 LSB | 0 LSB | every corner | met |
 | extra conversions from a long or late trigger (`sequence`) | 0 | 0 | every corner | met |
 | hold node against RAMP at the end of the wait (`test_paths`) | 0.28 mV | 0.0006 mV | ss_cold | met |
-| INJ step against the sensor at equal charge (`test_paths`) | 2 LSB | 0.49 LSB | ss_cold | met |
-| 1.6 fC injected after a ramp conversion at 1.30 V (`test_paths`) | 2 LSB | 0.42 LSB | ff_hot | met |
+| INJ step against the sensor at equal charge (`test_paths`) | 2 LSB | 0.39 LSB | ss_hot | met |
+| 1.6 fC injected after a ramp conversion at 1.30 V (`test_paths`) | 2 LSB | 0.49 LSB | ff_hot | met |
 | 1.6 fC from the sensor 18 us after INJ returns to rest at 10 mV/us (`test_paths`, R11, T4) | 2 LSB | 0 LSB | every corner | met |
 | hold node leakage, EN low, bleed off, 0.3 to 1.35 V (`hold_leakage`, R12) | 0.9 nA | 0.111 nA | ff_hot | met |
 | comparator noise referred to the preamp input (`comparator_noise`, R12) | 0.23 mV rms | 0.144 mV rms | ff_hot | met |
 | ramp gate, hold node against RAMP from 0.30 to 1.35 V (`ramp_gate`) | 0.28 mV | 0.022 mV | ss_cold | met |
-| DAC plates, hold node 45 ns after a switch (`dac_settle`) | 0.28 mV | 0.05 mV | ss_hot | met |
+| DAC plates, hold node 45 ns after a switch (`dac_settle`) | 0.28 mV | 0.051 mV | ss_hot | met |
 | INL over eight mismatch samples, 80, 1.6, 48, 24, 32 fC (`linearity`) | 0.5% FS | 0.23% FS | tt | met |
 | 1.6 fC code, mean less 3 sigma of 16 mismatch samples (`offsets`) | at least 40 | 60.2 | ff_hot | met |
 | 80 fC code, mean plus 3 sigma of 16 mismatch samples (`offsets`) | at most 985 | 954.6 | ff_hot | met |
@@ -75,8 +75,8 @@ line gives to 80 fC, and the baseline error in percent of the pulse's own peak.
 `signoff/sopulse_crossings.toml` runs the front end's rows at the four crossings of `benches/crossing_corners.toml`
 (1.7 V at ff 85 C with fast and with slow passives, ss -40 C with fast passives, and 1.9 V at ff -40 C with slow
 passives), where the locked corners leave the ranges out. In the same CI run: shaper peaks of six charges after an
-endpoint fit (`front_end`) at most 0.25% FS, worst 0.138% at ff_hot_1v7; baseline 0.175% FS at ff_hot_1v7_slow_rc;
-phase margins of at least 55.8, 78.4, 84.4 and 67.9 deg (CSA, shaper stages, detector); ramp gate 0.022 mV and DAC
+endpoint fit (`front_end`) at most 0.25% FS, worst 0.135% at ff_hot_1v7; baseline 0.175% FS at ff_hot_1v7_slow_rc;
+phase margins of at least 55.8, 78.3, 84.6 and 67.9 deg (CSA, shaper stages, detector); ramp gate 0.022 mV and DAC
 plates 0.049 mV. `make crossings` runs every bench there, with two mismatch runs; `doc/corners.rst` keeps those
 figures and the failures they found.
 
@@ -84,7 +84,7 @@ At tt without mismatch the channel bench converts 80, 1.6, 64, 8, 56, 16, 48, 24
 87, 678, 147, 602, 222, 526, 298, 449 and 373. The convert bench's five mismatch samples at tt give 65 to 81 for a
 trigger with no pulse, 80 to 95 for 1.6 fC and 826 to 835 for 80 fC, so the 1.6 fC pulse stands 14 or 15 codes
 above the pedestal in every sample. Over the 16 samples of the offsets bench at ff_hot the 1.6 fC code has a mean
-of 80.0 and a sigma of 6.6 codes, and the 80 fC code a mean of 935.5 and a sigma of 6.4 codes.
+of 80.1 and a sigma of 6.6 codes, and the 80 fC code a mean of 935.4 and a sigma of 6.4 codes.
 
 Two planted faults, each a patch that `signoff` applies to a copy, are caught in the same run:
 `tests/faults/pz_copy_on_vcm_fe.patch` (the pole-zero copy's gate bias on VCM_FE) by the baseline row, 1.4 to
@@ -95,23 +95,23 @@ plate on the neighbouring bit line in the layout script) by the array's `unit_ra
 ### Bench times
 
 Measured in the same CI run, one ngspice thread per run, on 8 cores: the time of each run from its deck to its last
-file. `.ci/run` took 15.7 minutes from start to end, of which `signoff run` on `sopulse.toml` took 12.8 minutes. The
-runs add up to about 110 core-minutes.
+file. `.ci/run` took 14.2 minutes from start to end, of which `signoff run` on `sopulse.toml` took 11.9 minutes. The
+runs add up to about 103 core-minutes.
 
 | bench | runs | longest run | sum of runs |
 |---|---|---|---|
-| channel | 4 corners | 5.5 min | 20.9 min |
-| test_paths | 4 corners | 4.7 min | 18.4 min |
-| linearity | 8 mismatch samples at tt | 2.3 min | 17.4 min |
-| offsets | 16 mismatch samples at ff_hot | 0.6 min | 9.4 min |
-| sequence | 4 corners | 2.2 min | 8.6 min |
-| convert | 5 mismatch samples at tt | 1.6 min | 7.3 min |
-| shapes | 4 corners | 1.6 min | 6.3 min |
-| stability | 4 corners | 2.6 min | 6.1 min |
-| power | tt | 4.0 min | 4.0 min |
-| ramp_gate, dac_settle | 4 corners each | 0.3 min | 2.0 min |
+| linearity | 8 mismatch samples at tt | 2.6 min | 18.1 min |
+| channel | 4 corners | 4.5 min | 17.9 min |
+| test_paths | 4 corners | 4.4 min | 16.9 min |
+| offsets | 16 mismatch samples at ff_hot | 0.8 min | 10.4 min |
+| sequence | 4 corners | 2.1 min | 8.0 min |
+| convert | 5 mismatch samples at tt | 1.4 min | 6.8 min |
+| shapes | 4 corners | 1.4 min | 5.4 min |
+| stability | 4 corners | 1.6 min | 4.4 min |
+| power | tt | 3.6 min | 3.6 min |
+| ramp_gate, dac_settle | 4 corners each | 0.2 min | 1.9 min |
 | baseline, noise, startup, hold_leakage, comparator_noise, dac_weights | 4 corners each | under 0.1 min | 1.0 min |
-| `sopulse_crossings`: stability, dac_settle, ramp_gate, front_end, baseline | 4 crossings each | 2.4 min | 7.1 min |
+| `sopulse_crossings`: stability, dac_settle, ramp_gate, front_end, baseline | 4 crossings each | 1.8 min | 7.4 min |
 | `sar_dac`: DRC, LVS, extraction, dac_units, fault | | 6 s (DRC) | under 0.5 min |
 | logic | once, in Icarus | under 1 s | |
 
@@ -162,12 +162,12 @@ extracted netlist).
 |---|---|
 | DRC in the kit's KLayout deck and in Magic (`signoff run signoff/sar_dac.toml`) | no violation |
 | LVS (same run) | 1,156 devices and 13 ports match |
-| extraction of capacitance (same run) | 1.5 s, 7,858 fF of wiring, one MIM device of 2 x 2 um per unit and per dummy |
+| extraction of capacitance (same run) | 1.7 s, 7,858 fF of wiring, one MIM device of 2 x 2 um per unit and per dummy |
 | largest error of a line against 2^k BD units (`dac_units`, four corners) | 0.054 to 0.077 LSB, worst at ff_hot, against 0.25 LSB |
 | largest error of a line against its binary weight (`dac_weights`, four corners) | 0.029 to 0.042%, worst at ff_hot, against 0.05% |
 
-Every whole-channel bench simulates the extracted array. In the CI run above the channel bench took 5.5 minutes
-at its longest corner, and the extraction 1.5 s (the `pex` check of `signoff run signoff/sar_dac.toml`). When the
+Every whole-channel bench simulates the extracted array. In the CI run above the channel bench took 4.5 minutes
+at its longest corner, and the extraction 1.7 s (the `pex` check of `signoff run signoff/sar_dac.toml`). When the
 array was first drawn, the channel bench at tt took 10.2 minutes with the extraction against 8.5 minutes with the
 array's schematic, run one after the other on a shared machine, on the circuit of that time.
 
