@@ -8,6 +8,8 @@
 .include $ROOT/cells/shaper.spice
 .include $ROOT/cells/peak_detector.spice
 .include $ROOT/cells/sar_dac.spice
+.include $ROOT/cells/dac_switches.spice
+.include $ROOT/cells/ctrl_buffer.spice
 
 * Supplies and reference
 VDD VDD_SRC 0 {vdd}
@@ -32,15 +34,22 @@ RINJ INJ_SRC INJ 50
 Xcsa IN INJ CSA_OUT VCM_FE VG_F IB_CSA VDD VSS csa
 Xshaper CSA_OUT SHAPER_OUT VCM_FE VREF2 VG_F IB_OTA1 IB_OTA2 VDD VSS shaper
 
-* Detector tracking with the bleed on, DAC in its sampling state
+* Detector tracking with the bleed on, DAC plates in their sampling state (MSB at VSS, the others at VREF)
+* through their drivers; every control through a control buffer
 VEN EN_SRC 0 {vdd}
-REN EN_SRC EN 50
+XbufEnable EN_SRC EN VDD VSS ctrl_buffer
 VBLEED BLEED_SRC 0 {vdd}
-RBLEED BLEED_SRC BLEED 50
+XbufBleed BLEED_SRC BLEED VDD VSS ctrl_buffer
 VRST RST_SRC 0 0
-RRST RST_SRC RST 50
+XbufReset RST_SRC RST VDD VSS ctrl_buffer
 Xpd SHAPER_OUT HOLD EN BLEED RST IB_PD VDD VSS peak_detector
-Xdac HOLD VSS VREF VREF VREF VREF VREF VREF VREF VREF VREF VSS VSS sar_dac
+XbufPlates EN_SRC D_HIGH VDD VSS ctrl_buffer
+XbufMsb RST_SRC D_LOW VDD VSS ctrl_buffer
+XbufRamp RST_SRC RAMP_SEL VDD VSS ctrl_buffer
+VRAMP RAMP_SRC 0 0
+RRAMP RAMP_SRC RAMP 50
+Xswitches D_LOW D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH RAMP_SEL HOLD B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 RAMP VREF VDD VSS dac_switches
+Xdac HOLD B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 VSS VSS sar_dac
 
 * Wire estimates
 CW_CSA_OUT CSA_OUT VSS 20f

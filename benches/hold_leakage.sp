@@ -36,8 +36,8 @@ Xpd IN HOLD CTRL CTRL CTRL IB_PD VDD VSS peak_detector
 VRAMP RAMP 0 0
 VPLATES PLATES_SRC 0 {vdd}
 XbufPlates PLATES_SRC D_HIGH VDD VSS ctrl_buffer
-XbufLsb CTRL_SRC D_LOW VDD VSS ctrl_buffer
-Xswitches D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH D_LOW CTRL HOLD B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 RAMP VREF VDD VSS dac_switches
+XbufMsb CTRL_SRC D_LOW VDD VSS ctrl_buffer
+Xswitches D_LOW D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH CTRL HOLD B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 RAMP VREF VDD VSS dac_switches
 
 * Preamp input
 Xpreamp HOLD VCMP PRE_P PRE_N IB_PRE VDD VSS preamp

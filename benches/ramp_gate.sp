@@ -38,8 +38,8 @@ VRAMP RAMP_SRC 0 0.8
 RRAMP RAMP_SRC RAMP 50
 VPLATES PLATES_SRC 0 {vdd}
 XbufPlates PLATES_SRC D_HIGH VDD VSS ctrl_buffer
-XbufLsb RST_SRC D_LOW VDD VSS ctrl_buffer
-Xswitches D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH D_LOW RAMP_SEL HOLD B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 RAMP VREF VDD VSS dac_switches
+XbufMsb RST_SRC D_LOW VDD VSS ctrl_buffer
+Xswitches D_LOW D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH RAMP_SEL HOLD B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 RAMP VREF VDD VSS dac_switches
 Xdac HOLD B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 VSS VSS sar_dac
 Xpreamp HOLD VCMP PRE_P PRE_N IB_PRE VDD VSS preamp
 CHOLD_WIRE HOLD VSS 60f

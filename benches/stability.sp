@@ -9,6 +9,8 @@ Sopulse stability bench: loop gains of the CSA, both shaper stages and the peak 
 .include $ROOT/cells/peak_detector.spice
 .include $ROOT/cells/sar_dac.spice
 .include $ROOT/cells/preamp.spice
+.include $ROOT/cells/dac_switches.spice
+.include $ROOT/cells/ctrl_buffer.spice
 
 * Shaper stages in the whole front end
 * Middlebrook double injection at each OTA's inverting input: a 0 V source in series and a 0 A
@@ -47,15 +49,22 @@ XCFILT SHAPER_OUT VSS sky130_fd_pr__cap_mim_m3_1 w=80 l=80
 CW_OUT1 OUT1 VSS 30f
 CW_OUT2 OUT2 VSS 10f
 
-* Detector tracking with the bleed on, DAC in its sampling state
+* Detector tracking with the bleed on, DAC plates in their sampling state (MSB at VSS, the others at VREF)
+* through their drivers; every control through a control buffer
 VEN EN_SRC 0 {vdd}
-REN EN_SRC EN 50
+XbufEnable EN_SRC EN VDD VSS ctrl_buffer
 VBLEED BLEED_SRC 0 {vdd}
-RBLEED BLEED_SRC BLEED 50
+XbufBleed BLEED_SRC BLEED VDD VSS ctrl_buffer
 VRST RST_SRC 0 0
-RRST RST_SRC RST 50
+XbufReset RST_SRC RST VDD VSS ctrl_buffer
 Xpd SHAPER_OUT HOLD EN BLEED RST IB_PD VDD VSS peak_detector
-Xdac HOLD VSS VREF VREF VREF VREF VREF VREF VREF VREF VREF VSS VSS sar_dac
+XbufPlates EN_SRC D_HIGH VDD VSS ctrl_buffer
+XbufMsb RST_SRC D_LOW VDD VSS ctrl_buffer
+XbufRamp RST_SRC RAMP_SEL VDD VSS ctrl_buffer
+VRAMP RAMP_SRC 0 0
+RRAMP RAMP_SRC RAMP 50
+Xswitches D_LOW D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH RAMP_SEL HOLD B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 RAMP VREF VDD VSS dac_switches
+Xdac HOLD B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 VSS VSS sar_dac
 
 * Wire estimates
 CW_CSA_OUT CSA_OUT VSS 20f
@@ -149,17 +158,25 @@ Xp_CFILT p_IN 0 sky130_fd_pr__cap_mim_m3_1 w=80 l=80
 Cp_OUT2_WIRE p_OUT2 0 10f
 Cp_IN_WIRE p_IN 0 30f
 
-* tracking with the bleed on
-Vp_EN p_EN 0 {vdd}
-Vp_BLEED p_BLEED 0 {vdd}
-Vp_RST p_RST 0 0
+* tracking with the bleed on, every control through a control buffer
+Vp_EN p_EN_SRC 0 {vdd}
+Xp_BUF_EN p_EN_SRC p_EN p_VDD 0 ctrl_buffer
+Xp_BUF_BLEED p_EN_SRC p_BLEED p_VDD 0 ctrl_buffer
+Vp_RST p_RST_SRC 0 0
+Xp_BUF_RST p_RST_SRC p_RST p_VDD 0 ctrl_buffer
 
 * Middlebrook voltage injection between the detector's HOLD pin and the rest of the hold node; the 0 V source keeps the DC point
 Xp_PD p_IN p_PIN p_EN p_BLEED p_RST p_IBPD p_VDD 0 peak_detector
 Vp_INJ p_HOLD p_PIN DC 0 AC 1
 
-* hold node load at the DAC's idle levels
-Xp_DAC p_HOLD 0 p_VREF p_VREF p_VREF p_VREF p_VREF p_VREF p_VREF p_VREF p_VREF p_VREF 0 sar_dac
+* hold node load: the DAC with its plates in their sampling state through their drivers, ramp gate off
+Xp_BUF_HIGH p_EN_SRC p_D_HIGH p_VDD 0 ctrl_buffer
+Xp_BUF_LOW p_RST_SRC p_D_LOW p_VDD 0 ctrl_buffer
+Xp_BUF_RAMP p_RST_SRC p_RAMP_SEL p_VDD 0 ctrl_buffer
+Vp_RAMP p_RAMP_SRC 0 0
+Rp_RAMP p_RAMP_SRC p_RAMP 50
+Xp_SW p_D_LOW p_D_HIGH p_D_HIGH p_D_HIGH p_D_HIGH p_D_HIGH p_D_HIGH p_D_HIGH p_D_HIGH p_D_HIGH p_RAMP_SEL p_HOLD p_B9 p_B8 p_B7 p_B6 p_B5 p_B4 p_B3 p_B2 p_B1 p_B0 p_RAMP p_VREF p_VDD 0 dac_switches
+Xp_DAC p_HOLD p_B9 p_B8 p_B7 p_B6 p_B5 p_B4 p_B3 p_B2 p_B1 p_B0 0 0 sar_dac
 Xp_PRE p_HOLD p_VCMP p_PRE_P p_PRE_N p_IBPRE p_VDD 0 preamp
 Cp_HOLD_WIRE p_HOLD 0 60f
 Cp_PRE_P p_PRE_P 0 10f
