@@ -49,8 +49,8 @@ Each block's shortest bench and the channel
 
 Run: ``make crossings``, first step (``signoff sim benches/crossings.toml startup stability noise baseline
 hold_leakage comparator_noise dac_weights channel --corner`` with the four corners, ``--samples 0``), on the
-circuit of commit 6dc94ea, which is the circuit CI signs off; the whole target, with its two mismatch runs, took
-10.3 minutes with 8 jobs on 8 cores. Every row of the specification and of the project that these benches carry
+circuit and benches of commit eec86f2, which CI signs off; the whole target, with its two mismatch runs, took
+12.8 minutes with 8 jobs on 8 cores. Every row of the specification and of the project that these benches carry
 is met at all four crossings.
 
 .. list-table::
@@ -89,19 +89,19 @@ is met at all four crossings.
      - 96.2
    * - ``stability.pd_pm_deg`` (min 60)
      - deg
-     - 69.7
-     - 75.2
-     - 67.9
-     - 73.2
+     - 71.4
+     - 76.6
+     - 69.6
+     - 74.2
    * - ``noise.enc_e`` (max 500, stretch 300)
      - e- rms
      - 251.7
      - 273.2
-     - 206.3
+     - 206.4
      - 234.3
    * - ``baseline.error_pct_fs`` (max 0.5)
      - % FS
-     - 0.028
+     - 0.027
      - 0.175
      - 0.017
      - 0.083

@@ -284,6 +284,16 @@ DAC plates too slow at the slow corners
    low-Vt PMOS of L = 0.35 um, 46 um wide for the MSB, and the pull-downs start from 6 um, which leaves
    0.05 mV at worst over the corners. Ramp conversions at ss_cold now rise by 885 codes/V from 0.9 to 1.32 V.
 
+Block benches with the plates in the wrong state
+   The ``ramp_gate`` and ``hold_leakage`` benches tied the plate drivers' inputs straight to the rails with
+   B9 to B1 high and B0 low, while ``sar_ctrl`` leaves B9 low and the other plates high between conversions;
+   the front-end and stability benches tied the plates to VREF and VSS with no drivers, and drove the
+   detector's controls from ideal sources through 50 ohm. All of them now drive the plates through
+   ``dac_switches`` in the sampling state and every control through a control buffer. The ramp gate's figure
+   moved from 0.0217 to 0.0216 mV at ss_cold and the hold leakage stayed at 0.111 nA at ff_hot; the detector's
+   phase margin at ff_hot rose from 68.5 to 70.3 deg with the drivers' resistance in the plates (block benches at
+   one corner each, commit eec86f2).
+
 Full-scale code over the offset budget at ff_hot
    With VCMP one ladder unit above VCM_FE, 16 mismatch samples of the offsets bench at ff_hot put the 80 fC
    code at 953 on average with a sigma of 11.5 codes, so mean plus 3 sigma came to 988, over code 985. The
