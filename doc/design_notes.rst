@@ -302,7 +302,7 @@ Full-scale code over the offset budget at ff_hot
    above VCM_FE, 20 mV higher, which moves every code down by about 18. The same 16 samples then give 53 for
    1.6 fC (at least 40) and 970 for 80 fC (at most 985), so the two ends have about equal margin.
    The CSA's third cut, the OTAs' output sources and the plate drivers came after this run; with them the CI
-   run of commit f143a40 gives 60.2 and 954.6 from the same 16 seeds, with sigmas of 6.6 and 6.4 codes.
+   run of commit 1453b1b gives 60.2 and 954.6 from the same 16 seeds, with sigmas of 6.6 and 6.4 codes.
 
 Ramp gate too weak at ss_cold
    With a 2/0.5 um NMOS and a 4/0.5 um PMOS, the ramp gate left the hold node 0.91 mV short of RAMP at 0.85 V

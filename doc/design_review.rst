@@ -144,14 +144,14 @@ where a case says it was measured; the figures in the other columns name their r
      - Taking tau = 0.43 us from the 0.86 us peaking at tt gave a 0.5 to 0.6% tail at 6 us at ss_hot.
      - Rejected
      - No change. A fit of the 64 fC pulse at tt gives tau = 0.384 us and a 75 ns delay from the CSA's rise and
-       the OTAs' bandwidth, and the baseline bench gives 0.117% FS at ss_hot (CI run of commit f143a40).
+       the OTAs' bandwidth, and the baseline bench gives 0.117% FS at ss_hot (CI run of commit 1453b1b).
      - ``baseline`` row at every corner.
    * - T3
      - The analog blocks drew 0.486 mA at tt, and the logic, which runs in Icarus and draws nothing from VDD in
        the power bench, may add up to 0.04 mA, so the supply row could pass while the chip is over.
      - Serious
      - The analog figure stays at or under 0.68 mA until the power bench counts the logic's share.
-     - ``power`` bench at tt: 0.601 mA with the OTAs' 50 uA output sources (CI run of commit f143a40). The
+     - ``power`` bench at tt: 0.601 mA with the OTAs' 50 uA output sources (CI run of commit 1453b1b). The
        logic's share is an open item (``logic-supply-share``).
    * - T4
      - Returning INJ to rest at 10 mV/us drives 1 nA into IN against the leakage, so V_BL falls by about 16 mV

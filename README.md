@@ -31,7 +31,7 @@ device's terminal voltages at every instant and the cancellation holds even wher
 
 ## Results
 
-Every figure below comes from the CI run of commit f143a40 (`.ci/run` on a clean clone, which runs `make test`:
+Every figure below comes from the CI run of commit 1453b1b (`.ci/run` on a clean clone, which runs `make test`:
 `signoff run` on `signoff/sar_dac.toml`, `signoff/sopulse_crossings.toml` and `signoff/sopulse.toml`). Each
 block is simulated from its SPICE file, with junction areas and estimated wire loads, except the DAC array, which
 every bench simulates as its extraction from the drawn layout (capacitance only). No figure comes from a model.
@@ -51,7 +51,7 @@ line gives to 80 fC, and the baseline error in percent of the pulse's own peak.
 | CSA phase margin (`stability`) | 45 deg | 54 deg | ff_hot | met |
 | shaper stage 1 phase margin (`stability`) | 45 deg | 84.0 deg | ss_cold | met |
 | shaper stage 2 phase margin (`stability`) | 45 deg | 85 deg | ff_hot | met |
-| peak detector phase margin (`stability`) | 60 deg | 69 deg | ff_hot | met |
+| peak detector phase margin (`stability`) | 60 deg | 70 deg | ff_hot | met |
 | bias start-up after VDD reaches 90% (`startup`) | 10 us | 0 us | every corner | met |
 | SAR control bench failures, unknown outputs after reset (`logic`) | 0, 0 | 0, 0 | Icarus | met |
 | DAC bit weights against binary, extracted array (`dac_weights`) | 0.05% | 0.042% | ff_hot | met |
@@ -75,8 +75,8 @@ line gives to 80 fC, and the baseline error in percent of the pulse's own peak.
 `signoff/sopulse_crossings.toml` runs the front end's rows at the four crossings of `benches/crossing_corners.toml`
 (1.7 V at ff 85 C with fast and with slow passives, ss -40 C with fast passives, and 1.9 V at ff -40 C with slow
 passives), where the locked corners leave the ranges out. In the same CI run: shaper peaks of six charges after an
-endpoint fit (`front_end`) at most 0.25% FS, worst 0.135% at ff_hot_1v7; baseline 0.175% FS at ff_hot_1v7_slow_rc;
-phase margins of at least 55.8, 78.3, 84.6 and 67.9 deg (CSA, shaper stages, detector); ramp gate 0.022 mV and DAC
+endpoint fit (`front_end`) at most 0.25% FS, worst 0.137% at ff_hot_1v7; baseline 0.175% FS at ff_hot_1v7_slow_rc;
+phase margins of at least 55.8, 78.3, 84.6 and 69.6 deg (CSA, shaper stages, detector); ramp gate 0.021 mV and DAC
 plates 0.049 mV. `make crossings` runs every bench there, with two mismatch runs; `doc/corners.rst` keeps those
 figures and the failures they found.
 
@@ -95,24 +95,24 @@ plate on the neighbouring bit line in the layout script) by the array's `unit_ra
 ### Bench times
 
 Measured in the same CI run, one ngspice thread per run, on 8 cores: the time of each run from its deck to its last
-file. `.ci/run` took 14.2 minutes from start to end, of which `signoff run` on `sopulse.toml` took 11.9 minutes. The
-runs add up to about 103 core-minutes.
+file. `.ci/run` took 19.5 minutes from start to end, of which `signoff run` on `sopulse.toml` took 15.5 minutes. The
+runs add up to about 133 core-minutes.
 
 | bench | runs | longest run | sum of runs |
 |---|---|---|---|
-| linearity | 8 mismatch samples at tt | 2.6 min | 18.1 min |
-| channel | 4 corners | 4.5 min | 17.9 min |
-| test_paths | 4 corners | 4.4 min | 16.9 min |
-| offsets | 16 mismatch samples at ff_hot | 0.8 min | 10.4 min |
-| sequence | 4 corners | 2.1 min | 8.0 min |
-| convert | 5 mismatch samples at tt | 1.4 min | 6.8 min |
-| shapes | 4 corners | 1.4 min | 5.4 min |
-| stability | 4 corners | 1.6 min | 4.4 min |
-| power | tt | 3.6 min | 3.6 min |
-| ramp_gate, dac_settle | 4 corners each | 0.2 min | 1.9 min |
-| baseline, noise, startup, hold_leakage, comparator_noise, dac_weights | 4 corners each | under 0.1 min | 1.0 min |
-| `sopulse_crossings`: stability, dac_settle, ramp_gate, front_end, baseline | 4 crossings each | 1.8 min | 7.4 min |
-| `sar_dac`: DRC, LVS, extraction, dac_units, fault | | 6 s (DRC) | under 0.5 min |
+| linearity | 8 mismatch samples at tt | 3.2 min | 22.5 min |
+| test_paths | 4 corners | 5.8 min | 22.3 min |
+| channel | 4 corners | 5.8 min | 22.0 min |
+| offsets | 16 mismatch samples at ff_hot | 0.9 min | 13.0 min |
+| stability | 4 corners | 4.4 min | 11.0 min |
+| sequence | 4 corners | 2.6 min | 10.0 min |
+| convert | 5 mismatch samples at tt | 1.7 min | 7.7 min |
+| shapes | 4 corners | 1.8 min | 6.6 min |
+| power | tt | 4.2 min | 4.2 min |
+| ramp_gate, dac_settle | 4 corners each | 0.4 min | 2.6 min |
+| baseline, noise, startup, hold_leakage, comparator_noise, dac_weights | 4 corners each | 0.1 min | 1.3 min |
+| `sopulse_crossings`: stability, dac_settle, ramp_gate, front_end, baseline | 4 crossings each | 3.5 min | 9.8 min |
+| `sar_dac`: DRC, LVS, extraction, dac_units, fault | | 7 s (DRC) | under 0.5 min |
 | logic | once, in Icarus | under 1 s | |
 
 ## Running
@@ -166,7 +166,7 @@ extracted netlist).
 | largest error of a line against 2^k BD units (`dac_units`, four corners) | 0.054 to 0.077 LSB, worst at ff_hot, against 0.25 LSB |
 | largest error of a line against its binary weight (`dac_weights`, four corners) | 0.029 to 0.042%, worst at ff_hot, against 0.05% |
 
-Every whole-channel bench simulates the extracted array. In the CI run above the channel bench took 4.5 minutes
+Every whole-channel bench simulates the extracted array. In the CI run above the channel bench took 5.8 minutes
 at its longest corner, and the extraction 1.7 s (the `pex` check of `signoff run signoff/sar_dac.toml`). When the
 array was first drawn, the channel bench at tt took 10.2 minutes with the extraction against 8.5 minutes with the
 array's schematic, run one after the other on a shared machine, on the circuit of that time.
