@@ -1,5 +1,6 @@
 Sopulse baseline bench: CSA, shaper and peak detector load, 80 fC
 .include $ROOT/benches/frontend.spice
+.include $ROOT/benches/detector_tracking.spice
 
 * 80 fC as a 10 ns triangle at 20 us
 IPULSE SENSOR VSS PWL(0 0 20u 0 20.005u 16u 20.01u 0)

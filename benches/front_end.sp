@@ -1,5 +1,6 @@
 Sopulse front-end linearity: shaper peaks of six charges, with the detector as load
 .include $ROOT/benches/frontend.spice
+.include $ROOT/benches/detector_tracking.spice
 
 * 80, 1.6, 64, 8, 48 and 24 fC as 10 ns triangles, 12 us apart
 IPULSE SENSOR VSS PWL(0 0

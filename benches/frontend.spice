@@ -34,18 +34,17 @@ RINJ INJ_SRC INJ 50
 Xcsa IN INJ CSA_OUT VCM_FE VG_F IB_CSA VDD VSS csa
 Xshaper CSA_OUT SHAPER_OUT VCM_FE VREF2 VG_F IB_OTA1 IB_OTA2 VDD VSS shaper
 
-* Detector tracking with the bleed on, DAC plates in their sampling state (MSB at VSS, the others at VREF)
-* through their drivers; every control through a control buffer
-VEN EN_SRC 0 {vdd}
+* Detector with its controls through control buffers; each bench drives EN_SRC, BLEED_SRC and RST_SRC.
+* DAC plates in their sampling state (MSB at VSS, the others at VREF) through their drivers
 XbufEnable EN_SRC EN VDD VSS ctrl_buffer
-VBLEED BLEED_SRC 0 {vdd}
 XbufBleed BLEED_SRC BLEED VDD VSS ctrl_buffer
-VRST RST_SRC 0 0
 XbufReset RST_SRC RST VDD VSS ctrl_buffer
 Xpd SHAPER_OUT HOLD EN BLEED RST IB_PD VDD VSS peak_detector
-XbufPlates EN_SRC D_HIGH VDD VSS ctrl_buffer
-XbufMsb RST_SRC D_LOW VDD VSS ctrl_buffer
-XbufRamp RST_SRC RAMP_SEL VDD VSS ctrl_buffer
+VPLATES PLATES_SRC 0 {vdd}
+VLOW LOW_SRC 0 0
+XbufPlates PLATES_SRC D_HIGH VDD VSS ctrl_buffer
+XbufMsb LOW_SRC D_LOW VDD VSS ctrl_buffer
+XbufRamp LOW_SRC RAMP_SEL VDD VSS ctrl_buffer
 VRAMP RAMP_SRC 0 0
 RRAMP RAMP_SRC RAMP 50
 Xswitches D_LOW D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH RAMP_SEL HOLD B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 RAMP VREF VDD VSS dac_switches

@@ -1,5 +1,6 @@
 Sopulse noise bench: CSA and shaper with the sensor's leakage shot noise
 .include $ROOT/benches/frontend.spice
+.include $ROOT/benches/detector_tracking.spice
 
 * 2 fC as a 10 ns triangle at 20 us for the gain
 IPULSE SENSOR VSS DC 0 AC 1 PWL(0 0 20u 0 20.005u 0.4u 20.01u 0)

@@ -14,11 +14,13 @@ VTRIG TRIG_SRC 0 PWL(0 0
 
 .control
 set num_threads=1
-save v(xchannel.xdut.hold)
+save v(xchannel.xdut.hold) v(xchannel.xdut.shaper_out)
 tran 2n 34u
 meas tran hold_fast_v max v(xchannel.xdut.hold) from=5u to=7u
 meas tran hold_slow_v max v(xchannel.xdut.hold) from=17u to=19u
 meas tran hold_square_v max v(xchannel.xdut.hold) from=29u to=31u
+* shaper pulses for the datasheet
+wrdata shaper_pulses.txt v(xchannel.xdut.shaper_out)
 eprint xchannel.valid_d xchannel.code9_d xchannel.code8_d xchannel.code7_d xchannel.code6_d xchannel.code5_d xchannel.code4_d xchannel.code3_d xchannel.code2_d xchannel.code1_d xchannel.code0_d > codes.txt
 .endc
 .end
