@@ -142,7 +142,7 @@ XCR2 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=72 l=72
 XCR3 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=72 l=72
 XCR4 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=72 l=72
 
-* VCM_FE filter, 3.7 Mohm and 62 pF
+* VCM_FE filter, 3.7 Mohm and 74 pF
 * The filter resistor carries the VG_F replica's current (under 0.3 nA), so its drop stays near 1 mV.
 XRF1 tap_cm fc1 VSS sky130_fd_pr__res_high_po w=0.35 l=200
 XRF2 fc1 fc2 VSS sky130_fd_pr__res_high_po w=0.35 l=200
@@ -169,6 +169,7 @@ XCF2 VCM_FE VSS sky130_fd_pr__cap_mim_m3_1 w=79 l=79
 XCF3 VCM_FE VSS sky130_fd_pr__cap_mim_m3_1 w=79 l=79
 XCF4 VCM_FE VSS sky130_fd_pr__cap_mim_m3_1 w=79 l=79
 XCF5 VCM_FE VSS sky130_fd_pr__cap_mim_m3_1 w=79 l=79
+XCF6 VCM_FE VSS sky130_fd_pr__cap_mim_m3_1 w=79 l=79
 
 * VREF2 filter, 3.7 Mohm and 50 pF
 * OTA 2 passes VREF2 to V_BL with its noise gain of 9 down to DC, so this pole sits near 1 kHz.
