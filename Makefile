@@ -10,7 +10,7 @@ CONFIG := signoff/sopulse.toml
 DAC_CONFIG := signoff/sar_dac.toml
 CROSSING_CONFIG := signoff/sopulse_crossings.toml
 
-.PHONY: all rtl gds layout-png cells test pytest signoff convert crossings pending clean
+.PHONY: all rtl gds layout-png cells test pytest signoff convert crossings pending tester-proc tester-sim tester-log clean
 
 all: rtl gds
 
@@ -71,6 +71,32 @@ crossings: all
 		--out build/crossings/convert_mismatch | tee build/crossings/convert_mismatch.txt
 	-$(SIGNOFF) sim $(CROSSINGS) channel --corner ss_cold_fast_rc --samples 4 -j $(JOBS) \
 		--out build/crossings/channel_mismatch | tee build/crossings/channel_mismatch.txt
+
+# Production test: tester-proc prints the figures of a tester log (LOG=path). tester-log writes one from the
+# tester_log bench at tt, not part of CI, with the ramp section from RAMP=path (one code a line, or another
+# log's ramp section). The bench runs once and is rerun only when its deck or the circuit changes.
+TESTER_CONFIG := benches/tester.toml
+TESTER_RUN := build/tester/run
+TESTER_FOLDER := $(TESTER_RUN)/spec/tester_log/tt
+TESTER_LOG := build/tester/tester.csv
+
+tester-proc:
+	@test -n "$(LOG)" || { echo "give the tester log: make tester-proc LOG=path" >&2; exit 2; }
+	$(PYTHON) -m sopulse.tester $(LOG)
+
+tester-sim: $(TESTER_FOLDER)/codes.txt
+
+# signoff sim exits non-zero while rows of the configuration are unbuilt, so the listing decides
+$(TESTER_FOLDER)/codes.txt: benches/tester_log.sp benches/harness.spice benches/host.spice $(wildcard cells/*.spice) \
+		build/rtl/sar_ctrl.vvp build/gds/sar_dac.gds
+	rm -rf $(TESTER_RUN)
+	mkdir -p $(TESTER_RUN)
+	-$(SIGNOFF) sim $(TESTER_CONFIG) tester_log --corner tt --samples 0 --out $(TESTER_RUN) | tee build/tester/sim.txt
+	test -f $@
+
+tester-log: $(TESTER_FOLDER)/codes.txt
+	@test -n "$(RAMP)" || { echo "give the ramp codes: make tester-log RAMP=path" >&2; exit 2; }
+	$(PYTHON) -m sopulse.tester_log $(TESTER_FOLDER) $(RAMP) $(TESTER_LOG)
 
 clean:
 	rm -rf build

@@ -1,0 +1,139 @@
+Production test
+===============
+
+Production test measures the channel through its two test pins. INJ drives a 0.1 pF injection capacitor (C_inj,
+nominal, untrimmed) at the CSA input, so a falling step of dV on INJ puts dV x 0.1 pF into the CSA as a sensor
+pulse would. RAMP reaches the hold node while TEST_RAMP is high and bypasses the front end, so a slow ramp there
+gives the converter's code density. The tester records the steps it applied and the codes it read in a tester
+log, and ``make tester-proc LOG=path`` (``sopulse/tester.py``) turns the log into the figures below.
+
+Sequence
+--------
+
+The tester holds INJ at its rest of 1.0 V, TEST_RAMP low and RAMP at VSS, and takes each injection step as
+follows:
+
+1. INJ falls by dV with a 50 ns edge, like the sensor's slowest pulse. A step of 0.8 V gives 80 fC (full scale).
+2. TRIG rises within 100 ns of the edge and stays high for at least two clock periods (200 ns at 10 MHz).
+3. The code is read at the VALID strobe. BUSY stays high until the hold reset is over, about 4.3 us after TRIG.
+4. Once BUSY is low, INJ climbs back to 1.0 V at 10 mV/us or slower. A fast return would inject the opposite
+   charge and drive the CSA to its floor.
+5. The tester waits 18 us after INJ is back at rest before the next step. The return drives 0.1 pF x 10 mV/us =
+   1 nA into IN, which moves V_BL by about 16 mV, and it recovers with R_f Cf = 3.5 us, so the wait is five time
+   constants. A step taken right after a return reads up to 11 LSB low.
+
+The steps should run from 2% to 100% of full scale (1.6 to 80 fC), with small steps after large ones and not in
+rising order, so that a slow recovery shows up as INL. Each return takes dV / (10 mV/us), 80 us after a
+full-scale step, and this dominates the test time.
+
+For the code density, TEST_RAMP is raised (its change runs the hold reset), RAMP sweeps linearly across the range
+slowly enough that every code is converted several times, and every conversion's code is logged in the order taken.
+
+Tester log
+----------
+
+A tester log is a CSV text file. Its sections declare their row counts and the log closes with an end line, so a
+log cut short is told from a whole one. A line that starts with ``#`` is a comment and can stand anywhere before
+the end line. Fields carry no quotes and spaces around a line are ignored.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Line
+     - Contents
+   * - ``sopulse tester log,1``
+     - Format line, always the first line.
+   * - ``injection,N``
+     - Number of injection steps that follow (at least two).
+   * - ``step,inj_step_v,code``
+     - Column line.
+   * - ``k,dV,code``
+     - One line per step, k from 1 to N in the order applied. dV is the INJ step in volts, negative for the
+       falling step that injects charge (-0.8 for 80 fC). The code is the one strobed for the step.
+   * - ``ramp,M``
+     - Number of ramp codes that follow (at least one).
+   * - ``code``
+     - Column line.
+   * - ``code``
+     - One ramp code per line, M lines, in the order taken.
+   * - ``end``
+     - End line. Only blank lines may follow.
+
+An example with two steps and four ramp codes::
+
+    sopulse tester log,1
+    injection,2
+    step,inj_step_v,code
+    1,-0.016000,87
+    2,-0.800000,829
+    ramp,4
+    code
+    411
+    412
+    412
+    413
+    end
+
+``sopulse.tester.write_log(path, steps, ramp_codes)`` writes a log from a list of (INJ step, code) pairs and the
+ramp codes.
+
+Figures
+-------
+
+The injection codes are fitted against charge, dV x 0.1 pF, by the line through the smallest and the largest
+charge. INL is the largest distance of a code from that line in percent of the code span the line gives to
+80 fC (as ``sopulse.measure.inl_pct_fs``). The code density takes the lowest and highest ramp codes as the ends
+of the ramp and leaves them out, because the ramp's ends cut them short. Every code between them should come
+equally often.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - ``steps``
+     - Injection steps in the log.
+   * - ``gain_codes_per_fc``
+     - Slope of the endpoint line, codes per fC at the nominal C_inj.
+   * - ``offset_codes``
+     - Code of the endpoint line at zero charge.
+   * - ``inl_pct_fs``
+     - INL after the endpoint fit, % FS.
+   * - ``ramp_codes``, ``ramp_first_code``, ``ramp_last_code``
+     - Ramp conversions, and the end codes they reached.
+   * - ``dnl_lsb``
+     - Worst \|DNL\| in LSB over the codes inside the ends, the count of each code over the mean count, less one.
+   * - ``missing_codes``, ``missing_code_list``
+     - Codes inside the ends that never came, their number and the codes themselves (``none`` if there are none).
+
+Refused logs
+------------
+
+A log that cannot give its figures is refused with a message naming the file and line, and no figure is printed.
+``make tester-proc`` then exits non-zero. The log itself is only ever read. The causes are a step that rises or
+does not move (it injects the wrong sign), a step larger than the 1.0 V rest, a code off scale (0 or 1023) in the
+injection section, a log that ends before its declared rows or its end line, and a garbled line (a field that is
+not a number, a missing or extra field, a step out of order, a code outside 0 to 1023, or text after the end
+line). Codes that fall with charge are refused as well, because they give no gain to refer INL to.
+
+Bench
+-----
+
+The ``tester_log`` bench (``benches/tester_log.sp``) takes the whole channel at tt through this sequence with
+steps of 8, 80, 1.6, 24 and 48 fC, the logic in Icarus through d_cosim. It runs in 216 us of simulated time and
+leaves out the last step's return, since nothing follows it. Its configuration ``benches/tester.toml`` takes every
+row of ``signoff/sopulse.toml``, and it is not part of CI.
+
+A ramp over every code is far too long for transistors, so the log's ramp section comes from outside the bench,
+normally from the converter model's codes for a linear sweep of the hold node. It is given as a file with one
+code per line (``#`` comments allowed) or as another tester log, whose ramp section is taken::
+
+    make tester-log RAMP=build/model/ramp_codes.txt
+    make tester-proc LOG=build/tester/tester.csv
+
+``make tester-log`` runs the bench if its listing is missing or older than the deck and the circuit (about ten
+minutes on one core), then ``python3 -m sopulse.tester_log`` writes ``build/tester/tester.csv`` from the INJ steps
+that the deck measured at the pin, the codes strobed at VALID and the ramp codes. Comment lines in the log name
+the sources of both sections.

@@ -1,0 +1,234 @@
+"""Production-test figures from a tester log; the log's layout and the sequence that fills it are in doc/tester.rst.
+
+Run as: python3 -m sopulse.tester LOG
+"""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+
+FORMAT_LINE = "sopulse tester log,1"
+STEP_HEADER = "step,inj_step_v,code"
+RAMP_HEADER = "code"
+END_LINE = "end"
+C_INJ_PF = 0.1
+INJ_REST_V = 1.0
+FULL_SCALE_FC = 80.0
+
+
+class LogError(measure.MeasurementError):
+    """A tester log that cannot be used, with the line at fault."""
+
+    def __init__(self, path, line, message):
+        self.path, self.line = path, line
+        super().__init__(f"{path}:{line}: {message}" if line else f"{path}: {message}")
+
+
+def charge_fc(step_v):
+    """Charge that a falling INJ step puts into the CSA input, at the nominal injection capacitor."""
+    return -step_v * C_INJ_PF * 1e3
+
+
+# Writing
+
+def format_log(steps, ramp_codes, notes=()):
+    """Text of a tester log from (INJ step in volts, code) pairs and the ramp's codes in the order taken."""
+    lines = [FORMAT_LINE, *(f"# {note}" for note in notes), f"injection,{len(steps)}", STEP_HEADER]
+    lines += [f"{index},{float(step):.6f},{int(code)}" for index, (step, code) in enumerate(steps, 1)]
+    ramp_codes = [int(code) for code in ramp_codes]
+    lines += [f"ramp,{len(ramp_codes)}", RAMP_HEADER, *map(str, ramp_codes), END_LINE]
+    return "\n".join(lines) + "\n"
+
+
+def write_log(path, steps, ramp_codes, notes=()):
+    Path(path).write_text(format_log(steps, ramp_codes, notes))
+
+
+# Reading
+
+def numbered_lines(path, text):
+    """Numbered lines without comments; a comment line starts with '#'."""
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if not stripped.startswith("#"):
+            yield number, stripped
+
+
+def _integer(path, number, word, what):
+    try:
+        return int(word)
+    except ValueError:
+        raise LogError(path, number, f"{what} '{word}' is not a whole number") from None
+
+
+def code_field(path, number, word):
+    code = _integer(path, number, word, "code")
+    if not 0 <= code < measure.CODES:
+        raise LogError(path, number, f"code {code} is outside 0 to {measure.CODES - 1}")
+    return code
+
+
+class _Reader:
+    def __init__(self, path, text):
+        self.path = path
+        self.lines = numbered_lines(path, text)
+        self.number = 0
+
+    def next(self, expecting):
+        for self.number, line in self.lines:
+            return line
+        where = max(self.number, 1)
+        raise LogError(self.path, where, f"the log ends here, before {expecting}, so it is not whole")
+
+    def count(self, section):
+        line = self.next(f"the {section} section")
+        name, _, value = line.partition(",")
+        if name != section:
+            raise LogError(self.path, self.number, f"expected '{section},COUNT', found '{line}'")
+        count = _integer(self.path, self.number, value, f"the {section} count")
+        if count < 1:
+            raise LogError(self.path, self.number, f"the {section} section declares {count} rows")
+        return count
+
+    def header(self, header):
+        line = self.next(f"the column line '{header}'")
+        if line != header:
+            raise LogError(self.path, self.number, f"expected the column line '{header}', found '{line}'")
+
+
+def _step(reader, index, count):
+    line = reader.next(f"injection step {index} of the {count} declared")
+    path, number = reader.path, reader.number
+    words = line.split(",")
+    if len(words) != 3:
+        raise LogError(path, number, f"an injection step needs 3 fields (step, INJ step, code), found '{line}'")
+    if _integer(path, number, words[0], "step number") != index:
+        raise LogError(path, number, f"step {words[0]} stands where step {index} belongs")
+    try:
+        step = float(words[1])
+    except ValueError:
+        raise LogError(path, number, f"INJ step '{words[1]}' is not a number") from None
+    if not math.isfinite(step):
+        raise LogError(path, number, f"INJ step '{words[1]}' is not finite")
+    if step >= 0:
+        raise LogError(path, number, f"INJ rises by {step:g} V, which injects charge of the wrong sign (a pulse is a falling step)")
+    if step < -INJ_REST_V:
+        raise LogError(path, number, f"INJ steps by {step:g} V, below VSS from its rest at {INJ_REST_V:g} V")
+    code = code_field(path, number, words[2])
+    if not measure.on_scale(code):
+        raise LogError(path, number, f"code {code} is off scale, so the step's charge was not measured")
+    return step, code, number
+
+
+def read_log(path, text=None):
+    """Injection steps [(INJ step in volts, code, line)] and ramp codes of a whole tester log."""
+    path = Path(path)
+    if text is None:
+        if not path.is_file():
+            raise LogError(path, None, "no such file")
+        text = path.read_text()
+    reader = _Reader(path, text)
+
+    line = reader.next("the format line")
+    if line != FORMAT_LINE:
+        raise LogError(path, reader.number, f"expected the format line '{FORMAT_LINE}', found '{line}'")
+
+    count = reader.count("injection")
+    reader.header(STEP_HEADER)
+    steps = [_step(reader, index, count) for index in range(1, count + 1)]
+
+    count = reader.count("ramp")
+    reader.header(RAMP_HEADER)
+    ramp = []
+    for index in range(1, count + 1):
+        line = reader.next(f"ramp code {index} of the {count} declared")
+        ramp.append(code_field(path, reader.number, line))
+
+    line = reader.next(f"the line '{END_LINE}'")
+    if line != END_LINE:
+        raise LogError(path, reader.number, f"expected '{END_LINE}' after {count} ramp codes, found '{line}'")
+    for number, line in reader.lines:
+        if line:
+            raise LogError(path, number, f"'{line}' follows the end line")
+    return steps, ramp
+
+
+# Figures
+
+def injection_figures(steps):
+    """Gain and offset from the endpoint line of the injection codes, and INL from that line."""
+    charges = [charge_fc(step) for step, *_ in steps]
+    codes = [code for _, code, *_ in steps]
+    gain, offset = measure.endpoint_fit(charges, codes)
+    return {
+        "steps": len(steps),
+        "gain_codes_per_fc": float(gain),
+        "offset_codes": float(offset),
+        "inl_pct_fs": measure.inl_pct_fs(charges, codes, FULL_SCALE_FC),
+    }
+
+
+def code_density(codes):
+    """Worst |DNL| in LSB over the codes inside the ramp's range, and the codes there that never came.
+
+    The ramp is taken to be linear, so every code inside its range should come equally often. The lowest and
+    highest codes seen are left out, because the ramp's ends cut them short.
+    """
+    codes = np.asarray(codes, dtype=int)
+    if codes.size == 0:
+        raise measure.MeasurementError("the ramp holds no codes")
+    first, last = int(codes.min()), int(codes.max())
+    if last - first < 2:
+        raise measure.MeasurementError(f"the ramp covers codes {first} to {last} only, so no code lies inside its ends")
+    counts = np.bincount(codes - first, minlength=last - first + 1)[1:-1]
+    mean = counts.mean()
+    if mean == 0:
+        raise measure.MeasurementError(f"no code between the ramp's end codes {first} and {last} came")
+    dnl = counts / mean - 1
+    return {
+        "ramp_codes": int(codes.size),
+        "ramp_first_code": first,
+        "ramp_last_code": last,
+        "dnl_lsb": float(np.max(np.abs(dnl))),
+        "missing_codes": int(np.count_nonzero(counts == 0)),
+        "missing_code_list": [first + 1 + int(index) for index in np.flatnonzero(counts == 0)],
+    }
+
+
+def figures(path):
+    steps, ramp = read_log(path)
+    try:
+        return injection_figures(steps) | code_density(ramp)
+    except measure.MeasurementError as error:
+        raise measure.MeasurementError(f"{path}: {error}") from None
+
+
+def _printable(value):
+    if isinstance(value, float):
+        return f"{value:.6g}"
+    if isinstance(value, list):
+        return " ".join(map(str, value)) or "none"
+    return str(value)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sopulse.tester", description="Figures of a Sopulse tester log.")
+    parser.add_argument("log", type=Path)
+    args = parser.parse_args(argv)
+    try:
+        found = figures(args.log)
+    except measure.MeasurementError as error:
+        print(f"Error: {error}; no figure is given from this log", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {_printable(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

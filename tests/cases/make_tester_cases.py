@@ -1,0 +1,65 @@
+"""Writes the tester logs of tests/cases: python3 tests/cases/make_tester_cases.py"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from sopulse import tester  # noqa: E402
+
+HERE = Path(__file__).parent
+NOTE = "written by tests/cases/make_tester_cases.py"
+
+# Bench order, with the largest charge inside the run; codes on 10 codes/fC and 70 codes at zero charge
+CHARGES_FC = (8, 80, 1.6, 24, 48)
+
+
+def linear_steps(errors=None):
+    errors = errors or {}
+    return [(round(-charge / 100, 6), round(70 + 10 * charge) + errors.get(charge, 0)) for charge in CHARGES_FC]
+
+
+def ramp(first, counts):
+    """Codes of a rising ramp that gives counts[k] conversions on code first + k."""
+    return [first + offset for offset, count in enumerate(counts) for _ in range(count)]
+
+
+def counts_with(size, ends, changes):
+    counts = [4] * size
+    counts[0] = counts[-1] = ends
+    for offset, count in changes.items():
+        counts[offset] = count
+    return counts
+
+
+def write(name, steps, codes):
+    text = tester.format_log(steps, codes, [NOTE])
+    (HERE / name).write_text(text)
+    return text
+
+
+def main():
+    flat = ramp(100, [1] + [4] * 19 + [2])
+    linear = write("tester_linear.csv", linear_steps(), flat)
+
+    # Step 3 (1.6 fC) logged as a rising step
+    (HERE / "tester_rising_step.csv").write_text(linear.replace("3,-0.016000,86", "3,0.016000,86"))
+
+    # Cut off inside the ramp section, with no end line
+    lines = linear.splitlines(keepends=True)
+    (HERE / "tester_truncated.csv").write_text("".join(lines[:30]))
+
+    # Step 4 with a letter O in its voltage
+    (HERE / "tester_garbled.csv").write_text(linear.replace("4,-0.240000,310", "4,-0.24O000,310"))
+
+    # One code 8 above the endpoint line and another 4 below it, in both orders: INL is 1% FS either way
+    write("tester_bowed_up.csv", linear_steps({24: 8, 48: -4}), flat)
+    write("tester_bowed_down.csv", linear_steps({24: -8, 48: 4}), flat)
+
+    # Codes 200 to 230; the end codes come 9 times and the inner codes 4 times, except as changed
+    write("tester_dnl_wide.csv", linear_steps(), ramp(200, counts_with(31, 9, {10: 10, 20: 0, 25: 2})))
+    write("tester_dnl_missing.csv", linear_steps(), ramp(200, counts_with(31, 9, {10: 0, 20: 6, 25: 6})))
+
+
+if __name__ == "__main__":
+    main()

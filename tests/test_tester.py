@@ -1,0 +1,210 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from sopulse import tester, tester_log
+from sopulse.measure import MeasurementError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def run(capsys, path):
+    status = tester.main([str(path)])
+    captured = capsys.readouterr()
+    return status, captured.out, captured.err
+
+
+def printed(out):
+    return dict(re.findall(r"(?m)^(\w+) = (.*)$", out))
+
+
+# Injection figures
+
+def test_linear_set_gives_exact_gain_offset_and_no_inl(capsys):
+    status, out, _ = run(capsys, CASES / "tester_linear.csv")
+    assert status == 0
+    figures = printed(out)
+    assert float(figures["gain_codes_per_fc"]) == pytest.approx(10, rel=1e-9)
+    assert float(figures["offset_codes"]) == pytest.approx(70, abs=1e-6)
+    assert float(figures["inl_pct_fs"]) == pytest.approx(0, abs=1e-9)
+    assert figures["steps"] == "5"
+
+
+def test_charge_comes_from_the_nominal_injection_capacitor():
+    assert tester.charge_fc(-0.8) == pytest.approx(80)
+    assert tester.charge_fc(-0.016) == pytest.approx(1.6)
+
+
+@pytest.mark.parametrize("name", ["tester_bowed_up.csv", "tester_bowed_down.csv"])
+def test_inl_takes_the_largest_distance_of_either_sign(name):
+    found = tester.figures(CASES / name)
+    assert found["inl_pct_fs"] == pytest.approx(1.0, rel=1e-9)
+    assert found["gain_codes_per_fc"] == pytest.approx(10, rel=1e-9)
+
+
+def test_channel_codes_give_the_channel_line():
+    charges = (80, 1.6, 64, 8, 56, 16, 48, 24, 40, 32)
+    codes = (829, 87, 678, 147, 602, 222, 526, 298, 449, 373)
+    steps = [(-charge / 100, code) for charge, code in zip(charges, codes)]
+    found = tester.injection_figures(steps)
+    assert found["gain_codes_per_fc"] == pytest.approx(742 / 78.4)
+    assert found["offset_codes"] == pytest.approx(87 - 742 / 78.4 * 1.6)
+
+
+# Code density
+
+@pytest.mark.parametrize("name, worst, missing", [("tester_dnl_wide.csv", 1.5, [220]), ("tester_dnl_missing.csv", 1.0, [210])])
+def test_dnl_finds_the_worst_code_inside_the_ends(name, worst, missing):
+    found = tester.figures(CASES / name)
+    assert found["dnl_lsb"] == pytest.approx(worst, rel=1e-12)
+    assert found["missing_code_list"] == missing
+    assert found["missing_codes"] == 1
+    assert (found["ramp_first_code"], found["ramp_last_code"]) == (200, 230)
+
+
+def test_flat_ramp_has_no_dnl():
+    found = tester.code_density([5, 6, 6, 7, 7, 8, 8, 9])
+    assert found["dnl_lsb"] == 0
+    assert found["missing_codes"] == 0
+
+
+def test_missing_codes_are_printed(capsys):
+    _, out, _ = run(capsys, CASES / "tester_dnl_wide.csv")
+    assert printed(out)["missing_code_list"] == "220"
+
+
+@pytest.mark.parametrize("codes", [[], [4, 5, 5, 4], [4, 6]])
+def test_ramp_without_inner_codes_fails(codes):
+    with pytest.raises(MeasurementError):
+        tester.code_density(codes)
+
+
+# Refused logs
+
+@pytest.mark.parametrize("name, line, words", [
+    ("tester_rising_step.csv", 7, "wrong sign"),
+    ("tester_truncated.csv", 30, "not whole"),
+    ("tester_garbled.csv", 8, "not a number"),
+])
+def test_bad_log_is_refused_at_its_line(capsys, name, line, words):
+    path = CASES / name
+    before = path.read_bytes(), path.stat().st_mtime_ns
+    status, out, err = run(capsys, path)
+    assert status != 0
+    assert out == ""
+    assert f"{path}:{line}:" in err and words in err
+    assert (path.read_bytes(), path.stat().st_mtime_ns) == before
+
+
+def _variant(tmp_path, old, new):
+    text = (CASES / "tester_linear.csv").read_text()
+    assert old in text
+    path = tmp_path / "variant.csv"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+@pytest.mark.parametrize("old, new, line", [
+    ("sopulse tester log,1", "sopulse tester log,2", 1),
+    ("injection,5", "injection,five", 3),
+    ("injection,5", "injection,6", 10),
+    ("1,-0.080000,150", "1,-0.080000", 5),
+    ("1,-0.080000,150", "1,-0.080000,150,0", 5),
+    ("1,-0.080000,150", "2,-0.080000,150", 5),
+    ("2,-0.800000,870", "2,-0.800000,1023", 6),
+    ("2,-0.800000,870", "2,-1.200000,870", 6),
+    ("3,-0.016000,86", "3,0.000000,86", 7),
+    ("3,-0.016000,86", "3,nan,86", 7),
+    ("3,-0.016000,86", "", 7),
+    ("step,inj_step_v,code", "step,code", 4),
+    ("ramp,79", "ramp,0", 10),
+    ("ramp,79", "ramp,80", 91),
+    ("\n105\n", "\n1o5\n", 29),
+    ("\n105\n", "\n1050\n", 29),
+    ("\nend\n", "\n", 90),
+    ("\nend\n", "\nend\n120\n", 92),
+])
+def test_garbled_or_short_log_is_refused(capsys, tmp_path, old, new, line):
+    path = _variant(tmp_path, old, new)
+    status, out, err = run(capsys, path)
+    assert status != 0
+    assert out == ""
+    assert f"{path}:{line}:" in err
+
+
+def test_missing_log_fails(capsys, tmp_path):
+    status, out, err = run(capsys, tmp_path / "none.csv")
+    assert status != 0 and out == "" and "none.csv" in err
+
+
+def test_log_whose_codes_fall_with_charge_is_refused(capsys, tmp_path):
+    path = tmp_path / "falling.csv"
+    tester.write_log(path, [(-0.016, 800), (-0.4, 500), (-0.8, 100)], [1, 2, 3])
+    status, out, err = run(capsys, path)
+    assert status != 0 and out == "" and str(path) in err
+
+
+# Writing
+
+def test_written_log_reads_back(tmp_path):
+    path = tmp_path / "log.csv"
+    steps = [(-0.08, 147), (-0.8, 829), (-0.016, 87)]
+    tester.write_log(path, steps, [3, 4, 4, 5], ["a note"])
+    read, ramp = tester.read_log(path)
+    assert [(step, code) for step, code, _ in read] == steps
+    assert ramp == [3, 4, 4, 5]
+
+
+def _eprint(codes):
+    names = "\n".join(["xchannel.valid_d"] + [f"xchannel.code{bit}_d" for bit in range(9, -1, -1)])
+    rows = []
+    for index, code in enumerate(codes):
+        bits = " ".join(f"{int(bit)}s" for bit in f"{code:010b}")
+        rows += [f"{index * 1e-5 + 9e-6:e} 1s {bits}", f"{index * 1e-5 + 9.1e-6:e} 0s {bits}"]
+    return f"Time or Step\n{names}\n\n0.000000e+00 0s {' '.join(['0s'] * 10)}\n" + "\n".join(rows) + "\n"
+
+
+def _bench_folder(tmp_path, steps, codes):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "codes.txt").write_text(_eprint(codes))
+    (folder / "run.log").write_text("".join(f"step{index}_v = {step:e}\n" for index, step in enumerate(steps, 1)))
+    return folder
+
+
+def test_bench_log_joins_steps_codes_and_ramp(tmp_path):
+    folder = _bench_folder(tmp_path, [-0.08, -0.8, -0.016], [147, 829, 87])
+    ramp = tmp_path / "ramp.txt"
+    ramp.write_text("# model\n3\n4\n4\n5\n")
+    log = tmp_path / "tester.csv"
+    assert tester_log.main([str(folder), str(ramp), str(log)]) == 0
+    steps, codes = tester.read_log(log)
+    assert [(step, code) for step, code, _ in steps] == [(-0.08, 147), (-0.8, 829), (-0.016, 87)]
+    assert codes == [3, 4, 4, 5]
+
+
+def test_bench_log_takes_the_ramp_section_of_a_log(tmp_path):
+    folder = _bench_folder(tmp_path, [-0.08, -0.8], [147, 829])
+    text = tester_log.bench_log(folder, CASES / "tester_dnl_wide.csv")
+    assert tester.read_log(tmp_path / "x.csv", text)[1] == tester.read_log(CASES / "tester_dnl_wide.csv")[1]
+
+
+@pytest.mark.parametrize("steps, codes, ramp", [
+    ([-0.08, -0.8], [147], "3\n4\n5\n"),
+    ([-0.08], [147, 829], "3\n4\n5\n"),
+    ([-0.08], [147], "3\nfour\n5\n"),
+    ([-0.08], [147], "# nothing\n"),
+])
+def test_bench_log_with_a_missing_or_garbled_part_fails(tmp_path, steps, codes, ramp):
+    folder = _bench_folder(tmp_path, steps, codes)
+    (tmp_path / "ramp.txt").write_text(ramp)
+    with pytest.raises(MeasurementError):
+        tester_log.bench_log(folder, tmp_path / "ramp.txt")
+
+
+def test_bench_log_without_a_listing_fails(tmp_path):
+    folder = _bench_folder(tmp_path, [-0.08], [147])
+    (folder / "codes.txt").unlink()
+    with pytest.raises(MeasurementError):
+        tester_log.bench_log(folder, CASES / "tester_linear.csv")
