@@ -4,7 +4,7 @@ Run as: python3 -m sopulse.tester LOG
 """
 
 import argparse
-import math
+import re
 import sys
 from pathlib import Path
 
@@ -19,6 +19,10 @@ END_LINE = "end"
 C_INJ_PF = 0.1
 INJ_REST_V = 1.0
 FULL_SCALE_FC = 80.0
+
+# Python's int() and float() also take underscores and other scripts' digits, which a tester never writes
+_WHOLE = re.compile(r"[-+]?[0-9]+")
+_NUMBER = re.compile(r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?")
 
 
 class LogError(measure.MeasurementError):
@@ -51,7 +55,7 @@ def write_log(path, steps, ramp_codes, notes=()):
 
 # Reading
 
-def numbered_lines(path, text):
+def numbered_lines(text):
     """Numbered lines without comments; a comment line starts with '#'."""
     for number, line in enumerate(text.splitlines(), 1):
         stripped = line.strip()
@@ -60,10 +64,9 @@ def numbered_lines(path, text):
 
 
 def _integer(path, number, word, what):
-    try:
-        return int(word)
-    except ValueError:
-        raise LogError(path, number, f"{what} '{word}' is not a whole number") from None
+    if not _WHOLE.fullmatch(word):
+        raise LogError(path, number, f"{what} '{word}' is not a whole number")
+    return int(word)
 
 
 def code_field(path, number, word):
@@ -76,7 +79,7 @@ def code_field(path, number, word):
 class _Reader:
     def __init__(self, path, text):
         self.path = path
-        self.lines = numbered_lines(path, text)
+        self.lines = numbered_lines(text)
         self.number = 0
 
     def next(self, expecting):
@@ -109,12 +112,9 @@ def _step(reader, index, count):
         raise LogError(path, number, f"an injection step needs 3 fields (step, INJ step, code), found '{line}'")
     if _integer(path, number, words[0], "step number") != index:
         raise LogError(path, number, f"step {words[0]} stands where step {index} belongs")
-    try:
-        step = float(words[1])
-    except ValueError:
-        raise LogError(path, number, f"INJ step '{words[1]}' is not a number") from None
-    if not math.isfinite(step):
-        raise LogError(path, number, f"INJ step '{words[1]}' is not finite")
+    if not _NUMBER.fullmatch(words[1]):
+        raise LogError(path, number, f"INJ step '{words[1]}' is not a number")
+    step = float(words[1])
     if step >= 0:
         raise LogError(path, number, f"INJ rises by {step:g} V, which injects charge of the wrong sign (a pulse is a falling step)")
     if step < -INJ_REST_V:
@@ -135,7 +135,7 @@ def read_log(path, text=None):
     reader = _Reader(path, text)
 
     line = reader.next("the format line")
-    if line != FORMAT_LINE:
+    if line != FORMAT_LINE or reader.number != 1:
         raise LogError(path, reader.number, f"expected the format line '{FORMAT_LINE}', found '{line}'")
 
     count = reader.count("injection")

@@ -43,7 +43,7 @@ def ramp_codes(path):
     text = path.read_text()
     if text.startswith(tester.FORMAT_LINE):
         return tester.read_log(path, text)[1]
-    codes = [tester.code_field(path, number, line) for number, line in tester.numbered_lines(path, text) if line]
+    codes = [tester.code_field(path, number, line) for number, line in tester.numbered_lines(text) if line]
     if not codes:
         raise measure.MeasurementError(f"{path} holds no ramp codes")
     return codes

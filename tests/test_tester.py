@@ -107,6 +107,7 @@ def _variant(tmp_path, old, new):
 
 @pytest.mark.parametrize("old, new, line", [
     ("sopulse tester log,1", "sopulse tester log,2", 1),
+    ("sopulse tester log,1", "# comment\nsopulse tester log,1", 2),
     ("injection,5", "injection,five", 3),
     ("injection,5", "injection,6", 10),
     ("1,-0.080000,150", "1,-0.080000", 5),
@@ -117,6 +118,8 @@ def _variant(tmp_path, old, new):
     ("3,-0.016000,86", "3,0.000000,86", 7),
     ("3,-0.016000,86", "3,nan,86", 7),
     ("3,-0.016000,86", "", 7),
+    ("3,-0.016000,86", "3,-0.016000,8_6", 7),
+    ("3,-0.016000,86", "3,-0.01_6,86", 7),
     ("step,inj_step_v,code", "step,code", 4),
     ("ramp,79", "ramp,0", 10),
     ("ramp,79", "ramp,80", 91),
