@@ -133,7 +133,14 @@ code per line (``#`` comments allowed) or as another tester log, whose ramp sect
     make tester-log RAMP=build/model/ramp_codes.txt
     make tester-proc LOG=build/tester/tester.csv
 
-``make tester-log`` runs the bench if its listing is missing or older than the deck and the circuit (about ten
+``make tester-log`` runs the bench if its listing is missing or older than the deck and the circuit (about seven
 minutes on one core), then ``python3 -m sopulse.tester_log`` writes ``build/tester/tester.csv`` from the INJ steps
 that the deck measured at the pin, the codes strobed at VALID and the ramp codes. Comment lines in the log name
 the sources of both sections.
+
+At tt the bench converts 8, 80, 1.6, 24 and 48 fC to codes 147, 829, 87, 298 and 525. The procedure then gives a
+gain of 9.464 codes/fC, an offset of 71.9 codes and an INL of 0.15% FS (48 fC lies 1.1 codes under the endpoint
+line). The channel bench's sensor pulses give the same codes at the same charges except 526 at 48 fC, so INJ
+and the sensor agree to one code, and its ten charges give the same endpoint line, (829 - 87) / 78.4 = 9.464
+codes/fC. At each step that follows a return, the shaper output stands within 0.09 mV (0.08 LSB) of its level
+before the first step.
