@@ -142,5 +142,5 @@ At tt the bench converts 8, 80, 1.6, 24 and 48 fC to codes 147, 829, 87, 298 and
 gain of 9.464 codes/fC, an offset of 71.9 codes and an INL of 0.15% FS (48 fC lies 1.1 codes under the endpoint
 line). The channel bench's sensor pulses give the same codes at the same charges except 526 at 48 fC, so INJ
 and the sensor agree to one code, and its ten charges give the same endpoint line, (829 - 87) / 78.4 = 9.464
-codes/fC. At each step that follows a return, the shaper output stands within 0.09 mV (0.08 LSB) of its level
+codes/fC. At each step that follows a return, the shaper output stands within 0.09 mV of its level
 before the first step.

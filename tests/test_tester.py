@@ -1,4 +1,6 @@
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -211,3 +213,11 @@ def test_bench_log_without_a_listing_fails(tmp_path):
     (folder / "codes.txt").unlink()
     with pytest.raises(MeasurementError):
         tester_log.bench_log(folder, CASES / "tester_linear.csv")
+
+
+def test_committed_cases_are_what_their_script_writes(tmp_path):
+    subprocess.run([sys.executable, CASES / "make_tester_cases.py", tmp_path], check=True)
+    written = sorted(path.name for path in tmp_path.iterdir())
+    assert written == sorted(path.name for path in CASES.glob("tester_*.csv"))
+    for name in written:
+        assert (tmp_path / name).read_text() == (CASES / name).read_text()

@@ -1,4 +1,4 @@
-"""Writes the tester logs of tests/cases: python3 tests/cases/make_tester_cases.py"""
+"""Writes the tester logs of tests/cases: python3 tests/cases/make_tester_cases.py [FOLDER]"""
 
 import sys
 from pathlib import Path
@@ -32,25 +32,26 @@ def counts_with(size, ends, changes):
     return counts
 
 
-def write(name, steps, codes):
-    text = tester.format_log(steps, codes, [NOTE])
-    (HERE / name).write_text(text)
-    return text
+def main(folder=HERE):
+    folder = Path(folder)
 
+    def write(name, steps, codes):
+        text = tester.format_log(steps, codes, [NOTE])
+        (folder / name).write_text(text)
+        return text
 
-def main():
     flat = ramp(100, [1] + [4] * 19 + [2])
     linear = write("tester_linear.csv", linear_steps(), flat)
 
     # Step 3 (1.6 fC) logged as a rising step
-    (HERE / "tester_rising_step.csv").write_text(linear.replace("3,-0.016000,86", "3,0.016000,86"))
+    (folder / "tester_rising_step.csv").write_text(linear.replace("3,-0.016000,86", "3,0.016000,86"))
 
     # Cut off inside the ramp section, with no end line
     lines = linear.splitlines(keepends=True)
-    (HERE / "tester_truncated.csv").write_text("".join(lines[:30]))
+    (folder / "tester_truncated.csv").write_text("".join(lines[:30]))
 
     # Step 4 with a letter O in its voltage
-    (HERE / "tester_garbled.csv").write_text(linear.replace("4,-0.240000,310", "4,-0.24O000,310"))
+    (folder / "tester_garbled.csv").write_text(linear.replace("4,-0.240000,310", "4,-0.24O000,310"))
 
     # One code 8 above the endpoint line and another 4 below it, in both orders: INL is 1% FS either way
     write("tester_bowed_up.csv", linear_steps({24: 8, 48: -4}), flat)
@@ -62,4 +63,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    main(*sys.argv[1:])
