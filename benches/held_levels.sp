@@ -34,7 +34,7 @@ VRST RST_SRC 0 PWL(0 0
 .control
 set num_threads=1
 save v(HOLD) v(SHAPER_OUT)
-tran 2n 58u
+tran 1n 58u 0 1n
 * Hold node when the first decision is taken, in the low half of the cycle after isolation
 meas tran held0_v find v(HOLD) at=7.44u
 meas tran held1_v find v(HOLD) at=19.44u

@@ -15,18 +15,18 @@ _ERROR = re.compile(r"(?im)^\s*(error\b|fatal\b|.*timestep too small|.*simulatio
 _VALUE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 
 
-def _inlined(path, seen=()):
-    """A deck's lines with the project's includes read in; the cells' own files are left out, since the netlist holds them."""
+def _inlined(path, given, seen=()):
+    """A deck's lines with the project's includes read in, less the files of the cells that the netlist holds."""
     lines = []
     for line in path.read_text().split("\n"):
         match = _INCLUDE.match(line)
         if not match:
             lines.append(line)
-        elif not match[1].startswith("cells/"):
+        elif not (match[1].startswith("cells/") and Path(match[1]).stem.lower() in given):
             other = ROOT / match[1]
-            if other in seen:
-                raise MeasurementError(f"{path} includes {other} inside itself")
-            lines += _inlined(other, (*seen, path))
+            if other in seen or not other.is_file():
+                raise MeasurementError(f"{path} includes {other}, which is missing or includes itself")
+            lines += _inlined(other, given, (*seen, path))
     return lines
 
 
@@ -35,10 +35,11 @@ def compose(bench):
     path = ROOT / bench
     if not path.is_file():
         raise MeasurementError(f"{path} is missing")
-    title, *body = _inlined(path)
     header, netlist = (os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-    if not header or not netlist:
+    if not header or not netlist or not Path(netlist).is_file():
         raise MeasurementError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and the cells")
+    given = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())}
+    title, *body = _inlined(path, given)
     text = "\n".join(body).replace("$ROOT", str(ROOT))
     # ngspice lowers the case of a path in sim_args, so the logic is linked into the run's folder.
     text = text.replace(f'"{ROOT}/{LOGIC}"', '"./sar_ctrl.vvp"')
