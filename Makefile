@@ -16,9 +16,14 @@ all: rtl gds
 
 rtl: build/rtl/sar_ctrl.vvp
 
-build/rtl/sar_ctrl.vvp: rtl/sar_ctrl.sv
+# The comparator's clock gate is the kit's cell, simulated with the kit's functional model
+CELL_MODELS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+CELL_SOURCES = $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
+ICARUS_CELLS = -DFUNCTIONAL -DUNIT_DELAY=
+
+build/rtl/sar_ctrl.vvp: rtl/sar_ctrl.sv $(CELL_SOURCES)
 	mkdir -p $(@D)
-	iverilog -g2012 -Wall -o $@ $<
+	iverilog -g2012 -Wall $(ICARUS_CELLS) -s sar_ctrl -o $@ $< $(CELL_SOURCES)
 
 # DAC array layout, drawn with KLayout's Python module
 gds: build/gds/sar_dac.gds

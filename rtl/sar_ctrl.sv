@@ -170,7 +170,12 @@ module sar_ctrl #(
     assign pd_en    = (state == S_RESET) || (state == S_IDLE) || (state == S_WAIT && !ramp_mode);
     assign ramp_sel = (state == S_WAIT) && ramp_mode;
 
-    // The comparator evaluates while CLK is low, after the plates have settled in the high half.
-    assign cmp_clk = converting & ~CLK;
+    // Comparator clock
+    // The comparator evaluates while CLK is low, after the plates have settled in the high half. The kit's
+    // clock gate runs on the inverted clock, so its latch is open while CLK is high and takes the enable from
+    // the state register there, and cmp_clk can only pulse in the low half of a converting cycle.
+    logic clock_inverted;
+    sky130_fd_sc_hd__clkinv_1 cmp_clock_invert (.A(CLK), .Y(clock_inverted));
+    sky130_fd_sc_hd__dlclkp_1 cmp_clock_gate (.CLK(clock_inverted), .GATE(converting), .GCLK(cmp_clk));
 
 endmodule
