@@ -26,8 +26,9 @@ module sar_ctrl_tb;
 
     // Scoreboard
     int failures = 0, unknown_outputs = 0, strobes = 0, compares = 0;
-    int busy_cycles = 0, longest_busy = 0, isolated_cycles = 0, ramp_cycles = 0;
-    logic last_busy = 1'b0;
+    int busy_cycles = 0, longest_busy = 0, isolated_cycles = 0, ramp_cycles = 0, waiting_cycles = 0, reset_cycles = 0;
+    logic last_busy = 1'b0, last_pd_en = 1'b1, last_released = 1'b0;
+    logic [9:0] last_dac = 10'b01_1111_1111;
 
     function automatic bit unknown(input logic [9:0] plates, input logic [6:0] controls, input logic [9:0] code);
         return (^{plates, controls, code}) === 1'bx;
@@ -44,13 +45,22 @@ module sar_ctrl_tb;
         if (BUSY) busy_cycles++;
         if (!pd_en) isolated_cycles++;
         if (ramp_sel) ramp_cycles++;
+        if (BUSY && !pd_rst && (pd_en || ramp_sel)) waiting_cycles++;
+        if (BUSY && pd_rst) reset_cycles++;
         if (!BUSY && last_busy) longest_busy = busy_cycles > longest_busy ? busy_cycles : longest_busy;
         if (!BUSY) busy_cycles = 0;
         if (bleed && BUSY) fail("bleed on while busy");
         if (pd_rst && !pd_en) fail("reset sink on with the detector isolated");
         if (ramp_sel && pd_en) fail("ramp gate on with the detector connected");
         if (!BUSY && dac != 10'b01_1111_1111) fail("plates out of their sampling state while idle");
+
+        // The plates may only move while the detector is isolated, in the cycle before and in the cycle after.
+        if (RST_N && last_released && dac !== last_dac && (pd_en || last_pd_en))
+            fail("plates moved next to a cycle with the detector connected");
         last_busy <= BUSY;
+        last_pd_en <= pd_en;
+        last_dac <= dac;
+        last_released <= RST_N;
     end
     always @(posedge cmp_clk) compares++;
 
@@ -67,11 +77,13 @@ module sar_ctrl_tb;
 
     // One event from idle: the code must be the level, BUSY must last the sequence, and one strobe must come
     task automatic convert(input real target, input int width, input bit ramp);
-        int before_strobes, before_compares, before_isolated, before_ramp;
+        int before_strobes, before_compares, before_isolated, before_ramp, before_waiting, before_reset;
         before_strobes = strobes;
         before_compares = compares;
         before_isolated = isolated_cycles;
         before_ramp = ramp_cycles;
+        before_waiting = waiting_cycles;
+        before_reset = reset_cycles;
         level = target;
         longest_busy = 0;
         fork
@@ -88,6 +100,8 @@ module sar_ctrl_tb;
         if (isolated_cycles - before_isolated != (ramp ? WAIT + 12 : 12))
             fail($sformatf("detector isolated for %0d cycles", isolated_cycles - before_isolated));
         if (ramp_cycles - before_ramp != (ramp ? WAIT : 0)) fail($sformatf("ramp gate on for %0d cycles", ramp_cycles - before_ramp));
+        if (waiting_cycles - before_waiting != WAIT) fail($sformatf("peak wait of %0d cycles", waiting_cycles - before_waiting));
+        if (reset_cycles - before_reset != RESET) fail($sformatf("hold reset of %0d cycles", reset_cycles - before_reset));
     endtask
 
     // Watchdog: a sequence that never ends is a failure, not a hang
