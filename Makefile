@@ -14,7 +14,7 @@ CROSSING_CONFIG := signoff/sopulse_crossings.toml
 
 all: rtl gds
 
-rtl: build/rtl/sar_ctrl.vvp
+rtl: build/rtl/sar_ctrl.vvp build/rtl/sar_ctrl_gates.vvp
 
 # The comparator's clock gate is the kit's cell, simulated with the kit's functional model
 CELL_MODELS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
@@ -24,6 +24,15 @@ ICARUS_CELLS = -DFUNCTIONAL -DUNIT_DELAY=
 build/rtl/sar_ctrl.vvp: rtl/sar_ctrl.sv $(CELL_SOURCES)
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall $(ICARUS_CELLS) -s sar_ctrl -o $@ $< $(CELL_SOURCES)
+
+# Gate netlist at the typical Liberty for the power bench, which runs it through d_cosim and dumps its nets.
+# Its flip-flops switch 0.1 ns after the clock, so that zero-delay gates cannot race them.
+build/rtl/sar_ctrl_gates.v: rtl/sar_ctrl.sv scripts/synth_logic.tcl
+	mkdir -p $(@D)
+	yosys -q -l build/rtl/sar_ctrl_gates.log -c scripts/synth_logic.tcl -- $@
+
+build/rtl/sar_ctrl_gates.vvp: build/rtl/sar_ctrl_gates.v benches/logic/power_dump.sv $(CELL_SOURCES)
+	iverilog -g2012 -DFUNCTIONAL '-DUNIT_DELAY=#0.1' -s sar_ctrl_power -o $@ benches/logic/power_dump.sv $< $(CELL_SOURCES)
 
 # DAC array layout, drawn with KLayout's Python module
 gds: build/gds/sar_dac.gds

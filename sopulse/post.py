@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import events, measure, noise_split
+from . import events, logic_power, measure, noise_split
 
 FULL_SCALE_FC = 80.0
 CHANNEL_CHARGES_FC = (80, 1.6, 64, 8, 56, 16, 48, 24, 40, 32)
@@ -184,8 +184,21 @@ def test_paths(folder):
     return figures
 
 
+def power(folder):
+    # The gate netlist must have converted the event, or its activity is not the sequence's. Both the measure
+    # and the deck's print give valid_at.
+    log = folder / "run.log"
+    strobes = re.findall(r"(?m)^valid_at\s*=\s*(\S+)", log.read_text()) if log.is_file() else []
+    if not strobes or not all(re.fullmatch(r"[-+]?\d+(\.\d*)?([eE][-+]?\d+)?", strobe) for strobe in strobes):
+        raise measure.MeasurementError("the logic strobed no code in the power run")
+    analog = _printed(folder, "analog_idd_ma")
+    logic = logic_power.logic_idd_ma(logic_power.report_power(folder / "logic.vcd"))
+    return {"idd_ma": analog + logic, "analog_idd_ma": analog, "logic_idd_ma": logic}
+
+
 BENCHES = {"test_paths": test_paths, "sequence": sequence, "convert": convert, "channel": channel, "linearity": linearity,
-           "offsets": offsets, "front_end": front_end, "shapes": shapes, "noise": noise, "baseline": baseline}
+           "offsets": offsets, "front_end": front_end, "shapes": shapes, "noise": noise, "baseline": baseline,
+           "power": power}
 
 
 def main(argv=None):
