@@ -6,7 +6,7 @@ export PLATFORM = sky130hd
 export VERILOG_FILES = $(SOPULSE_ROOT)/rtl/sar_ctrl.sv
 export SDC_FILE = $(SOPULSE_ROOT)/flow/sar_ctrl.sdc
 
-# Yosys's own SystemVerilog reader gave a netlist of sar_ctrl that failed the logic bench
+# The RTL is read with slang, as for the power bench's netlist
 export SYNTH_HDL_FRONTEND = slang
 
 # Repair at both corners (ss 100 C 1.60 V, ff -40 C 1.95 V), which bracket 1.7 to 1.9 V and -40 to 85 C

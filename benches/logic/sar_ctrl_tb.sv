@@ -69,6 +69,12 @@ module sar_ctrl_tb;
         #1;
     endtask
 
+    // BUSY is read at the clock, as the host reads it, so that a gate netlist's zero-width glitches between two
+    // states are not taken for the end of an event.
+    task automatic until_busy(input logic level);
+        do @(posedge CLK); while (BUSY !== level);
+    endtask
+
     task automatic pulse_trigger(input int width);
         TRIG = 1'b1;
         cycles(width);
@@ -89,8 +95,8 @@ module sar_ctrl_tb;
         fork
             pulse_trigger(width);
         join_none
-        wait (BUSY);
-        wait (!BUSY);
+        until_busy(1'b1);
+        until_busy(1'b0);
         wait (!TRIG);
         cycles(3);
         if (strobes != before_strobes + 1) fail($sformatf("%0d strobes for one trigger", strobes - before_strobes));
@@ -148,7 +154,7 @@ module sar_ctrl_tb;
         join_none
         cycles(SETTLE);
         if (!BUSY || !pd_rst || !pd_en) fail("hold reset ended within the settling count of an ignored trigger");
-        wait (!BUSY);
+        until_busy(1'b0);
         if (strobes == 0) fail("no strobe");
         cycles(2);
 
@@ -157,8 +163,8 @@ module sar_ctrl_tb;
         pulse_trigger(2);
         cycles(EVENT_CYCLES - 2);
         pulse_trigger(15);
-        wait (BUSY);
-        wait (!BUSY);
+        until_busy(1'b1);
+        until_busy(1'b0);
         cycles(SETTLE + 10);
         if (strobes != strobes_before + 1) fail($sformatf("%0d strobes for a trigger over the end of BUSY", strobes - strobes_before));
 
@@ -166,12 +172,12 @@ module sar_ctrl_tb;
         TEST_RAMP = 1'b1;
         cycles(3);
         if (!BUSY || !pd_rst) fail("no hold reset on a change of TEST_RAMP");
-        wait (!BUSY);
+        until_busy(1'b0);
         cycles(2);
         convert(700.0, 2, 1'b1);
         TEST_RAMP = 1'b0;
         cycles(3);
-        wait (!BUSY);
+        until_busy(1'b0);
         cycles(2);
         convert(40.0, 2, 1'b0);
 
