@@ -17,3 +17,7 @@ export FAST_LIB_FILES = $(SOPULSE_FAST_LIBERTY)
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
 export HOLD_SLACK_MARGIN = 0.1
+
+# The tree has about 60 sinks at 10 MHz, so small drivers serve. With the default list the tree was built
+# from clkbuf_16 and drew about as much as all the registers together.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
