@@ -26,8 +26,9 @@ module sar_ctrl_tb;
 
     // Scoreboard
     int failures = 0, unknown_outputs = 0, strobes = 0, compares = 0;
-    int busy_cycles = 0, longest_busy = 0, isolated_cycles = 0, ramp_cycles = 0;
-    logic last_busy = 1'b0;
+    int busy_cycles = 0, longest_busy = 0, isolated_cycles = 0, ramp_cycles = 0, waiting_cycles = 0, reset_cycles = 0;
+    logic last_busy = 1'b0, last_pd_en = 1'b1, last_released = 1'b0;
+    logic [9:0] last_dac = 10'b01_1111_1111;
 
     function automatic bit unknown(input logic [9:0] plates, input logic [6:0] controls, input logic [9:0] code);
         return (^{plates, controls, code}) === 1'bx;
@@ -44,19 +45,34 @@ module sar_ctrl_tb;
         if (BUSY) busy_cycles++;
         if (!pd_en) isolated_cycles++;
         if (ramp_sel) ramp_cycles++;
+        if (BUSY && !pd_rst && (pd_en || ramp_sel)) waiting_cycles++;
+        if (BUSY && pd_rst) reset_cycles++;
         if (!BUSY && last_busy) longest_busy = busy_cycles > longest_busy ? busy_cycles : longest_busy;
         if (!BUSY) busy_cycles = 0;
         if (bleed && BUSY) fail("bleed on while busy");
         if (pd_rst && !pd_en) fail("reset sink on with the detector isolated");
         if (ramp_sel && pd_en) fail("ramp gate on with the detector connected");
         if (!BUSY && dac != 10'b01_1111_1111) fail("plates out of their sampling state while idle");
+
+        // The plates may only move while the detector is isolated, in the cycle before and in the cycle after.
+        if (RST_N && last_released && dac !== last_dac && (pd_en || last_pd_en))
+            fail("plates moved next to a cycle with the detector connected");
         last_busy <= BUSY;
+        last_pd_en <= pd_en;
+        last_dac <= dac;
+        last_released <= RST_N;
     end
     always @(posedge cmp_clk) compares++;
 
     task automatic cycles(input int count);
         repeat (count) @(posedge CLK);
         #1;
+    endtask
+
+    // BUSY is read at the clock, as the host reads it, so that a gate netlist's zero-width glitches between two
+    // states are not taken for the end of an event.
+    task automatic until_busy(input logic level);
+        do @(posedge CLK); while (BUSY !== level);
     endtask
 
     task automatic pulse_trigger(input int width);
@@ -67,18 +83,20 @@ module sar_ctrl_tb;
 
     // One event from idle: the code must be the level, BUSY must last the sequence, and one strobe must come
     task automatic convert(input real target, input int width, input bit ramp);
-        int before_strobes, before_compares, before_isolated, before_ramp;
+        int before_strobes, before_compares, before_isolated, before_ramp, before_waiting, before_reset;
         before_strobes = strobes;
         before_compares = compares;
         before_isolated = isolated_cycles;
         before_ramp = ramp_cycles;
+        before_waiting = waiting_cycles;
+        before_reset = reset_cycles;
         level = target;
         longest_busy = 0;
         fork
             pulse_trigger(width);
         join_none
-        wait (BUSY);
-        wait (!BUSY);
+        until_busy(1'b1);
+        until_busy(1'b0);
         wait (!TRIG);
         cycles(3);
         if (strobes != before_strobes + 1) fail($sformatf("%0d strobes for one trigger", strobes - before_strobes));
@@ -88,6 +106,8 @@ module sar_ctrl_tb;
         if (isolated_cycles - before_isolated != (ramp ? WAIT + 12 : 12))
             fail($sformatf("detector isolated for %0d cycles", isolated_cycles - before_isolated));
         if (ramp_cycles - before_ramp != (ramp ? WAIT : 0)) fail($sformatf("ramp gate on for %0d cycles", ramp_cycles - before_ramp));
+        if (waiting_cycles - before_waiting != WAIT) fail($sformatf("peak wait of %0d cycles", waiting_cycles - before_waiting));
+        if (reset_cycles - before_reset != RESET) fail($sformatf("hold reset of %0d cycles", reset_cycles - before_reset));
     endtask
 
     // Watchdog: a sequence that never ends is a failure, not a hang
@@ -134,7 +154,7 @@ module sar_ctrl_tb;
         join_none
         cycles(SETTLE);
         if (!BUSY || !pd_rst || !pd_en) fail("hold reset ended within the settling count of an ignored trigger");
-        wait (!BUSY);
+        until_busy(1'b0);
         if (strobes == 0) fail("no strobe");
         cycles(2);
 
@@ -143,8 +163,8 @@ module sar_ctrl_tb;
         pulse_trigger(2);
         cycles(EVENT_CYCLES - 2);
         pulse_trigger(15);
-        wait (BUSY);
-        wait (!BUSY);
+        until_busy(1'b1);
+        until_busy(1'b0);
         cycles(SETTLE + 10);
         if (strobes != strobes_before + 1) fail($sformatf("%0d strobes for a trigger over the end of BUSY", strobes - strobes_before));
 
@@ -152,12 +172,12 @@ module sar_ctrl_tb;
         TEST_RAMP = 1'b1;
         cycles(3);
         if (!BUSY || !pd_rst) fail("no hold reset on a change of TEST_RAMP");
-        wait (!BUSY);
+        until_busy(1'b0);
         cycles(2);
         convert(700.0, 2, 1'b1);
         TEST_RAMP = 1'b0;
         cycles(3);
-        wait (!BUSY);
+        until_busy(1'b0);
         cycles(2);
         convert(40.0, 2, 1'b0);
 
