@@ -25,9 +25,9 @@ def converter_figures(converter, seed):
 
 
 def main():
-    folder = Path(blocks.environment("SIGNOFF_DIR"))
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
     try:
+        folder = Path(blocks.environment("SIGNOFF_DIR"))
         weights, steps = blocks.dac_weights(folder)
         comparator = blocks.comparator(folder)
         converter = model.Converter(weights, comparator["threshold_v"], comparator["noise_v"])

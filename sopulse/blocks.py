@@ -25,9 +25,9 @@ AFTER = 195e-9
 EDGE = 0.5e-9
 
 # Threshold run: the hold node ramps slowly across the preamp's balance point, one decision a clock.
-SWEEP_HALF_V = 3e-3
+SWEEP_HALF_V = 2.5e-3
 SWEEP_START = 300e-9
-SWEEP_CLOCKS = 30
+SWEEP_CLOCKS = 25
 
 
 class SimulationError(RuntimeError):
@@ -110,6 +110,14 @@ CCLK_WIRE CLK VSS 30f
 """
 
 
+# The SR latch starts from a known state, so that the operating point needs no gmin stepping.
+LATCH_START = ".nodeset v(xcomparator.q)=0 v(xcomparator.qb)={vdd}\n"
+
+# The StrongARM regenerates from inputs of a few mV, and at ngspice's default tolerance its decisions near the
+# threshold come out at random at ss_cold.
+TIGHT = ".options reltol=1e-4\n"
+
+
 def _pwl(levels):
     """PWL text from (time, level) corners, each change a 0.5 ns edge after its corner."""
     points = [(0.0, levels[0][1])]
@@ -119,37 +127,40 @@ def _pwl(levels):
     return "PWL(" + " ".join(f"{time:.4e} {level:.6g}" for time, level in points) + ")"
 
 
+def carry_state(bit, stepped):
+    """Plate levels (0 or 1) around bit i's step, which raises plate i while every plate under it falls.
+
+    The plates over bit i stay as sampled, so the top plate moves by about one LSB near the threshold.
+    """
+    levels = {}
+    for plate in range(BITS):
+        if plate > bit:
+            levels[plate] = int(SAMPLE_PLATES[plate])
+        elif plate == bit:
+            levels[plate] = 1 if stepped else 0
+        else:
+            levels[plate] = 0 if stepped else 1
+    return levels
+
+
 def weights_deck(vdd, vref):
     """Deck text of the weight run and the times of its measurements, bit by bit from the MSB down."""
     threshold = vref * CMP_RATIO
     nominal_lsb = vref / (1 << BITS) * 0.95
     order = list(range(BITS - 1, -1, -1))
 
-    # Bit i's slot starts with plate i low, the plates under it high and those over it as sampled,
-    # and its step raises plate i while the plates under it fall.
-    def state(bit, stepped):
-        levels = {}
-        for plate in range(BITS):
-            if plate > bit:
-                levels[plate] = SAMPLE_PLATES[plate]
-            elif plate == bit:
-                levels[plate] = 1 if stepped else 0
-            else:
-                levels[plate] = 0 if stepped else 1
-        return levels
-
-    first = state(order[0], False)
+    first = carry_state(order[0], False)
     data = {plate: [(0.0, vdd * first[plate])] for plate in range(BITS)}
     select = [(0.0, vdd)]
     times = {}
     for slot, bit in enumerate(order):
         start = slot * SLOT
         if slot > 0:
-            for plate, level in state(bit, False).items():
+            for plate, level in carry_state(bit, False).items():
                 data[plate].append((start, vdd * level))
             select.append((start, vdd))
         select.append((start + GATE_OPEN, 0.0))
-        for plate, level in state(bit, True).items():
+        for plate, level in carry_state(bit, True).items():
             data[plate].append((start + STEP, vdd * level))
         times[bit] = (start + BEFORE, start + AFTER)
     stop = len(order) * SLOT
@@ -182,6 +193,7 @@ def weights_deck(vdd, vref):
     lines.append("* Comparator in reset as the preamp's load")
     lines.append("VCLK CLK_SRC 0 0\nXbufClock CLK_SRC CLK VDD VSS ctrl_buffer")
     lines.append(COMPARATOR)
+    lines.append(LATCH_START.format(vdd=vdd))
 
     control = [".control", "set num_threads=1", "save v(hold)", f"tran 1n {stop:.4e}"]
     for bit in order:
@@ -243,21 +255,28 @@ def comparator_deck(vdd, vref):
     lines.append(f"VCLK CLK_SRC 0 PULSE(0 {vdd} 50n 0.5n 0.5n 49.5n 100n)")
     lines.append("XbufClock CLK_SRC CLK VDD VSS ctrl_buffer")
     lines.append(COMPARATOR)
+    lines.append(LATCH_START.format(vdd=vdd))
+    lines.append(TIGHT)
     control = f"""\
 .control
 set num_threads=1
 
-* Preamp balance point, the ramp's centre
-dc vcentre {threshold - 0.03:.6g} {threshold + 0.03:.6g} 0.5m
-meas dc balance_v when v(pre_p)=v(pre_n)
+* Preamp balance point, the ramp's centre, by one step along the gain from the nominal threshold
+op
+let offset_v = v(pre_p) - v(pre_n)
+ac lin 1 1k 1k
+let balance_v = op1.centre - op1.offset_v / mag(ac1.v(pre_p) - ac1.v(pre_n))
+print balance_v
 alter vcentre dc = $&balance_v
 
 * The StrongARM's own noise is left out, because ngspice has no periodic noise analysis.
 ac lin 1 1k 1k
 let preamp_gain = mag(v(pre_p) - v(pre_n))
 print preamp_gain
+op
+let residual_v = v(pre_p) - v(pre_n)
+print residual_v
 noise v(pre_p, pre_n) vcentre dec 20 1k 10g
-setplot noise2
 let output_noise_v = onoise_total
 print output_noise_v
 
