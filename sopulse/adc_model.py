@@ -28,7 +28,7 @@ def main():
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
     try:
         folder = Path(blocks.environment("SIGNOFF_DIR"))
-        weights, steps = blocks.dac_weights(folder)
+        weights = blocks.dac_weights(folder)
         comparator = blocks.comparator(folder)
         converter = model.Converter(weights, comparator["threshold_v"], comparator["noise_v"])
         found = converter_figures(converter, seed)
@@ -42,7 +42,7 @@ def main():
     print(f"missing_codes = {found['missing_codes']}")
     print(f"sndr_db = {found['sndr_db']:.3f}")
     print(f"msb_weight_mv = {weights[model.BITS - 1] * 1e3:.4f}")
-    print(f"msb_ratio_error_lsb = {msb_excess / lsb:.4f}")
+    print(f"msb_carry_error_lsb = {msb_excess / lsb:.4f}")
     print(f"lsb_mv = {lsb * 1e3:.5f}")
     print(f"threshold_mv = {comparator['threshold_v'] * 1e3:.4f}")
     print(f"comparator_noise_mv = {comparator['noise_v'] * 1e3:.4f}")

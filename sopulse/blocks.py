@@ -225,7 +225,12 @@ def weights_from_steps(steps):
 
 
 def dac_weights(folder):
-    """Top plate's step in volts as each plate rises from VSS to VREF, index = bit number."""
+    """Top plate's step in volts as each plate rises from VSS to VREF, index = bit number.
+
+    Each weight is built from carry steps of about one LSB taken just under the threshold. A lone step of the MSB
+    spans 0.57 V, over which the preamp's input capacitance changes, and reads the MSB about 0.8 LSB heavier than
+    the decisions see it.
+    """
     vdd, vref = supply_levels()
     log = run_deck(folder, "dac_weights", "Sopulse DAC bit weights on the loaded top plate",
                    weights_deck(vdd, vref))
@@ -237,7 +242,7 @@ def dac_weights(folder):
     weights = weights_from_steps(steps)
     if np.any(weights <= 0):
         raise SimulationError(f"a bit's weight came out zero or negative: {weights}")
-    return weights, steps
+    return weights
 
 
 def comparator_deck(vdd, vref):

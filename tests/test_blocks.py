@@ -4,6 +4,7 @@ import pytest
 from sopulse import adc_model, blocks
 from sopulse.blocks import SimulationError
 from sopulse.measure import MeasurementError
+from sopulse.model import Converter
 
 LOG = """\
 Circuit: sopulse dac bit weights on the loaded top plate
@@ -196,6 +197,13 @@ def test_runs_outside_signoff_are_refused(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(SimulationError, match="SIGNOFF_HEADER"):
         blocks.run_deck(tmp_path, "any", "Any", "")
+
+
+def test_figures_of_an_ideal_converter():
+    found = adc_model.converter_figures(Converter.ideal(1.12e-3), seed=1)
+    assert found["dnl_lsb"] == pytest.approx(0, abs=0.005)
+    assert found["missing_codes"] == 0
+    assert found["sndr_db"] == pytest.approx(61.96, abs=0.1)
 
 
 def test_bench_exits_non_zero_when_a_simulation_fails(signoff_files, capsys):
