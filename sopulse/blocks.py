@@ -17,17 +17,20 @@ CMP_RATIO = 83 / 120
 CLOCK_PERIOD = 100e-9
 
 # Weight run, one slot a bit: the ramp gate sets the top plate, then opens before the plate steps.
-SLOT = 200e-9
-GATE_OPEN = 80e-9
-BEFORE = 110e-9
-STEP = 115e-9
-AFTER = 195e-9
+SLOT = 175e-9
+GATE_OPEN = 60e-9
+STEP = 90e-9
 EDGE = 0.5e-9
+
+# The top plate is read as a mean over a window, because at ngspice's tolerance it carries a few uV of
+# step-to-step ripple, which a single point would put into the LSB's weight.
+BEFORE = (70e-9, 88e-9)
+AFTER = (150e-9, 170e-9)
 
 # Threshold run: the hold node ramps slowly across the preamp's balance point, one decision a clock.
 SWEEP_HALF_V = 2.5e-3
 SWEEP_START = 300e-9
-SWEEP_CLOCKS = 25
+SWEEP_CLOCKS = 20
 
 
 class SimulationError(RuntimeError):
@@ -162,7 +165,7 @@ def weights_deck(vdd, vref):
         select.append((start + GATE_OPEN, 0.0))
         for plate, level in carry_state(bit, True).items():
             data[plate].append((start + STEP, vdd * level))
-        times[bit] = (start + BEFORE, start + AFTER)
+        times[bit] = [(start + begin, start + end) for begin, end in (BEFORE, AFTER)]
     stop = len(order) * SLOT
 
     lines = [SUPPLIES.format(vdd=vdd, vref=vref)]
@@ -197,9 +200,8 @@ def weights_deck(vdd, vref):
 
     control = [".control", "set num_threads=1", "save v(hold)", f"tran 1n {stop:.4e}"]
     for bit in order:
-        before, after = times[bit]
-        control.append(f"meas tran before{bit}_v find v(hold) at={before:.4e}")
-        control.append(f"meas tran after{bit}_v find v(hold) at={after:.4e}")
+        for name, (begin, end) in zip(("before", "after"), times[bit]):
+            control.append(f"meas tran {name}{bit}_v avg v(hold) from={begin:.4e} to={end:.4e}")
     control.append(".endc")
     return "\n".join(lines + control)
 

@@ -86,9 +86,11 @@ def test_weights_deck_raises_each_plate_in_its_own_slot_while_those_under_it_fal
     assert pwl_levels(deck, "VD6", times).tolist() == [1.8, 1.8]
     assert pwl_levels(deck, "VD9", times).tolist() == [0, 0]
     # The ramp gate is open from before the step until the top plate is read after it.
-    assert pwl_levels(deck, "VSEL", [slot * blocks.SLOT + blocks.BEFORE, edge, slot * blocks.SLOT + blocks.AFTER]).tolist() == [0, 0, 0]
+    window = [slot * blocks.SLOT + blocks.BEFORE[0], edge, slot * blocks.SLOT + blocks.AFTER[1]]
+    assert pwl_levels(deck, "VSEL", window).tolist() == [0, 0, 0]
     assert pwl_levels(deck, "VSEL", [slot * blocks.SLOT + 10e-9]).tolist() == [1.8]
-    assert f"before5_v find v(hold) at={slot * blocks.SLOT + blocks.BEFORE:.4e}" in deck
+    assert f"before5_v avg v(hold) from={slot * blocks.SLOT + blocks.BEFORE[0]:.4e}" in deck
+    assert blocks.BEFORE[1] < blocks.STEP < blocks.AFTER[0] < blocks.AFTER[1] < blocks.SLOT
 
 
 # Comparator threshold
