@@ -14,7 +14,7 @@ IPULSE SENSOR VSS PWL(0 0
 .control
 set num_threads=1
 save v(SHAPER_OUT)
-tran 5n 68u 0 20n
+tran 1n 68u 0 1n
 meas tran base0_v find v(SHAPER_OUT) at=4.95u
 meas tran peak0_v max v(SHAPER_OUT) from=5u to=8u
 meas tran base1_v find v(SHAPER_OUT) at=16.95u

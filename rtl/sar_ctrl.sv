@@ -55,6 +55,7 @@ module sar_ctrl #(
     logic [3:0]  bit_index;
     logic [9:0]  result;
     logic        converting;
+    logic [4:0]  controls;
 
     wire trig_edge   = trig_sync[1] & ~trig_last;
     wire ramp_change = ramp_sync[1] ^ ramp_last;
@@ -81,10 +82,18 @@ module sar_ctrl #(
         end
     end
 
+    // Controls of each state, registered as the state is entered so that no decode glitch reaches a pin or the
+    // detector's switches: {BUSY, bleed, pd_rst, pd_en, ramp_sel}
+    function automatic logic [4:0] controls_of(input state_t next, input logic ramp);
+        return {next != S_IDLE, next == S_IDLE, next == S_RESET,
+                next == S_RESET || next == S_IDLE || (next == S_WAIT && !ramp), next == S_WAIT && ramp};
+    endfunction
+
     // Sequence
     always_ff @(posedge CLK or negedge rst_local_n) begin
         if (!rst_local_n) begin
             state     <= S_RESET;
+            controls  <= controls_of(S_RESET, 1'b0);
             count     <= 6'd0;
             settle    <= 7'd0;
             bit_index <= 4'd9;
@@ -106,6 +115,7 @@ module sar_ctrl #(
                     else if (count < 6'(RESET_CYCLES - 1))      count <= count + 6'd1;
                     else if (settle <= 7'd1 && !trig_edge) begin
                         state <= S_IDLE;
+                        controls <= controls_of(S_IDLE, ramp_mode);
                         count <= 6'd0;
                     end
                 end
@@ -113,9 +123,11 @@ module sar_ctrl #(
                 S_IDLE: begin
                     if (ramp_change) begin
                         state <= S_RESET;
+                        controls <= controls_of(S_RESET, ramp_mode);
                         count <= 6'd0;
                     end else if (trig_edge) begin
-                        state     <= S_WAIT;
+                        state <= S_WAIT;
+                        controls <= controls_of(S_WAIT, ramp_sync[1]);
                         ramp_mode <= ramp_sync[1];
                         count     <= 6'd0;
                     end
@@ -125,12 +137,14 @@ module sar_ctrl #(
                     if (count < 6'(WAIT_CYCLES - 1)) count <= count + 6'd1;
                     else begin
                         state <= S_ISOLATE;
+                        controls <= controls_of(S_ISOLATE, ramp_mode);
                         count <= 6'd0;
                     end
                 end
 
                 S_ISOLATE: begin
-                    state     <= S_CONVERT;
+                    state <= S_CONVERT;
+                    controls <= controls_of(S_CONVERT, ramp_mode);
                     bit_index <= 4'd9;
                     result    <= 10'd0;
                 end
@@ -147,16 +161,21 @@ module sar_ctrl #(
                         CODE  <= {result[9:1], CMP};
                         VALID <= 1'b1;
                         state <= S_RETURN;
+                        controls <= controls_of(S_RETURN, ramp_mode);
                     end
                 end
 
                 // Plates are back in their sampling state; the detector reconnects one cycle later.
                 S_RETURN: begin
                     state <= S_RESET;
+                    controls <= controls_of(S_RESET, ramp_mode);
                     count <= 6'd0;
                 end
 
-                default: state <= S_RESET;
+                default: begin
+                    state    <= S_RESET;
+                    controls <= controls_of(S_RESET, 1'b0);
+                end
             endcase
 
         end
@@ -164,11 +183,7 @@ module sar_ctrl #(
 
     // Controls
     assign converting = (state == S_CONVERT);
-    assign BUSY     = (state != S_IDLE);
-    assign bleed    = (state == S_IDLE);
-    assign pd_rst   = (state == S_RESET);
-    assign pd_en    = (state == S_RESET) || (state == S_IDLE) || (state == S_WAIT && !ramp_mode);
-    assign ramp_sel = (state == S_WAIT) && ramp_mode;
+    assign {BUSY, bleed, pd_rst, pd_en, ramp_sel} = controls;
 
     // Comparator clock
     // The comparator evaluates while CLK is low, after the plates have settled in the high half. The kit's

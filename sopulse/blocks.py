@@ -146,6 +146,16 @@ def carry_state(bit, stepped):
     return levels
 
 
+def _array_and_comparator(vdd):
+    """The array and its drivers on the hold node, its wire, and the comparator in reset as the preamp's load."""
+    plates = " ".join(f"B{plate}" for plate in range(BITS - 1, -1, -1))
+    drives = " ".join(f"D{plate}" for plate in range(BITS - 1, -1, -1))
+    return [f"Xswitches {drives} RAMP_SEL HOLD {plates} RAMP VREF VDD VSS dac_switches",
+            f"Xdac HOLD {plates} VSS VSS sar_dac", "CHOLD_WIRE HOLD VSS 60f\n",
+            "* Comparator in reset as the preamp's load", "VCLK CLK_SRC 0 0\nXbufClock CLK_SRC CLK VDD VSS ctrl_buffer",
+            COMPARATOR, LATCH_START.format(vdd=vdd)]
+
+
 def weights_deck(vdd, vref):
     """Deck text of the weight run and the times of its measurements, bit by bit from the MSB down."""
     threshold = vref * CMP_RATIO
@@ -187,16 +197,7 @@ def weights_deck(vdd, vref):
         lines.append(f"VD{plate} D{plate}_SRC 0 {_pwl(_merged(data[plate]))}")
         lines.append(f"XbufD{plate} D{plate}_SRC D{plate} VDD VSS ctrl_buffer")
         lines.append(f"CD{plate}_WIRE D{plate} VSS 30f")
-    plates = " ".join(f"B{plate}" for plate in range(BITS - 1, -1, -1))
-    drives = " ".join(f"D{plate}" for plate in range(BITS - 1, -1, -1))
-    lines.append(f"Xswitches {drives} RAMP_SEL HOLD {plates} RAMP VREF VDD VSS dac_switches")
-    lines.append(f"Xdac HOLD {plates} VSS VSS sar_dac")
-    lines.append("CHOLD_WIRE HOLD VSS 60f\n")
-
-    lines.append("* Comparator in reset as the preamp's load")
-    lines.append("VCLK CLK_SRC 0 0\nXbufClock CLK_SRC CLK VDD VSS ctrl_buffer")
-    lines.append(COMPARATOR)
-    lines.append(LATCH_START.format(vdd=vdd))
+    lines += _array_and_comparator(vdd)
 
     control = [".control", "set num_threads=1", "save v(hold)", f"tran 1n {stop:.4e}"]
     for bit in order:
@@ -245,6 +246,52 @@ def dac_weights(folder):
     if np.any(weights <= 0):
         raise SimulationError(f"a bit's weight came out zero or negative: {weights}")
     return weights
+
+
+# Top-plate sweep: the loaded top plate driven slowly across the hold node's range
+SWEEP_LOW_V, SWEEP_HIGH_V = 0.15, 1.5
+SWEEP_REST = 200e-9
+SWEEP_TIME = 2.6e-6
+
+
+def top_plate_deck(vdd, vref):
+    """Deck text of the top-plate sweep: the plates in their sampling state and every load of the hold node."""
+    lines = [SUPPLIES.format(vdd=vdd, vref=vref)]
+    lines.append("* Detector isolated, bleed and reset off; ramp gate off")
+    lines.append("VIN IN_SRC 0 0.33\nRIN IN_SRC IN 1k")
+    lines.append("VOFF OFF_SRC 0 0")
+    for port, name in (("EN", "Enable"), ("BLEED", "Bleed"), ("RST", "Reset"), ("RAMP_SEL", "Ramp")):
+        lines.append(f"Xbuf{name} OFF_SRC {port} VDD VSS ctrl_buffer")
+        lines.append(f"C{port}_WIRE {port} VSS 30f")
+    lines.append("Xpd IN HOLD EN BLEED RST IB_PD VDD VSS peak_detector")
+    lines.append("VRAMP RAMP_SRC 0 0\nRRAMP RAMP_SRC RAMP 50\n")
+
+    lines.append("* Plates in their sampling state through their control buffers")
+    lines.append(f"VON ON_SRC 0 {vdd}")
+    for plate in range(BITS - 1, -1, -1):
+        source = "ON_SRC" if SAMPLE_PLATES[plate] else "OFF_SRC"
+        lines.append(f"XbufD{plate} {source} D{plate} VDD VSS ctrl_buffer")
+        lines.append(f"CD{plate}_WIRE D{plate} VSS 30f")
+    lines += _array_and_comparator(vdd)
+
+    # A measuring source on the hold node: its current over the slope is the node's whole capacitance.
+    lines.append(f"VTOP HOLD 0 PWL(0 {SWEEP_LOW_V} {SWEEP_REST:.4e} {SWEEP_LOW_V} {SWEEP_REST + SWEEP_TIME:.4e} {SWEEP_HIGH_V})")
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save v(hold) i(vtop)",
+               f"tran 2n {SWEEP_REST + SWEEP_TIME:.4e}", "wrdata top_plate.txt v(hold) i(vtop)", ".endc"]
+    return "\n".join(lines + control)
+
+
+def top_plate(folder):
+    """Hold-node levels and the top plate's whole capacitance at each, in farads, over the hold node's range."""
+    vdd, vref = supply_levels()
+    run_deck(folder, "top_plate", "Sopulse top-plate capacitance against its level", top_plate_deck(vdd, vref))
+    time, level, current = read_columns(Path(folder) / "top_plate.txt", ["time", "v(hold)", "i(vtop)"])
+    rising = time > SWEEP_REST + 0.05 * SWEEP_TIME
+    slope = (SWEEP_HIGH_V - SWEEP_LOW_V) / SWEEP_TIME
+    capacitance = -current[rising] / slope
+    if capacitance.size < 100 or np.any(capacitance <= 0):
+        raise SimulationError("the top-plate sweep gave no positive capacitance over its range")
+    return level[rising], capacitance
 
 
 def comparator_deck(vdd, vref):

@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from sopulse.measure import MeasurementError
+from sopulse.measure import ELECTRONS_PER_FC, MeasurementError
 
 BITS = 10
 CODES = 1 << BITS
@@ -151,3 +151,94 @@ def sndr_db(codes, cycles=SINE_CYCLES):
     if signal <= 0 or rest <= 0:
         raise MeasurementError("the record holds no sine, or nothing but it")
     return float(10 * np.log10(signal / rest))
+
+
+# Top plate
+
+class TopPlate:
+    """The hold node's charge against its level, so that a held level far from the threshold converts as it should.
+
+    The plates' weights are taken near the threshold V_th, where the node's whole capacitance is C(V_th). A held
+    level V carries the charge Q(V) = integral of C from V_th to V, and the SAR balances that charge, so it converts
+    as the level u(V) = V_th + Q(V) / C(V_th) would on a linear node. The detector's input device and the preamp's
+    gate make C change by a few tenths of a percent over the range.
+    """
+
+    def __init__(self, levels_v, capacitance_f, threshold_v):
+        levels = np.asarray(levels_v, dtype=float)
+        capacitance = np.asarray(capacitance_f, dtype=float)
+        if levels.ndim != 1 or levels.shape != capacitance.shape or levels.size < 10:
+            raise MeasurementError("the top plate needs at least 10 levels, each with a capacitance")
+        if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(capacitance))) or np.any(capacitance <= 0):
+            raise MeasurementError("a level or capacitance of the top plate is not finite and positive")
+        if np.any(np.diff(levels) <= 0):
+            raise MeasurementError("the top plate's levels must rise")
+        if not levels[0] < threshold_v < levels[-1]:
+            raise MeasurementError("the threshold lies outside the top plate's sweep")
+        self.levels_v, self.capacitance_f = levels, capacitance
+        charge = np.concatenate([[0.0], np.cumsum((capacitance[1:] + capacitance[:-1]) / 2 * np.diff(levels))])
+        self.charge_c = charge - np.interp(threshold_v, levels, charge)
+        self.threshold_v = float(threshold_v)
+        self.threshold_capacitance_f = float(np.interp(threshold_v, levels, capacitance))
+
+    def linearised_v(self, hold_v):
+        hold = np.asarray(hold_v, dtype=float)
+        if np.any(hold < self.levels_v[0]) or np.any(hold > self.levels_v[-1]):
+            raise MeasurementError("a held level lies outside the top plate's sweep")
+        return self.threshold_v + np.interp(hold, self.levels_v, self.charge_c) / self.threshold_capacitance_f
+
+
+# Front end
+
+class FrontEnd:
+    """Hold-node level at the first decision against the charge, and the front end's noise.
+
+    V_hold(Q) = V_ped + g1 Q + g2 Q^2 + g3 Q^3, a least-squares cubic through the held levels of a few charges, so the
+    pedestal, the gain and the bow of the CSA, shaper and detector are all in it. The noise is the ENC times the gain at
+    the small-charge end: sigma_V = ENC / (6241.5 e-/fC) x dV/dQ(0).
+    """
+
+    DEGREE = 3
+
+    def __init__(self, charges_fc, held_v, enc_e):
+        charges = np.asarray(charges_fc, dtype=float)
+        held = np.asarray(held_v, dtype=float)
+        if charges.ndim != 1 or charges.shape != held.shape or charges.size <= self.DEGREE:
+            raise MeasurementError(f"the front end needs more than {self.DEGREE} charges, each with one held level")
+        if not (np.all(np.isfinite(charges)) and np.all(np.isfinite(held)) and np.isfinite(enc_e)):
+            raise MeasurementError("a held level, charge or ENC is not finite")
+        if len(set(charges.tolist())) != charges.size:
+            raise MeasurementError("each charge must be given once")
+        self.polynomial = np.polynomial.Polynomial.fit(charges, held, self.DEGREE).convert()
+        self.enc_e = float(enc_e)
+        if self.gain_v_per_fc(0.0) <= 0:
+            raise MeasurementError("the held level does not rise with charge")
+
+    def held_v(self, charge_fc):
+        return self.polynomial(np.asarray(charge_fc, dtype=float))
+
+    def gain_v_per_fc(self, charge_fc):
+        return float(self.polynomial.deriv()(charge_fc))
+
+    @property
+    def noise_v(self):
+        return self.enc_e / ELECTRONS_PER_FC * self.gain_v_per_fc(0.0)
+
+
+# Whole channel
+
+class Channel:
+    """Charge to code: the front end's held level, its charge on the top plate, converted by the SAR."""
+
+    def __init__(self, front_end, top_plate, converter):
+        self.front_end, self.top_plate, self.converter = front_end, top_plate, converter
+
+    def codes(self, charge_fc, rng=None):
+        held = self.front_end.held_v(charge_fc)
+        if rng is not None:
+            held = held + rng.normal(0.0, self.front_end.noise_v, np.shape(held))
+        return self.converter.codes(self.top_plate.linearised_v(held), rng)
+
+    def noise_lsb(self):
+        """Front-end noise in LSB of the converter's mean step."""
+        return self.front_end.noise_v / self.converter.lsb_v()

@@ -181,3 +181,65 @@ def test_sndr_refuses_garbled_records():
         model.sndr_db(codes[:8])
     with pytest.raises(MeasurementError):
         model.sndr_db(np.append(codes[:-1], -1))
+
+
+# Front end, top plate and whole channel
+
+def test_front_end_reproduces_a_line_and_its_noise():
+    charges = [80, 1.6, 48, 8, 24]
+    front_end = model.FrontEnd(charges, [0.3 + 0.01 * q for q in charges], 250.0)
+    assert front_end.held_v(40.0) == pytest.approx(0.7, abs=1e-9)
+    assert front_end.gain_v_per_fc(0.0) == pytest.approx(0.01, rel=1e-6)
+    assert front_end.noise_v == pytest.approx(250.0 / 6241.509074 * 0.01, rel=1e-6)
+
+
+def test_front_end_keeps_a_bow():
+    charges = np.array([80, 1.6, 48, 8, 24])
+    front_end = model.FrontEnd(charges, 0.3 + 0.01 * charges + 2e-6 * charges ** 2, 0.0)
+    assert front_end.held_v(60.0) == pytest.approx(0.3 + 0.6 + 2e-6 * 3600, abs=1e-9)
+
+
+@pytest.mark.parametrize("charges, held", [
+    ([80, 1.6, 48], [1.1, 0.32, 0.8]),
+    ([80, 1.6, 48, 8, 8], [1.1, 0.32, 0.8, 0.4, 0.4]),
+    ([80, 1.6, 48, 8, 24], [1.1, 0.32, float("nan"), 0.4, 0.55]),
+    ([80, 1.6, 48, 8, 24], [0.3, 1.1, 0.5, 0.9, 0.7]),
+])
+def test_front_end_refuses_bad_runs(charges, held):
+    with pytest.raises(MeasurementError):
+        model.FrontEnd(charges, held, 200.0)
+
+
+def test_flat_top_plate_changes_nothing():
+    levels = np.linspace(0.2, 1.5, 200)
+    top = model.TopPlate(levels, np.full(levels.size, 10e-12), 0.83)
+    assert top.linearised_v([0.35, 0.83, 1.2]) == pytest.approx([0.35, 0.83, 1.2], abs=1e-12)
+
+
+def test_top_plate_with_rising_capacitance():
+    # C = C0 (1 + k (V - Vth)) gives u - Vth = (V - Vth) + k (V - Vth)^2 / 2 on either side.
+    levels = np.linspace(0.2, 1.5, 2601)
+    top = model.TopPlate(levels, 10e-12 * (1 + 0.1 * (levels - 0.8)), 0.8)
+    assert top.linearised_v(1.3) == pytest.approx(0.8 + 0.5 + 0.0125, abs=1e-6)
+    assert top.linearised_v(0.3) == pytest.approx(0.8 - 0.5 + 0.0125, abs=1e-6)
+
+
+def test_top_plate_refuses_levels_outside_its_sweep():
+    levels = np.linspace(0.2, 1.5, 200)
+    top = model.TopPlate(levels, np.full(levels.size, 10e-12), 0.83)
+    with pytest.raises(MeasurementError):
+        top.linearised_v(1.6)
+    with pytest.raises(MeasurementError):
+        model.TopPlate(levels[::-1], np.full(levels.size, 10e-12), 0.83)
+    with pytest.raises(MeasurementError):
+        model.TopPlate(levels, np.full(levels.size, 10e-12), 1.7)
+
+
+def test_channel_codes_of_a_linear_chain():
+    # 1 mV LSB, level k mV converts to code k; 0.1 V pedestal and 10 mV/fC put 40 fC at code 500.
+    charges = [80, 1.6, 48, 8, 24]
+    front_end = model.FrontEnd(charges, [0.1 + 0.01 * q for q in charges], 0.0)
+    levels = np.linspace(-0.1, 1.2, 300)
+    top = model.TopPlate(levels, np.full(levels.size, 10e-12), 0.5115)
+    channel = model.Channel(front_end, top, model.Converter.ideal(1e-3))
+    assert list(channel.codes(np.array([40.0, 20.0]))) == [500, 300]
