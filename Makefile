@@ -88,7 +88,7 @@ crossings: all
 
 # Production test: tester-proc prints the figures of a tester log (LOG=path). tester-log writes one from the
 # tester_log bench at tt, not part of CI, with the ramp section from RAMP=path (one code a line, or another
-# log's ramp section). The bench runs once and is rerun only when its deck or the circuit changes.
+# log's ramp section), by default the converter model's ramp at tt. Each run is remade only when its sources change.
 TESTER_CONFIG := benches/tester.toml
 TESTER_RUN := build/tester/run
 TESTER_FOLDER := $(TESTER_RUN)/spec/tester_log/tt
@@ -108,8 +108,18 @@ $(TESTER_FOLDER)/codes.txt: benches/tester_log.sp benches/harness.spice benches/
 	-$(SIGNOFF) sim $(TESTER_CONFIG) tester_log --corner tt --samples 0 --out $(TESTER_RUN) | tee build/tester/sim.txt
 	test -f $@
 
-tester-log: $(TESTER_FOLDER)/codes.txt
-	@test -n "$(RAMP)" || { echo "give the ramp codes: make tester-log RAMP=path" >&2; exit 2; }
+# The ramp section comes from the converter model at tt unless RAMP names another file.
+MODEL_RAMP_RUN := build/tester/model_ramp
+MODEL_RAMP := $(MODEL_RAMP_RUN)/spec/model_ramp/tt/ramp_codes.txt
+RAMP ?= $(MODEL_RAMP)
+
+$(MODEL_RAMP): sopulse/adc_model.py sopulse/model.py sopulse/blocks.py $(wildcard cells/*.spice) build/gds/sar_dac.gds
+	rm -rf $(MODEL_RAMP_RUN)
+	mkdir -p $(MODEL_RAMP_RUN)
+	-$(SIGNOFF) sim $(TESTER_CONFIG) model_ramp --corner tt --samples 0 --out $(MODEL_RAMP_RUN) | tee build/tester/model_ramp.txt
+	test -f $@
+
+tester-log: $(TESTER_FOLDER)/codes.txt $(RAMP)
 	$(PYTHON) -m sopulse.tester_log $(TESTER_FOLDER) $(RAMP) $(TESTER_LOG)
 
 clean:

@@ -3,6 +3,7 @@
 Run by signoff as python3 -m sopulse.adc_model, in $SIGNOFF_DIR.
 """
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -24,7 +25,14 @@ def converter_figures(converter, seed):
     }
 
 
-def main():
+# The tester log's ramp section: a coarser ramp than the DNL row's, still many hits a code
+TESTER_POINTS_PER_CODE = 64
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sopulse.adc_model", description=__doc__.split("\n")[0])
+    parser.add_argument("--ramp-codes", help="also write the codes of a ramp through the model to this file, one a line")
+    args = parser.parse_args(argv)
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
     try:
         folder = Path(blocks.environment("SIGNOFF_DIR"))
@@ -32,6 +40,11 @@ def main():
         comparator = blocks.comparator(folder)
         converter = model.Converter(weights, comparator["threshold_v"], comparator["noise_v"])
         found = converter_figures(converter, seed)
+        if args.ramp_codes:
+            ramp = model.ramp_codes(converter, np.random.default_rng(seed), TESTER_POINTS_PER_CODE)
+            Path(args.ramp_codes).write_text("# ramp through the converter model (adc_model), "
+                                             f"corner {os.environ.get('SIGNOFF_CORNER', '')}\n"
+                                             + "\n".join(map(str, ramp)) + "\n")
     except (blocks.SimulationError, MeasurementError) as error:
         print(f"adc_model: {error}", file=sys.stderr)
         return 1
