@@ -117,6 +117,11 @@ Bias noise through the CSA's bias line
    alone reads 100.8 kohm in ``.op``), which leaves 38 e- (noise bench at tt). A long
    triode NMOS tried first as the filter resistor made the operating point fail at ss_cold and ss_hot.
 
+VCM_FE filter over its noise budget
+   The VCM_FE filter's resistors added 20.3 e- at tt against their budget of 20 e- (noise bench at tt, the
+   filter's own lines of its per-device totals). A larger resistor would have moved V_BL by up to 13 mV through
+   the replica's current, so a sixth 79 x 79 um MIM was added instead (74 pF), which brings them to 17.2 e-.
+
 Shaper
 ------
 
@@ -339,6 +344,37 @@ Edge units short of top-plate wiring
    figure, 0.035% at tt and 0.042% at ff_hot, where the MIM is smallest (dac_weights bench, extracted array),
    under its bar of 0.05%.
 
+Model
+-----
+
+Front-end runs without a clock misplaced the peak
+   The first held-levels run, the front end and detector alone with no clock in the deck, put every held level
+   2 to 5 mV above the channel bench's, 0.5% of gain at 64 fC (held-levels runs at tt). Without the clock's
+   edges ngspice took steps long enough near the peak that its error control let the shaper's top move by
+   2 mV. A run with a dummy clock, or with 1 ns steps, agrees with the channel within 0.3 mV, and tighter
+   reltol on top of 1 ns steps moves nothing. The held-levels deck and the ``front_end`` bench now run at
+   1 ns steps. The ``front_end`` bench at ff_hot_1v7 read 0.260% FS with its old 20 ns steps, over its bar of
+   0.25%, and reads 0.137% FS at 1 ns (front-end runs at that crossing, both on the current circuit).
+
+Top plate's capacitance peaks at the threshold
+   With the front end's held levels and the extracted array's weights alone, the model's codes ran 2 LSB high
+   at 80 fC and 2 LSB low at 1.6 fC (channel bench at tt). The weights are taken near the threshold, where the
+   preamp's input pair is balanced and the hold node's whole capacitance is highest: 10.909 pF at 0.83 V
+   against 10.868 pF at 0.31 V and 10.874 pF at 1.2 V (top-plate sweep at tt). A held level far from the
+   threshold therefore converts with a slightly larger LSB. The model now carries the node's charge against its
+   level from that sweep, and the codes agree within 1 LSB at tt and at ss_cold (channel bench at each).
+
+A lone MSB step reads the MSB heavy
+   Stepping the MSB plate alone moves the top plate by 0.57 V, across which the preamp's input capacitance
+   changes, and it read the MSB 0.76 to 0.78 LSB heavy at tt without mismatch, whatever the tolerance. The
+   weights are now built from carry steps of about one LSB just under the threshold (plate i rises while every
+   plate under it falls), which read the MSB 0.007 LSB heavy, and the decisions compare charge there too.
+
+Random decisions of the StrongARM at ss_cold
+   At ngspice's default reltol of 1e-3 the comparator run's decisions came out at random over 3 mV of the hold
+   node at ss_cold. With reltol 1e-4 in that deck they go cleanly from low to high, and 1e-5 moves the
+   threshold by 1 uV (comparator runs at ss_cold).
+
 Logic in the whole-channel runs
 -------------------------------
 
@@ -347,6 +383,25 @@ Every clock edge counted twice
    trigger. The bridge into the logic had separate low and high thresholds, so each edge passed through the
    unknown state, and Verilog counts both 0 to X and X to 1 as rising edges. The bridge now switches at one
    threshold, VDD/2, and the sequence takes its 40 cycles (convert bench at tt).
+
+Controls decoded from the state register
+   The control outputs were decoded from the state register, so a gate netlist glitched between two states,
+   and the logic bench, waiting on levels of BUSY, took those zero-width pulses for the end of an event (gate
+   netlist in Icarus). A glitch on the reset sink or the detector's enable would also reach the hold node.
+   BUSY, the bleed, the reset sink, the detector's enable and the ramp gate are now flip-flops, loaded as each
+   state is entered, and the bench reads BUSY at the clock. The RTL and the synthesised netlist both give 0
+   failures in the logic bench.
+
+A slip that the logic bench did not see
+   Returning the plates to their sampling state one cycle late, in the cycle in which the detector reconnects
+   with its reset sink on, left the codes, BUSY and the isolation time right, so the bench passed it. The
+   bench now scores each event's wait and hold reset, and lets the plates move only while the detector is
+   isolated and in the cycles on either side; the slip then gives 48 failures (planted patch).
+
+Comparator clock from a gate
+   ``cmp_clk`` was CLK gated by the converting state in RTL, which the flow could not time and which could
+   glitch. It now comes from the kit's clock-gate cell on the inverted clock. Its latch is open while CLK is
+   high, so the enable settles there, and the SDC declares ``cmp_clk`` as a generated clock on the gate.
 
 Simulator facts
 ---------------

@@ -29,7 +29,7 @@ def converter_figures(converter, seed):
 TESTER_POINTS_PER_CODE = 64
 
 
-def main(argv=None):
+def main(argv=()):
     parser = argparse.ArgumentParser(prog="python3 -m sopulse.adc_model", description=__doc__.split("\n")[0])
     parser.add_argument("--ramp-codes", help="also write the codes of a ramp through the model to this file, one a line")
     args = parser.parse_args(argv)
@@ -64,4 +64,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))
