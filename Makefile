@@ -10,7 +10,7 @@ CONFIG := signoff/sopulse.toml
 DAC_CONFIG := signoff/sar_dac.toml
 CROSSING_CONFIG := signoff/sopulse_crossings.toml
 
-.PHONY: all rtl gds layout-png cells test pytest signoff convert crossings pending tester-proc tester-sim tester-log clean
+.PHONY: all rtl gds layout-png datasheet-png cells test pytest signoff convert crossings pending tester-proc tester-sim tester-log clean
 
 all: rtl gds
 
@@ -43,6 +43,11 @@ build/gds/sar_dac.gds: scripts/draw_dac.py scripts/dac_plan.py
 layout-png: build/gds/sar_dac.gds
 	klayout -zz -r doc/sar_dac_png.py
 
+# The datasheet's plots, from the run folders of the last `signoff run signoff/sopulse.toml` (RUN=folder)
+RUN ?= build/signoff/sopulse
+datasheet-png:
+	$(PYTHON) doc/datasheet_png.py $(RUN)
+
 # Generated netlists are committed; this remakes them after a change to their scripts.
 cells:
 	$(PYTHON) scripts/gen_dac.py cells
@@ -63,7 +68,7 @@ test: all pytest
 
 pending:
 	@echo "Open items (signoff/pending):"
-	@grep -v '^#' signoff/pending | sed '/^$$/d'
+	@sed '/^#/d; /^$$/d' signoff/pending | grep . || echo "none"
 
 # The main job: the convert bench at tt, without mismatch, printing its codes
 convert: all

@@ -282,16 +282,19 @@ def top_plate_deck(vdd, vref):
 
 
 def top_plate(folder):
-    """Hold-node levels and the top plate's whole capacitance at each, in farads, over the hold node's range."""
+    """Hold-node levels over the node's range and the charge that the measuring source put in to reach each.
+
+    The charge is the integral of the source's current. Its current alone rings from step to step with the
+    trapezoidal rule, by up to 10% at ff_hot, while the integral does not.
+    """
     vdd, vref = supply_levels()
-    run_deck(folder, "top_plate", "Sopulse top-plate capacitance against its level", top_plate_deck(vdd, vref))
+    run_deck(folder, "top_plate", "Sopulse top-plate charge against its level", top_plate_deck(vdd, vref))
     time, level, current = read_columns(Path(folder) / "top_plate.txt", ["time", "v(hold)", "i(vtop)"])
+    charge = np.concatenate([[0.0], np.cumsum(-(current[1:] + current[:-1]) / 2 * np.diff(time))])
     rising = time > SWEEP_REST + 0.05 * SWEEP_TIME
-    slope = (SWEEP_HIGH_V - SWEEP_LOW_V) / SWEEP_TIME
-    capacitance = -current[rising] / slope
-    if capacitance.size < 100 or np.any(capacitance <= 0):
-        raise SimulationError("the top-plate sweep gave no positive capacitance over its range")
-    return level[rising], capacitance
+    if np.count_nonzero(rising) < 100 or np.any(np.diff(charge[rising]) <= 0):
+        raise SimulationError("the top-plate sweep's charge does not rise with its level")
+    return level[rising], charge[rising]
 
 
 def comparator_deck(vdd, vref):

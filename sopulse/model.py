@@ -159,27 +159,32 @@ class TopPlate:
     """The hold node's charge against its level, so that a held level far from the threshold converts as it should.
 
     The plates' weights are taken near the threshold V_th, where the node's whole capacitance is C(V_th). A held
-    level V carries the charge Q(V) = integral of C from V_th to V, and the SAR balances that charge, so it converts
-    as the level u(V) = V_th + Q(V) / C(V_th) would on a linear node. The detector's input device and the preamp's
-    gate make C change by a few tenths of a percent over the range.
+    level V carries the charge Q(V) - Q(V_th) with respect to the threshold, and the SAR balances that charge, so it
+    converts as the level u(V) = V_th + (Q(V) - Q(V_th)) / C(V_th) would on a linear node. C(V_th) is the slope of
+    Q over 25 mV either side. The detector's input device and the preamp's gate make C change by a few tenths of a
+    percent over the range.
     """
 
-    def __init__(self, levels_v, capacitance_f, threshold_v):
+    WINDOW_V = 0.025
+
+    def __init__(self, levels_v, charge_c, threshold_v):
         levels = np.asarray(levels_v, dtype=float)
-        capacitance = np.asarray(capacitance_f, dtype=float)
-        if levels.ndim != 1 or levels.shape != capacitance.shape or levels.size < 10:
-            raise MeasurementError("the top plate needs at least 10 levels, each with a capacitance")
-        if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(capacitance))) or np.any(capacitance <= 0):
-            raise MeasurementError("a level or capacitance of the top plate is not finite and positive")
-        if np.any(np.diff(levels) <= 0):
-            raise MeasurementError("the top plate's levels must rise")
-        if not levels[0] < threshold_v < levels[-1]:
+        charge = np.asarray(charge_c, dtype=float)
+        if levels.ndim != 1 or levels.shape != charge.shape or levels.size < 10:
+            raise MeasurementError("the top plate needs at least 10 levels, each with a charge")
+        if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(charge))):
+            raise MeasurementError("a level or charge of the top plate is not finite")
+        if np.any(np.diff(levels) <= 0) or np.any(np.diff(charge) <= 0):
+            raise MeasurementError("the top plate's levels and charges must rise together")
+        if not levels[0] + self.WINDOW_V < threshold_v < levels[-1] - self.WINDOW_V:
             raise MeasurementError("the threshold lies outside the top plate's sweep")
-        self.levels_v, self.capacitance_f = levels, capacitance
-        charge = np.concatenate([[0.0], np.cumsum((capacitance[1:] + capacitance[:-1]) / 2 * np.diff(levels))])
+        near = np.abs(levels - threshold_v) <= self.WINDOW_V
+        if np.count_nonzero(near) < 3:
+            raise MeasurementError("the top plate's sweep has too few levels near the threshold")
+        self.levels_v = levels
         self.charge_c = charge - np.interp(threshold_v, levels, charge)
         self.threshold_v = float(threshold_v)
-        self.threshold_capacitance_f = float(np.interp(threshold_v, levels, capacitance))
+        self.threshold_capacitance_f = float(np.polyfit(levels[near], charge[near], 1)[0])
 
     def linearised_v(self, hold_v):
         hold = np.asarray(hold_v, dtype=float)

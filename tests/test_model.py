@@ -212,27 +212,29 @@ def test_front_end_refuses_bad_runs(charges, held):
 
 def test_flat_top_plate_changes_nothing():
     levels = np.linspace(0.2, 1.5, 200)
-    top = model.TopPlate(levels, np.full(levels.size, 10e-12), 0.83)
-    assert top.linearised_v([0.35, 0.83, 1.2]) == pytest.approx([0.35, 0.83, 1.2], abs=1e-12)
+    top = model.TopPlate(levels, 10e-12 * levels, 0.83)
+    assert top.linearised_v([0.35, 0.83, 1.2]) == pytest.approx([0.35, 0.83, 1.2], abs=1e-9)
 
 
 def test_top_plate_with_rising_capacitance():
     # C = C0 (1 + k (V - Vth)) gives u - Vth = (V - Vth) + k (V - Vth)^2 / 2 on either side.
     levels = np.linspace(0.2, 1.5, 2601)
-    top = model.TopPlate(levels, 10e-12 * (1 + 0.1 * (levels - 0.8)), 0.8)
+    top = model.TopPlate(levels, 10e-12 * ((levels - 0.8) + 0.05 * (levels - 0.8) ** 2), 0.8)
     assert top.linearised_v(1.3) == pytest.approx(0.8 + 0.5 + 0.0125, abs=1e-6)
     assert top.linearised_v(0.3) == pytest.approx(0.8 - 0.5 + 0.0125, abs=1e-6)
 
 
 def test_top_plate_refuses_levels_outside_its_sweep():
     levels = np.linspace(0.2, 1.5, 200)
-    top = model.TopPlate(levels, np.full(levels.size, 10e-12), 0.83)
+    top = model.TopPlate(levels, 10e-12 * levels, 0.83)
     with pytest.raises(MeasurementError):
         top.linearised_v(1.6)
     with pytest.raises(MeasurementError):
-        model.TopPlate(levels[::-1], np.full(levels.size, 10e-12), 0.83)
+        model.TopPlate(levels[::-1], 10e-12 * levels, 0.83)
     with pytest.raises(MeasurementError):
-        model.TopPlate(levels, np.full(levels.size, 10e-12), 1.7)
+        model.TopPlate(levels, 10e-12 * levels, 1.7)
+    with pytest.raises(MeasurementError):
+        model.TopPlate(levels, 10e-12 * levels[::-1], 0.83)
 
 
 def test_channel_codes_of_a_linear_chain():
@@ -240,6 +242,6 @@ def test_channel_codes_of_a_linear_chain():
     charges = [80, 1.6, 48, 8, 24]
     front_end = model.FrontEnd(charges, [0.1 + 0.01 * q for q in charges], 0.0)
     levels = np.linspace(-0.1, 1.2, 300)
-    top = model.TopPlate(levels, np.full(levels.size, 10e-12), 0.5115)
+    top = model.TopPlate(levels, 10e-12 * levels, 0.5115)
     channel = model.Channel(front_end, top, model.Converter.ideal(1e-3))
     assert list(channel.codes(np.array([40.0, 20.0]))) == [500, 300]
