@@ -362,7 +362,14 @@ Top plate's capacitance peaks at the threshold
    preamp's input pair is balanced and the hold node's whole capacitance is highest: 10.909 pF at 0.83 V
    against 10.868 pF at 0.31 V and 10.874 pF at 1.2 V (top-plate sweep at tt). A held level far from the
    threshold therefore converts with a slightly larger LSB. The model now carries the node's charge against its
-   level from that sweep, and the codes agree within 1 LSB at tt and at ss_cold (channel bench at each).
+   level from that sweep, and the codes agree within 1 LSB at tt and ss_cold and within 2 LSB at ss_hot and
+   ff_hot (CI run of commit 3505d97).
+
+A top-plate sweep that rang
+   The first sweep took the capacitance from the measuring source's current, which rang from step to step with
+   the trapezoidal rule, by up to 10% at ff_hot and ss_hot. With it the model missed the transistors by 14 LSB
+   at ff_hot (CI run of commit f0e5415). The sweep now integrates the current into charge, which does not ring,
+   and takes the capacitance at the threshold as the slope of that charge over 25 mV either side.
 
 A lone MSB step reads the MSB heavy
    Stepping the MSB plate alone moves the top plate by 0.57 V, across which the preamp's input capacitance

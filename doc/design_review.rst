@@ -150,14 +150,17 @@ where a case says it was measured; the figures in the other columns name their r
      - The analog blocks drew 0.486 mA at tt, and the logic, which runs in Icarus and draws nothing from VDD in
        the power bench, may add up to 0.04 mA, so the supply row could pass while the chip is over.
      - Serious
-     - The analog figure stays at or under 0.68 mA until the power bench counts the logic's share.
-     - ``power`` bench at tt: 0.601 mA with the OTAs' 50 uA output sources (CI run of commit 1453b1b). The
-       logic's share is an open item (``logic-supply-share``).
+     - The analog figure stayed at or under 0.68 mA until the power bench counted the logic's share. The bench
+       now runs the synthesised gate netlist in its own transient and adds OpenSTA's estimate from that run's
+       activity.
+     - ``power`` bench at tt: 0.616 mA, of which 0.601 mA analog and 0.015 mA logic (CI run of commit 3505d97).
+       The routed block with its clock tree and wires draws about 0.024 mA (flow run outside CI).
    * - T4
      - Returning INJ to rest at 10 mV/us drives 1 nA into IN against the leakage, so V_BL falls by about 16 mV
        and recovers with R_f Cf. A step taken right after a return would read up to 11 LSB low.
      - Moderate
-     - The injection bench, and the tester procedure once built, wait 18 us after each return.
+     - The injection bench and the tester procedure (``make tester-proc``, ``doc/tester.rst``) wait 18 us after
+       each return.
      - ``test_paths`` bench at every corner (``injection_return`` row). At tt the shaper's output sat 15 mV low
        at the end of the return and was back within 0.2 mV after the wait.
    * - T5
@@ -165,7 +168,9 @@ where a case says it was measured; the figures in the other columns name their r
        moves no simulation, and a comparator offset or noise cannot move DNL either.
      - Serious
      - The drawn array gets its own row (each bit line's extracted capacitance against 2^k times the BD unit),
-       and its planted fault moves one MSB unit onto the B8 line. The model's weights will come from a
-       transient of the extracted array through the schematic switches.
-     - ``signoff/sar_dac.toml`` (``unit_ratio`` row and its fault, which LVS also refuses). The model and its
-       fault are not built yet.
+       and its planted fault moves one MSB unit onto the B8 line. The model's weights come from a transient of
+       the extracted array through the schematic switches, and its fault lives on that path.
+     - ``signoff/sar_dac.toml`` (``unit_ratio`` row and its fault, which LVS also refuses). The model's weights
+       come from carry steps of the extracted array through the schematic plate drivers, and its planted fault
+       (the drivers of B4 and B5 crossed) gives 16.0 LSB of DNL and 256 missing codes in every sample (CI run of
+       commit 3505d97).

@@ -1,0 +1,265 @@
+Sopulse datasheet
+=================
+
+Sopulse is one pulse-height digitising channel for SKY130. It takes the charge of a single pulse from a 2 pF
+solid-state radiation sensor, up to 80 fC, and returns a 10-bit code for it. A charge-sensitive amplifier
+integrates the charge on 0.15 pF, a CR-(RC)^2 shaper with 0.38 us time constants turns the step into a
+semi-Gaussian pulse that peaks about 0.9 us later, and a peak detector holds the top of that pulse on the top
+plate of the SAR converter's capacitor DAC. The SAR control then converts the held level in ten clock cycles
+and resets the hold for the next pulse.
+
+The channel runs from one supply of 1.7 to 1.9 V over -40 to 85 C. The host chip supplies a 1.2 V reference,
+a 10 MHz clock and a trigger with each sensor pulse. There is no trim, so offset and gain are given as they come.
+
+Using the channel
+-----------------
+
+While the channel is idle the detector follows the shaper output, held down by a 1 uA bleed, so the hold node
+sits at the shaper's baseline. The host raises TRIG within 100 ns of the sensor pulse and keeps it high for at
+least two clock periods. The control synchronises TRIG in two stages, turns the bleed off so that the detector
+keeps the peak, waits 20 cycles (2.0 us, past the slowest peak), isolates the detector and converts. CODE is
+valid with the one-cycle VALID strobe about 3.4 us after the trigger. The detector is then reconnected with a
+20 uA reset sink for 8 cycles, which lands the hold node back on the shaper output, and BUSY falls about 4.3 us
+after the trigger. A trigger edge that comes while BUSY is high is ignored, and the reset is then held on for
+6 us, so that the pulse it marks has left the shaper before the detector tracks again.
+
+For example, at the typical corner a 40 fC pulse gives a code near 450, and a channel without a pulse reads
+the pedestal near code 72 (convert bench at tt).
+
+The channel is placed as one block with the pins below. Every logic input has a pad load of about 0.5 pF and is
+read at VDD/2. VREF should be decoupled by the host as well, because the DAC plates draw their charge from it
+during each conversion.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Pin
+     - Type
+     - Use
+   * - VDD, VSS
+     - supply
+     - 1.7 to 1.9 V
+   * - VREF
+     - analog in
+     - 1.2 V from the host's reference buffer, decoupled on chip by 40 pF
+   * - IN
+     - analog in
+     - sensor, 2 pF with up to 1 nA of leakage, collecting electrons
+   * - INJ
+     - analog in
+     - rests at 1.0 V. A falling step of dV injects dV x 0.1 pF (0.8 V gives 80 fC). The return to rest is a ramp
+       of 10 mV/us or slower, outside conversions
+   * - RAMP
+     - analog in
+     - code-density ramp, connected to the hold node during the wait while TEST_RAMP is high
+   * - CLK
+     - in
+     - 10 MHz
+   * - RST_N
+     - in
+     - asynchronous, active low. Its release runs the hold reset
+   * - TRIG
+     - in
+     - asynchronous. A rising edge seen while BUSY is low starts a conversion. High for at least two clock periods,
+       within 100 ns of the sensor pulse
+   * - TEST_RAMP
+     - in
+     - sampled at the trigger. A change runs the hold reset
+   * - CODE[9:0]
+     - out
+     - result, valid with VALID
+   * - VALID
+     - out
+     - one-cycle strobe with each new code
+   * - BUSY
+     - out
+     - high from the trigger to the end of the hold reset
+
+Timing
+------
+
+Times count from the rising edge of TRIG for a trigger 50 ns before a clock edge, as in the benches. The
+synchroniser adds up to one clock period.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 45
+
+   * - Event
+     - Time
+   * - bleed off, detector holds the peak
+     - 0.25 us
+   * - detector isolated, after a wait of 20 cycles
+     - 2.25 us
+   * - conversion (10 cycles, plates settle while CLK is high, StrongARM decides while it is low)
+     - 2.35 to 3.35 us
+   * - VALID strobe, one cycle
+     - 3.35 us (power bench at tt)
+   * - hold reset with the detector reconnected (8 cycles), then bleed on and BUSY low
+     - 3.45 to 4.25 us
+   * - reset held after a trigger seen while BUSY
+     - 6 us from that trigger
+
+Test modes
+----------
+
+Production test uses two paths. INJ steps a charge into the CSA input through the on-chip 0.1 pF capacitor, and
+RAMP reaches the hold node through the ramp gate while TEST_RAMP is high, bypassing the front end. The tester
+returns INJ to rest at 10 mV/us or slower and waits 18 us before the next step, because the return drives 1 nA into
+IN and moves the baseline for a few microseconds. ``make tester-proc`` turns a tester log into gain, offset, INL,
+code-density DNL and missing codes, and ``doc/tester.rst`` gives the sequence and the log's layout. At tt, five
+injection steps through the whole channel give 9.464 codes/fC, an offset of 71.9 codes and 0.132% FS of INL, the
+same endpoint line as the sensor's pulses (``make tester-log``, schematic with the DAC array extracted, outside CI).
+
+Key parameters
+--------------
+
+Every figure comes from the CI run of commit 3505d97 over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V,
+-40 C, slow passives), ss_hot (ss, 1.7 V, 85 C, slow passives) and ff_hot (ff, 1.9 V, 85 C, fast passives).
+"Schematic" means the blocks' SPICE netlists with the DAC array extracted from its layout, "model" the Python
+model built from block runs at the same corner, and "estimate" a ``.noise`` analysis. Min and max are over the
+corners, and typ is tt, or the median of the samples where a row has mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 10 20
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source (bench)
+   * - Full-scale charge
+     -
+     - 80
+     -
+     - fC
+     -
+   * - Code of 80 fC
+     - 739
+     - 829
+     - 935
+     -
+     - schematic (channel)
+   * - Code of 1.6 fC
+     - 78
+     - 87
+     - 89
+     -
+     - schematic (channel)
+   * - Gain, endpoint line
+     - 8.29
+     - 9.46
+     - 10.93
+     - codes/fC
+     - schematic (channel)
+   * - INL, 1.6 to 80 fC, endpoint fit
+     - 0.19
+     - 0.19
+     - 0.26
+     - % FS
+     - schematic (channel)
+   * - Code spread of 64 fC, three pulse shapes
+     - 0
+     - 0
+     - 1
+     - LSB
+     - schematic (shapes)
+   * - Baseline 6 us after 80 fC
+     - 0.024
+     - 0.024
+     - 0.119
+     - % FS
+     - schematic (baseline)
+   * - ENC, 2 pF sensor with 1 nA leakage
+     - 229
+     - 239
+     - 262
+     - e- rms
+     - estimate (noise)
+   * - ADC DNL, 20 mismatch samples at tt
+     - 0.040
+     - 0.069
+     - 0.121
+     - LSB
+     - model (adc_model)
+   * - Missing codes
+     - 0
+     - 0
+     - 0
+     -
+     - model (adc_model)
+   * - ADC SNDR
+     - 61.07
+     - 61.27
+     - 61.45
+     - dB
+     - model (adc_model)
+   * - LSB at the hold node
+     - 1.104
+     - 1.118
+     - 1.127
+     - mV
+     - model (adc_model)
+   * - Comparator input noise
+     - 0.109
+     - 0.126
+     - 0.144
+     - mV rms
+     - estimate (comparator_noise)
+   * - Model against transistor codes
+     - 1
+     - 1
+     - 2
+     - LSB
+     - model and schematic (channel)
+   * - Supply current at 1.8 V, 27 C, one event in 100 us
+     -
+     - 0.616
+     -
+     - mA
+     - schematic, logic estimated from its gate netlist (power)
+   * - Hold-node leakage with the detector isolated
+     - 0.005
+     - 0.005
+     - 0.111
+     - nA
+     - schematic (hold_leakage)
+
+The offsets of 16 mismatch samples at ff_hot, the corner of the highest gain, put 1.6 fC at code 81.9 on average
+with a sigma of 10.6 codes and 80 fC at 938.6 with a sigma of 13.4 (offsets bench). Mean less 3 sigma of the
+small code is 50.3 and mean plus 3 sigma of the full-scale code 978.8, inside the range of 1 to 1022.
+
+Curves
+------
+
+Code against charge at each corner, from the transistors (dots) and from the model (lines), channel bench:
+
+.. image:: datasheet_codes.png
+
+INL against charge after an endpoint fit, channel bench (transistors):
+
+.. image:: datasheet_inl.png
+
+The shaper's output at tt for 64 fC as a 1/4 ns triangle, a 10/40 ns triangle and a 50 ns square, shapes bench
+(transistors). The detector holds the three peaks within 0.1 mV of one another, so the codes agree:
+
+.. image:: datasheet_shapes.png
+
+The ENC split by block at each corner, noise bench (estimate from ``.noise``). The CSA and the feedback device
+lead, and the shares add in quadrature to the total:
+
+.. image:: datasheet_enc.png
+
+The DAC array's layout: 1,024 units of 2 x 2 um cap_mim_m3_1 in a common-centroid 32 x 32 placement with a ring
+of dummies (``make layout-png``):
+
+.. image:: sar_dac.png
+
+``doc/datasheet_png.py`` makes the four plots from the run folders of a ``signoff run`` on
+``signoff/sopulse.toml`` (``make datasheet-png``).

@@ -31,89 +31,160 @@ device's terminal voltages at every instant and the cancellation holds even wher
 
 ## Results
 
-Every figure below comes from the CI run of commit 1453b1b (`.ci/run` on a clean clone, which runs `make test`:
-`signoff run` on `signoff/sar_dac.toml`, `signoff/sopulse_crossings.toml` and `signoff/sopulse.toml`). Each
-block is simulated from its SPICE file, with junction areas and estimated wire loads, except the DAC array, which
-every bench simulates as its extraction from the drawn layout (capacitance only). No figure comes from a model.
-The worst value over the corners is given with its corner. INL is in percent of the code span that the endpoint
-line gives to 80 fC, and the baseline error in percent of the pulse's own peak.
+Every figure below comes from the CI run of commit 3505d97 (`.ci/run` on a clean clone, which runs `make test`:
+`signoff run` on `signoff/sar_dac.toml`, `signoff/sopulse_crossings.toml` and `signoff/sopulse.toml`, each of
+which ended in SIGNOFF PASS). Each block is simulated from its SPICE file, with junction areas and estimated wire
+loads, except the DAC array, which every bench simulates as its extraction from the drawn layout (capacitance
+only). The rows marked "model" come from the Python model (`sopulse/model.py`), whose parameters come from block
+runs in the same bench at the same corner and seed; every other figure comes from the transistors. The worst value
+over the corners is given with its corner. INL is in percent of the code span that the endpoint line gives to
+80 fC, and the baseline error in percent of the pulse's own peak. The datasheet (`doc/datasheet.rst`) gives the
+spread over the corners and the main curves.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | channel INL, 1.6 to 80 fC, endpoint fit (`channel`) | 0.5% FS | 0.26% FS | ff_hot | met |
 | charges converted in order (`channel`) | 10 | 10 | every corner | met |
+| model against transistor codes over the ten charges (`channel`, model) | 2 LSB | 2 LSB | ss_hot, ff_hot | met |
 | 1.6 and 80 fC in order, five mismatch samples (`convert`) | 2 | 2 | tt | met |
 | shape spread of 64 fC (`shapes`) | 2 LSB | 1 LSB | ff_hot | met |
 | baseline 6 us after 80 fC (`baseline`) | 0.5% FS | 0.12% FS | ss_hot | met |
-| ENC (`noise`) | 500 e- | 262 e- | ss_hot | met |
-| ENC, stretch (`noise`) | 300 e- | 262 e- | ss_hot | met |
-| supply current, one event in 100 us (`power`) | 0.72 mA | 0.601 mA | tt | met, analog blocks only (T3: at most 0.68 mA until the logic's share is added) |
-| CSA phase margin (`stability`) | 45 deg | 54 deg | ff_hot | met |
-| shaper stage 1 phase margin (`stability`) | 45 deg | 84.0 deg | ss_cold | met |
-| shaper stage 2 phase margin (`stability`) | 45 deg | 85 deg | ff_hot | met |
-| peak detector phase margin (`stability`) | 60 deg | 70 deg | ff_hot | met |
+| ENC (`noise`, estimate from .noise) | 500 e- | 262 e- | ss_hot | met |
+| ENC, stretch (`noise`, estimate from .noise) | 300 e- | 262 e- | ss_hot | met |
+| ADC DNL, 20 mismatch samples at tt and each corner without (`adc_model`, model) | 0.6 LSB | 0.121 LSB | tt, sample 8 | met |
+| missing codes, same runs (`adc_model`, model) | 0 | 0 | every run | met |
+| ADC SNDR, stretch (`adc_model`, model) | at least 59 dB | 61.07 dB | ff_hot | met |
+| supply current, one event in 100 us (`power`) | 0.72 mA | 0.616 mA | tt | met: analog 0.601 mA, logic 0.015 mA (an estimate, below) |
+| CSA phase margin (`stability`) | 45 deg | 54.9 deg | ff_hot | met |
+| shaper stage 1 phase margin (`stability`) | 45 deg | 84.5 deg | ss_cold | met |
+| shaper stage 2 phase margin (`stability`) | 45 deg | 85.4 deg | ff_hot | met |
+| peak detector phase margin (`stability`) | 60 deg | 70.3 deg | ff_hot | met |
 | bias start-up after VDD reaches 90% (`startup`) | 10 us | 0 us | every corner | met |
 | SAR control bench failures, unknown outputs after reset (`logic`) | 0, 0 | 0, 0 | Icarus | met |
+| SAR control through the stock flow: violations, setup slack at the slow Liberty, hold slack at the fast (`flow`) | 0, 0 ns, 0 ns | 0, 3.26 ns, 0.128 ns | once | met |
 | DAC bit weights against binary, extracted array (`dac_weights`) | 0.05% | 0.042% | ff_hot | met |
 | 8 fC after an ignored 80 fC trigger (`sequence`) | 2 LSB | 0 LSB | every corner | met |
 | extra conversions from a long or late trigger (`sequence`) | 0 | 0 | every corner | met |
 | hold node against RAMP at the end of the wait (`test_paths`) | 0.28 mV | 0.0006 mV | ss_cold | met |
 | INJ step against the sensor at equal charge (`test_paths`) | 2 LSB | 0.39 LSB | ss_hot | met |
-| 1.6 fC injected after a ramp conversion at 1.30 V (`test_paths`) | 2 LSB | 0.49 LSB | ff_hot | met |
+| 1.6 fC injected after a ramp conversion at 1.30 V (`test_paths`) | 2 LSB | 0.41 LSB | ff_hot | met |
 | 1.6 fC from the sensor 18 us after INJ returns to rest at 10 mV/us (`test_paths`, R11, T4) | 2 LSB | 0 LSB | every corner | met |
 | hold node leakage, EN low, bleed off, 0.3 to 1.35 V (`hold_leakage`, R12) | 0.9 nA | 0.111 nA | ff_hot | met |
-| comparator noise referred to the preamp input (`comparator_noise`, R12) | 0.23 mV rms | 0.144 mV rms | ff_hot | met |
+| comparator noise referred to the preamp input (`comparator_noise`, R12, estimate from .noise) | 0.23 mV rms | 0.144 mV rms | ff_hot | met |
 | ramp gate, hold node against RAMP from 0.30 to 1.35 V (`ramp_gate`) | 0.28 mV | 0.022 mV | ss_cold | met |
 | DAC plates, hold node 45 ns after a switch (`dac_settle`) | 0.28 mV | 0.051 mV | ss_hot | met |
-| INL over eight mismatch samples, 80, 1.6, 48, 24, 32 fC (`linearity`) | 0.5% FS | 0.23% FS | tt | met |
-| 1.6 fC code, mean less 3 sigma of 16 mismatch samples (`offsets`) | at least 40 | 60.2 | ff_hot | met |
-| 80 fC code, mean plus 3 sigma of 16 mismatch samples (`offsets`) | at most 985 | 954.6 | ff_hot | met |
-| DNL, missing codes, SNDR (`adc_model`) | | | | not built yet |
-| model against transistor codes (`channel`) | 2 LSB | | | not built yet |
-| SAR control through the stock flow (`flow`) | | | | not built yet |
+| INL over eight mismatch samples, 80, 1.6, 48, 24, 32 fC (`linearity`) | 0.5% FS | 0.22% FS | tt | met |
+| 1.6 fC code, mean less 3 sigma of 16 mismatch samples (`offsets`) | at least 40 | 50.3 | ff_hot | met |
+| 80 fC code, mean plus 3 sigma of 16 mismatch samples (`offsets`) | at most 985 | 978.8 | ff_hot | met |
 
 `signoff/sopulse_crossings.toml` runs the front end's rows at the four crossings of `benches/crossing_corners.toml`
 (1.7 V at ff 85 C with fast and with slow passives, ss -40 C with fast passives, and 1.9 V at ff -40 C with slow
 passives), where the locked corners leave the ranges out. In the same CI run: shaper peaks of six charges after an
-endpoint fit (`front_end`) at most 0.25% FS, worst 0.137% at ff_hot_1v7; baseline 0.175% FS at ff_hot_1v7_slow_rc;
-phase margins of at least 55.8, 78.3, 84.6 and 69.6 deg (CSA, shaper stages, detector); ramp gate 0.021 mV and DAC
+endpoint fit (`front_end`) at most 0.25% FS, worst 0.137% at ff_hot_1v7; baseline 0.177% FS at ff_hot_1v7_slow_rc;
+phase margins of at least 56.3, 79.0, 84.6 and 69.6 deg (CSA, shaper stages, detector); ramp gate 0.021 mV and DAC
 plates 0.049 mV. `make crossings` runs every bench there, with two mismatch runs; `doc/corners.rst` keeps those
-figures and the failures they found.
+figures from the run of commit 1453b1b, before this change's circuit edits (the VCM_FE filter's sixth capacitor and
+the registered controls), and the failures they found.
 
 At tt without mismatch the channel bench converts 80, 1.6, 64, 8, 56, 16, 48, 24, 40 and 32 fC to codes 829,
-87, 678, 147, 602, 222, 526, 298, 449 and 373. The convert bench's five mismatch samples at tt give 65 to 81 for a
-trigger with no pulse, 80 to 95 for 1.6 fC and 826 to 835 for 80 fC, so the 1.6 fC pulse stands 14 or 15 codes
-above the pedestal in every sample. Over the 16 samples of the offsets bench at ff_hot the 1.6 fC code has a mean
-of 80.1 and a sigma of 6.6 codes, and the 80 fC code a mean of 935.4 and a sigma of 6.4 codes.
+87, 678, 147, 602, 222, 526, 298, 449 and 374, and the model gives 830, 86, 678, 147, 602, 222, 526, 298, 450 and
+374. The convert bench's five mismatch samples at tt give 67 to 86 for a trigger with no pulse, 82 to 101 for
+1.6 fC and 819 to 849 for 80 fC, so the 1.6 fC pulse stands 14 or 15 codes above the pedestal in every sample.
+Over the 16 samples of the offsets bench at ff_hot the 1.6 fC code has a mean of 81.9 and a sigma of 10.6 codes,
+and the 80 fC code a mean of 938.6 and a sigma of 13.4 codes. These samples are other draws than those of the
+earlier run (60.2 and 954.6 at 3 sigma then), because a device added to the references block moves every later
+device's draw, and the spread is wider: the full-scale figure now has 6 codes of margin.
 
-Two planted faults, each a patch that `signoff` applies to a copy, are caught in the same run:
-`tests/faults/pz_copy_on_vcm_fe.patch` (the pole-zero copy's gate bias on VCM_FE) by the baseline row, 1.4 to
-11.0% FS against 0.5% at all four corners, and `tests/faults/dac_unit_on_neighbour_line.patch` (one unit's bottom
-plate on the neighbouring bit line in the layout script) by the array's `unit_ratio` row, 1.05 to 1.08 LSB against
-0.25 LSB.
+Five planted faults, each a patch that `signoff` applies to a copy, are caught in the same run:
+
+| patch | slip | caught by |
+|---|---|---|
+| `tests/faults/pz_copy_on_vcm_fe.patch` | the pole-zero copy's gate on VCM_FE instead of VG_F | `baseline`, 1.5 to 11.1% FS at all four corners |
+| `tests/faults/dac_unit_on_neighbour_line.patch` | one unit's bottom plate on the neighbouring bit line in the layout script | the array's `unit_ratio`, 1.05 to 1.08 LSB against 0.25 |
+| `tests/faults/dac_drivers_4_5_crossed.patch` | the plate drivers of B4 and B5 take each other's control | `dnl` (16.0 LSB) and `missing_codes` (256) of the model, in all 20 samples |
+| `tests/faults/wait_count_off_by_one.patch` | the wait after the trigger one cycle short | `logic_bench`, 94 errors |
+| `tests/faults/plates_return_late.patch` | the plates return to their sampling state one cycle late, as the detector reconnects | `logic_bench`, 48 errors |
 
 ### Bench times
 
 Measured in the same CI run, one ngspice thread per run, on 8 cores: the time of each run from its deck to its last
-file. `.ci/run` took 19.5 minutes from start to end, of which `signoff run` on `sopulse.toml` took 15.5 minutes. The
-runs add up to about 133 core-minutes.
+file. `.ci/run` took 22.2 minutes from start to end and 141 core-minutes of CPU in all (the `time` of the
+whole run), the planted faults 3.1 minutes of it.
 
 | bench | runs | longest run | sum of runs |
 |---|---|---|---|
-| linearity | 8 mismatch samples at tt | 3.2 min | 22.5 min |
-| test_paths | 4 corners | 5.8 min | 22.3 min |
-| channel | 4 corners | 5.8 min | 22.0 min |
-| offsets | 16 mismatch samples at ff_hot | 0.9 min | 13.0 min |
-| stability | 4 corners | 4.4 min | 11.0 min |
-| sequence | 4 corners | 2.6 min | 10.0 min |
-| convert | 5 mismatch samples at tt | 1.7 min | 7.7 min |
-| shapes | 4 corners | 1.8 min | 6.6 min |
-| power | tt | 4.2 min | 4.2 min |
-| ramp_gate, dac_settle | 4 corners each | 0.4 min | 2.6 min |
-| baseline, noise, startup, hold_leakage, comparator_noise, dac_weights | 4 corners each | 0.1 min | 1.3 min |
-| `sopulse_crossings`: stability, dac_settle, ramp_gate, front_end, baseline | 4 crossings each | 3.5 min | 9.8 min |
+| channel (the whole channel and the model's block runs) | 4 corners | 7.4 min | 29.4 min |
+| test_paths | 4 corners | 5.1 min | 20.0 min |
+| linearity | 8 mismatch samples at tt | 2.8 min | 19.9 min |
+| offsets | 16 mismatch samples at ff_hot | 0.7 min | 10.4 min |
+| stability | 4 corners | 3.3 min | 9.1 min |
+| sequence | 4 corners | 2.2 min | 8.3 min |
+| convert | 5 mismatch samples at tt | 1.7 min | 7.9 min |
+| shapes | 4 corners | 1.7 min | 6.5 min |
+| power | tt | 4.3 min | 4.3 min |
+| adc_model | 20 mismatch samples at tt and 4 corners | 0.2 min | 4.0 min |
+| flow | once | 2.6 min | 2.6 min |
+| ramp_gate, dac_settle | 4 corners each | 0.3 min | 2.2 min |
+| baseline, noise, startup, hold_leakage, comparator_noise, dac_weights | 4 corners each | 0.1 min | 0.8 min |
+| `sopulse_crossings`: front_end, stability, dac_settle, ramp_gate, baseline | 4 crossings each | 2.6 min | 13.7 min |
 | `sar_dac`: DRC, LVS, extraction, dac_units, fault | | 7 s (DRC) | under 0.5 min |
 | logic | once, in Icarus | under 1 s | |
+
+## Model
+
+`sopulse/model.py` is the chain's model, and the channel and adc_model benches build it from their own block
+runs (`sopulse/blocks.py`, `benches/held_levels.sp`, `benches/noise.sp`) at the corner and seed of the run. A
+charge Q becomes a code in three steps:
+
+1. The front end holds V_hold(Q) = V_ped + g1 Q + g2 Q^2 + g3 Q^3 at the first decision, a cubic through the held
+   levels of 80, 1.6, 48, 8 and 24 fC from the front end and detector run through the control's sequence. Its noise
+   is the ENC from the noise bench times the gain at small charge.
+2. The top plate carries the charge Q_top(V_hold) with respect to the threshold, from a sweep of the loaded hold
+   node. The node's capacitance peaks where the preamp's input pair is balanced (10.909 pF at 0.83 V against
+   10.868 pF at 0.31 V at tt), so a level far from the threshold converts as u = V_th + Q_top / C(V_th).
+3. The SAR walks the plates as `rtl/sar_ctrl.sv` does. Each plate's weight is its top-plate step, taken from carry
+   steps of the extracted array through the schematic plate drivers near the threshold, the threshold is that of a
+   clocked run of the preamp and StrongARM, and the comparator's noise comes from `.noise` (the clocked latch's own
+   noise left out).
+
+The adc_model bench runs a ramp of 1,000 points a code through the converter for the code-density DNL and the
+missing codes, and a coherent sine of 4,096 samples and 1,021 cycles, whose peaks sit on the first and last
+transitions, for the SNDR. Its DNL and SNDR leave out the top plate's charge curve, which bends the transfer by
+up to 2 LSB over the range (channel bench at ff_hot, model with and without it) and changes a code's width by
+under 0.4%, the spread of the node's capacitance. At tt without mismatch the converter has an LSB
+of 1.1183 mV and a threshold of 829.7 mV; over the 20 samples the threshold spans 827.0 to 832.7 mV and the MSB's
+carry error -0.12 to +0.12 LSB.
+
+## Production test
+
+`make tester-proc LOG=path` runs `sopulse/tester.py` on a tester log and prints the gain in codes per fC (at the
+nominal 0.1 pF of C_inj), the offset (the code at zero charge), INL after an endpoint fit, the code-density DNL and
+the missing codes. `doc/tester.rst` gives the log's layout and the sequence that the tester applies. A log with a
+rising step, a garbled line or an early end is refused with its file and line, and no figure is printed.
+
+`make tester-log` writes `build/tester/tester.csv` from a whole-channel run at tt (`benches/tester_log.sp`, 7
+minutes, outside CI) that steps INJ through 8, 80, 1.6, 24 and 48 fC by that sequence, with the ramp section from
+the converter model at tt (a ramp through every code is too long for transistors). In a run of this commit's circuit
+its steps read 147, 829, 87, 298 and 525, so `make tester-proc` gives 9.464 codes/fC, an offset of 71.9 codes and
+0.132% FS of INL. The channel bench at tt has the same endpoint line ((829 - 87) / 78.4 = 9.464 codes/fC) and
+0.189% FS over its ten charges. The model's ramp gives a DNL of 0.14 LSB and no missing code at 64 conversions a
+code.
+
+## SAR control and its flow
+
+`rtl/sar_ctrl.sv` registers every control as the state is entered, so no decode glitch reaches a pin or the
+detector's switches, and makes the comparator's clock with the kit's clock-gate cell on the inverted clock.
+`flow/run.sh` runs the kit's stock OpenROAD flow on sky130hd with CORNERS = slow fast (the ss 100 C 1.60 V and
+ff -40 C 1.95 V Liberty), a 5% derate and the SDC of `flow/sar_ctrl.sdc`, then times the routed block with one
+corner loaded at a time and prints the violations and both slacks (`flow` bench, 2.6 minutes).
+
+The power bench runs sar_ctrl as its gate netlist, synthesised by Yosys onto sky130_fd_sc_hd at the 1.8 V, 25 C
+Liberty, inside the whole-channel transient, and dumps every cell pin. OpenSTA then reads that dump with the same
+Liberty and reports the logic's power, which is divided by 1.8 V and added to the analog VDD current. The estimate
+counts the registers, the gates and the clock gate with their pin loads only: wires are not extracted, the clock
+tree does not exist before the flow, and the gates have no delay, so no glitch is counted. The routed block, with
+its extracted wires and its tree, drew about 0.024 mA at tt in a run of the flow outside CI, under the 0.04 mA
+that the supply budget gives the logic.
 
 ## Running
 
@@ -128,8 +199,9 @@ crossings and of the channel at every corner) run with:
     make test
 
 The crossings outside CI, each block's shortest bench and the channel bench at four corners and two mismatch runs,
-run with
-`make crossings`; their figures are in `doc/corners.rst`.
+run with `make crossings`; their figures are in `doc/corners.rst`. `make tester-log` and `make tester-proc
+LOG=build/tester/tester.csv` make and read a tester log, and `make datasheet-png` remakes the datasheet's plots from
+the run folders of the last `signoff run signoff/sopulse.toml`.
 
 `.ci/run` installs the Python packages, checks the tools, builds everything and runs `make test`.
 
@@ -166,8 +238,9 @@ extracted netlist).
 | largest error of a line against 2^k BD units (`dac_units`, four corners) | 0.054 to 0.077 LSB, worst at ff_hot, against 0.25 LSB |
 | largest error of a line against its binary weight (`dac_weights`, four corners) | 0.029 to 0.042%, worst at ff_hot, against 0.05% |
 
-Every whole-channel bench simulates the extracted array. In the CI run above the channel bench took 5.8 minutes
-at its longest corner, and the extraction 1.7 s (the `pex` check of `signoff run signoff/sar_dac.toml`). When the
+Every whole-channel bench simulates the extracted array. In the CI run above the test-path bench, the longest
+whole-channel deck, took 5.1 minutes at its longest corner, and the extraction 1.7 s (the `pex` check of
+`signoff run signoff/sar_dac.toml` in the CI run of commit 1453b1b). When the
 array was first drawn, the channel bench at tt took 10.2 minutes with the extraction against 8.5 minutes with the
 array's schematic, run one after the other on a shared machine, on the circuit of that time.
 
@@ -197,7 +270,9 @@ marks has left the shaper before the detector tracks again.
 | `signoff` | the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items |
 | ngspice 45 with XSPICE and its Icarus bridge (`ivlng.so`, `ivlng.vpi`) | every bench, with the logic running inside through d_cosim |
 | Icarus Verilog 13 | builds `rtl/sar_ctrl.sv` for the whole-channel runs (`make rtl`) |
-| Python 3 with numpy, scipy and pytest | the measurements in `sopulse/` and their tests |
+| Python 3 with numpy, scipy and pytest | the measurements, the model and the tester procedure in `sopulse/`, and their tests |
+| matplotlib | the datasheet's plots (`make datasheet-png`), outside CI |
+| Yosys with read_slang, OpenROAD, OpenSTA and the stock OpenROAD flow in `$FLOW_HOME` (sky130hd) | the gate netlist of the power bench, its power estimate, and the flow of `flow/` |
 | sky130A in `$PDK_ROOT` | device models, from `libs.tech/combined`, and the DRC, extraction and LVS set-ups |
 | KLayout 0.30 and its Python module (`$PYTHON_EXE`) | draws the DAC array (`make gds`) and its picture (`make layout-png`); the kit's DRC deck |
 | Magic 8.3 and netgen 1.5 | the DAC array's DRC, extraction and LVS, run by `signoff` |
@@ -208,16 +283,18 @@ marks has left the shaper before the detector tracks again.
 |---|---|
 | `cells/` | one block per file: `bias`, `references`, `feedback_device`, `csa`, `miller_ota`, `shaper`, `peak_detector`, `sar_dac`, `dac_switches`, `preamp`, `strongarm`, `ctrl_buffer`, and the analog top `sopulse` |
 | `rtl/sar_ctrl.sv` | SAR control |
+| `flow/` | the stock flow's configuration, the SDC, and the script that prints the flow's figures |
 | `benches/` | ngspice decks; `harness.spice` and `host.spice` hold the whole channel and the host's sources, `frontend.spice` the front end for its block benches; `cells.toml` lists the blocks and the DAC array's layout for both channel configurations, `crossing_corners.toml` the crossings, and `crossings.toml` the configuration of `make crossings` |
-| `sopulse/` | measurements (INL after an endpoint fit, codes in order, code spread, baseline error, ENC and its split by block) and the figures printed after each whole-channel run |
+| `sopulse/` | measurements (INL after an endpoint fit, codes in order, code spread, baseline error, ENC and its split by block), the figures printed after each whole-channel run, the model and its block runs, the channel and adc_model commands, the tester procedure, and the flow's and the logic power's readers |
 | `scripts/dac_plan.py` | the DAC array's unit, placement and dummy ring |
 | `scripts/gen_dac.py` | generator of `cells/sar_dac.spice` and `cells/dac_switches.spice` |
 | `scripts/draw_dac.py` | the DAC array's layout, written to `build/gds/sar_dac.gds` |
 | `signoff/` | the configurations (`sopulse.toml` for the channel, `sopulse_crossings.toml` for the front end and converter blocks at the crossings, `sar_dac.toml` for the drawn DAC array), the copy of the locked limits, and the open items (`signoff/pending`) |
 | `tests/` | pytest of the measurements with their inputs in `tests/cases/`, and `tests/faults/` with the planted faults' patches |
-| `doc/` | the design review table, the design notes, the crossings (`corners.rst`), and the DAC array's picture with its generator |
+| `doc/` | the datasheet with its plots and their generator, the tester procedure, the design review table, the design notes, the crossings (`corners.rst`), and the DAC array's picture with its generator |
 
 ## Open items
 
 `signoff/pending` lists every row that is not met yet, with its measured figure, and every part of the
-specification that is not built yet. `make test` prints it after the sign-off.
+specification that is not built yet. `make test` prints it after the sign-off. It is empty: every row and part of
+the specification is built and met.
