@@ -143,6 +143,7 @@ XCR3 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=72 l=72
 XCR4 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=72 l=72
 
 * VCM_FE filter, 3.7 Mohm and 74 pF
+* Six 79 um squares keep the filter's resistors at 17.2 e- at tt, under their 20 e- share of the ENC (noise bench).
 * The filter resistor carries the VG_F replica's current (under 0.3 nA), so its drop stays near 1 mV.
 XRF1 tap_cm fc1 VSS sky130_fd_pr__res_high_po w=0.35 l=200
 XRF2 fc1 fc2 VSS sky130_fd_pr__res_high_po w=0.35 l=200

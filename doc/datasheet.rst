@@ -113,7 +113,8 @@ returns INJ to rest at 10 mV/us or slower and waits 18 us before the next step, 
 IN and moves the baseline for a few microseconds. ``make tester-proc`` turns a tester log into gain, offset, INL,
 code-density DNL and missing codes, and ``doc/tester.rst`` gives the sequence and the log's layout. At tt, five
 injection steps through the whole channel give 9.464 codes/fC, an offset of 71.9 codes and 0.132% FS of INL, the
-same endpoint line as the sensor's pulses (``make tester-log``, schematic with the DAC array extracted, outside CI).
+same endpoint line as the sensor's pulses (``make tester-log`` on commit 27b553c, schematic with the DAC array
+extracted, outside CI).
 
 Key parameters
 --------------

@@ -349,18 +349,20 @@ Model
 
 Front-end runs without a clock misplaced the peak
    The first held-levels run, the front end and detector alone with no clock in the deck, put every held level
-   2 to 5 mV above the channel bench's, 0.5% of gain at 64 fC (held-levels runs at tt). Without the clock's
+   2 to 5 mV above the channel bench's, 0.5% of gain at 64 fC (held-levels runs at tt on the circuit of commit
+   b24b9dd, outside CI). Without the clock's
    edges ngspice took steps long enough near the peak that its error control let the shaper's top move by
    2 mV. A run with a dummy clock, or with 1 ns steps, agrees with the channel within 0.3 mV, and tighter
    reltol on top of 1 ns steps moves nothing. The held-levels deck and the ``front_end`` bench now run at
    1 ns steps. The ``front_end`` bench at ff_hot_1v7 read 0.260% FS with its old 20 ns steps, over its bar of
-   0.25%, and reads 0.137% FS at 1 ns (front-end runs at that crossing, both on the current circuit).
+   0.25%, and reads 0.137% FS at 1 ns (front-end runs at that crossing, both on the circuit of commit b24b9dd).
 
 Top plate's capacitance peaks at the threshold
    With the front end's held levels and the extracted array's weights alone, the model's codes ran 2 LSB high
-   at 80 fC and 2 LSB low at 1.6 fC (channel bench at tt). The weights are taken near the threshold, where the
-   preamp's input pair is balanced and the hold node's whole capacitance is highest: 10.909 pF at 0.83 V
-   against 10.868 pF at 0.31 V and 10.874 pF at 1.2 V (top-plate sweep at tt). A held level far from the
+   at 80 fC and 2 LSB low at 1.6 fC (channel bench at tt, commit 87518d9 before the sweep was added). The
+   weights are taken near the threshold, where the preamp's input pair is balanced and the hold node's whole
+   capacitance is highest: 10.909 pF at 0.83 V against 10.868 pF at 0.31 V and 10.875 pF at 1.2 V (the channel
+   bench's top-plate sweep at tt, CI run of commit 3505d97). A held level far from the
    threshold therefore converts with a slightly larger LSB. The model now carries the node's charge against its
    level from that sweep, and the codes agree within 1 LSB at tt and ss_cold and within 2 LSB at ss_hot and
    ff_hot (CI run of commit 3505d97).

@@ -126,11 +126,12 @@ steps of 8, 80, 1.6, 24 and 48 fC, the logic in Icarus through d_cosim. It runs 
 leaves out the last step's return, since nothing follows it. Its configuration ``benches/tester.toml`` takes every
 row of ``signoff/sopulse.toml``, and it is not part of CI.
 
-A ramp over every code is far too long for transistors, so the log's ramp section comes from outside the bench,
-normally from the converter model's codes for a linear sweep of the hold node. It is given as a file with one
-code per line (``#`` comments allowed) or as another tester log, whose ramp section is taken::
+A ramp over every code is far too long for transistors, so the log's ramp section comes from outside the bench.
+By default it is the converter model's codes for a linear sweep of the hold node at tt (the ``model_ramp`` bench
+of ``benches/tester.toml``, 64 conversions a code). ``RAMP=path`` names another source instead, a file with one
+code per line (``#`` comments allowed) or another tester log, whose ramp section is taken::
 
-    make tester-log RAMP=build/model/ramp_codes.txt
+    make tester-log
     make tester-proc LOG=build/tester/tester.csv
 
 ``make tester-log`` runs the bench if its listing is missing or older than the deck and the circuit (about seven
@@ -138,9 +139,9 @@ minutes on one core), then ``python3 -m sopulse.tester_log`` writes ``build/test
 that the deck measured at the pin, the codes strobed at VALID and the ramp codes. Comment lines in the log name
 the sources of both sections.
 
-At tt the bench converts 8, 80, 1.6, 24 and 48 fC to codes 147, 829, 87, 298 and 525. The procedure then gives a
-gain of 9.464 codes/fC, an offset of 71.9 codes and an INL of 0.15% FS (48 fC lies 1.1 codes under the endpoint
-line). The channel bench's sensor pulses give the same codes at the same charges except 526 at 48 fC, so INJ
+In a run of ``make tester-log`` on commit 27b553c the bench converts 8, 80, 1.6, 24 and 48 fC to codes 147, 829,
+87, 298 and 525. The procedure then gives a gain of 9.464 codes/fC, an offset of 71.9 codes and an INL of 0.132% FS,
+and the model's ramp a DNL of 0.14 LSB with no missing code. The channel bench's sensor pulses give the same codes at the same charges except 526 at 48 fC, so INJ
 and the sensor agree to one code, and its ten charges give the same endpoint line, (829 - 87) / 78.4 = 9.464
-codes/fC. At each step that follows a return, the shaper output stands within 0.09 mV of its level
+codes/fC. At each step that follows a return, the shaper output stands within 0.07 mV of its level
 before the first step.

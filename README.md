@@ -141,7 +141,8 @@ charge Q becomes a code in three steps:
    is the ENC from the noise bench times the gain at small charge.
 2. The top plate carries the charge Q_top(V_hold) with respect to the threshold, from a sweep of the loaded hold
    node. The node's capacitance peaks where the preamp's input pair is balanced (10.909 pF at 0.83 V against
-   10.868 pF at 0.31 V at tt), so a level far from the threshold converts as u = V_th + Q_top / C(V_th).
+   10.868 pF at 0.31 V, the channel bench's sweep at tt in the CI run above), so a level far from the threshold
+   converts as u = V_th + Q_top / C(V_th).
 3. The SAR walks the plates as `rtl/sar_ctrl.sv` does. Each plate's weight is its top-plate step, taken from carry
    steps of the extracted array through the schematic plate drivers near the threshold, the threshold is that of a
    clocked run of the preamp and StrongARM, and the comparator's noise comes from `.noise` (the clocked latch's own
@@ -151,7 +152,7 @@ The adc_model bench runs a ramp of 1,000 points a code through the converter for
 missing codes, and a coherent sine of 4,096 samples and 1,021 cycles, whose peaks sit on the first and last
 transitions, for the SNDR. Its DNL and SNDR leave out the top plate's charge curve, which bends the transfer by
 up to 2 LSB over the range (channel bench at ff_hot, model with and without it) and changes a code's width by
-under 0.4%, the spread of the node's capacitance. At tt without mismatch the converter has an LSB
+under 0.4%, the spread of the node's capacitance. In the CI run above, at tt without mismatch, the converter has an LSB
 of 1.1183 mV and a threshold of 829.7 mV; over the 20 samples the threshold spans 827.0 to 832.7 mV and the MSB's
 carry error -0.12 to +0.12 LSB.
 
@@ -164,8 +165,8 @@ rising step, a garbled line or an early end is refused with its file and line, a
 
 `make tester-log` writes `build/tester/tester.csv` from a whole-channel run at tt (`benches/tester_log.sp`, 7
 minutes, outside CI) that steps INJ through 8, 80, 1.6, 24 and 48 fC by that sequence, with the ramp section from
-the converter model at tt (a ramp through every code is too long for transistors). In a run of this commit's circuit
-its steps read 147, 829, 87, 298 and 525, so `make tester-proc` gives 9.464 codes/fC, an offset of 71.9 codes and
+the converter model at tt (a ramp through every code is too long for transistors). In a run of `make tester-log`
+on commit 27b553c its steps read 147, 829, 87, 298 and 525, so `make tester-proc` gives 9.464 codes/fC, an offset of 71.9 codes and
 0.132% FS of INL. The channel bench at tt has the same endpoint line ((829 - 87) / 78.4 = 9.464 codes/fC) and
 0.189% FS over its ten charges. The model's ramp gives a DNL of 0.14 LSB and no missing code at 64 conversions a
 code.
@@ -183,8 +184,9 @@ Liberty, inside the whole-channel transient, and dumps every cell pin. OpenSTA t
 Liberty and reports the logic's power, which is divided by 1.8 V and added to the analog VDD current. The estimate
 counts the registers, the gates and the clock gate with their pin loads only: wires are not extracted, the clock
 tree does not exist before the flow, and the gates have no delay, so no glitch is counted. The routed block, with
-its extracted wires and its tree, drew about 0.024 mA at tt in a run of the flow outside CI, under the 0.04 mA
-that the supply budget gives the logic.
+its extracted wires and its tree, drew about 0.024 mA at tt (OpenSTA on the flow's netlist and wires, a run of
+commit d889312 outside CI, before the controls were registered), under the 0.04 mA that the supply budget gives
+the logic. That figure was not remade for the registered controls.
 
 ## Running
 
