@@ -14,8 +14,11 @@ RVDD VDD_SRC VDD 0.5
 VSS VSS 0 0
 VREF VREF_SRC 0 {vref}
 RVREF VREF_SRC VREF 50
-Xbias VDD VSS VCM_FE VG_F IB_CSA IB_OTA1 IB_OTA2 IB_PD IB_PRE bias
-Xreferences VREF VSS VCM_FE VREF2 VCMP references
+Xbias VDD VSS VCM_REPLICA VG_F IB_CSA IB_OTA1 IB_OTA2 IB_PD IB_PRE bias
+Xreferences VREF VSS VCM_FE VREF2 VCMP VCM_REPLICA BYPASS references
+* Filter bypass off, as the logic leaves it once out of reset
+VBYPASS BYPASS_SRC 0 0
+XbufBypass BYPASS_SRC BYPASS VDD VSS ctrl_buffer
 XCSA_LOAD IB_CSA IB_CSA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XOTA1_LOAD IB_OTA1 IB_OTA1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XOTA2_LOAD IB_OTA2 IB_OTA2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

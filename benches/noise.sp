@@ -15,8 +15,9 @@ FSHOT VSS SENSOR VSHOT 1
 
 .control
 set num_threads=1
-* The last argument lists each device's integrated noise in noise2, which the post script adds up by block.
-noise v(SHAPER_OUT) IPULSE dec 20 1k 100meg 1
+* From 1 Hz, because no baseline restorer removes the slow drift of V_BL. The last argument lists each
+* device's integrated noise in noise2, which the post script adds up by block.
+noise v(SHAPER_OUT) IPULSE dec 20 1 100meg 1
 setplot noise1
 wrdata noise_spectrum.txt onoise_spectrum
 setplot noise2

@@ -23,8 +23,11 @@ VREF VREF_SRC 0 {vref}
 RVREF VREF_SRC VREF 50
 
 * Bias, references and the preamp's bias load
-Xbias VDD VSS VCM_FE VG_F IB_CSA IB_OTA1 IB_OTA2 IB_PD IB_PRE bias
-Xreferences VREF VSS VCM_FE VREF2 VCMP references
+Xbias VDD VSS VCM_REPLICA VG_F IB_CSA IB_OTA1 IB_OTA2 IB_PD IB_PRE bias
+Xreferences VREF VSS VCM_FE VREF2 VCMP VCM_REPLICA BYPASS references
+* Filter bypass off, as the logic leaves it once out of reset
+VBYPASS BYPASS_SRC 0 0
+XbufBypass BYPASS_SRC BYPASS VDD VSS ctrl_buffer
 XPRE_LOAD IB_PRE IB_PRE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Sensor and CSA
@@ -84,22 +87,22 @@ CW_VREF2 VREF2 VSS 20f
 Vc_DD c_vdd 0 {vdd}
 Vc_REFS c_vref_host 0 {vref}
 
-* References and bias for each copy
+* References and bias for each copy, filter bypass off
 Rc_REF1 c_vref_host c_vref1 50
-Xc_REF1 c_vref1 0 c_vcm1 c_vref2_1 c_vcmp1 references
-Xc_BIAS1 c_vdd 0 c_vcm1 c_vgf1 c_ib_csa1 c_ib_ota1_1 c_ib_ota2_1 c_ib_pd1 c_ib_pre1 bias
+Xc_REF1 c_vref1 0 c_vcm1 c_vref2_1 c_vcmp1 c_vrep1 0 references
+Xc_BIAS1 c_vdd 0 c_vrep1 c_vgf1 c_ib_csa1 c_ib_ota1_1 c_ib_ota2_1 c_ib_pd1 c_ib_pre1 bias
 Xc_LD1_4 c_ib_pd1 c_ib_pd1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xc_LD1_5 c_ib_pre1 c_ib_pre1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 Rc_REF2 c_vref_host c_vref2 50
-Xc_REF2 c_vref2 0 c_vcm2 c_vref2_2 c_vcmp2 references
-Xc_BIAS2 c_vdd 0 c_vcm2 c_vgf2 c_ib_csa2 c_ib_ota1_2 c_ib_ota2_2 c_ib_pd2 c_ib_pre2 bias
+Xc_REF2 c_vref2 0 c_vcm2 c_vref2_2 c_vcmp2 c_vrep2 0 references
+Xc_BIAS2 c_vdd 0 c_vrep2 c_vgf2 c_ib_csa2 c_ib_ota1_2 c_ib_ota2_2 c_ib_pd2 c_ib_pre2 bias
 Xc_LD2_4 c_ib_pd2 c_ib_pd2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xc_LD2_5 c_ib_pre2 c_ib_pre2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 Rc_REF3 c_vref_host c_vref3 50
-Xc_REF3 c_vref3 0 c_vcm3 c_vref2_3 c_vcmp3 references
-Xc_BIAS3 c_vdd 0 c_vcm3 c_vgf3 c_ib_csa3 c_ib_ota1_3 c_ib_ota2_3 c_ib_pd3 c_ib_pre3 bias
+Xc_REF3 c_vref3 0 c_vcm3 c_vref2_3 c_vcmp3 c_vrep3 0 references
+Xc_BIAS3 c_vdd 0 c_vrep3 c_vgf3 c_ib_csa3 c_ib_ota1_3 c_ib_ota2_3 c_ib_pd3 c_ib_pre3 bias
 Xc_LD3_4 c_ib_pd3 c_ib_pd3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xc_LD3_5 c_ib_pre3 c_ib_pre3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -142,8 +145,8 @@ Cc_SHOUT3 c_shout3 0 30f
 Vp_DD p_VDD 0 {vdd}
 Vp_REFS p_VREF_SRC 0 {vref}
 Rp_REF p_VREF_SRC p_VREF 50
-Xp_REF p_VREF 0 p_VCM_FE p_VREF2 p_VCMP references
-Xp_BIAS p_VDD 0 p_VCM_FE p_VG_F p_IB_CSA p_IB_OTA1 p_IB_OTA2 p_IBPD p_IBPRE bias
+Xp_REF p_VREF 0 p_VCM_FE p_VREF2 p_VCMP p_VCM_REPLICA 0 references
+Xp_BIAS p_VDD 0 p_VCM_REPLICA p_VG_F p_IB_CSA p_IB_OTA1 p_IB_OTA2 p_IBPD p_IBPRE bias
 Xp_LD1 p_IB_CSA p_IB_CSA 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xp_LD2 p_IB_OTA1 p_IB_OTA1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

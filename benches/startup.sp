@@ -8,9 +8,10 @@ Bias start-up from an all-zero state
 VDD vdd 0 DC {vdd} PWL(0 0 10u {vdd})
 VREFS vref_host 0 DC {vref} PWL(0 0 10u {vref})
 RREF vref_host vref 50
+VBYPASS bypass 0 0
 
-XREF vref 0 vcm vref2 vcmp references
-XBIAS vdd 0 vcm vgf ib_csa ib_ota1 ib_ota2 ib_pd ib_pre bias
+XREF vref 0 vcm vref2 vcmp vcm_replica bypass references
+XBIAS vdd 0 vcm_replica vgf ib_csa ib_ota1 ib_ota2 ib_pd ib_pre bias
 
 * Consumer input diodes with current sense
 VSCSA ib_csa d_csa 0

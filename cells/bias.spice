@@ -1,5 +1,5 @@
 * Constant-gm bias, cascoded current outputs and VG_F replica
-.subckt bias VDD VSS VCM_FE VG_F IB_CSA IB_OTA1 IB_OTA2 IB_PD IB_PRE
+.subckt bias VDD VSS VCM_REPLICA VG_F IB_CSA IB_OTA1 IB_OTA2 IB_PD IB_PRE
 
 * Constant-gm master, 5 uA a side
 * 5 uA at Vov near 0.2 V, L=2 for output resistance
@@ -40,25 +40,29 @@ XMC4 IB_PD pc o4 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.5
 XMO5 o5 pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit, 5 uA for the preamp
 XMC5 IB_PRE pc o5 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode, L=1 for a low Vgs
 
-* Replica current, 0.3 uA then 2.4 nA in weak inversion
-* W/L a twentieth of the unit
+* Replica, ten feedback devices at 2.4 nA each
+* One device at 2.4 nA would take milliseconds to bring VG_F back after the CSA output knocks it at power-up,
+* and V_BL follows VG_F through the small offset between the CSA's and OTA 1's inputs. Ten of them settle VG_F
+* in tens of microseconds at the same current density.
 XMPR nr pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L a twentieth of the unit, about 0.3 uA
-XMNRD nr nr VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode for the replica sinks, 0.3 uA
-* 0.5/40 stays saturated with VG_F near 0.1 V at ss_cold. W=0.42 at L=20 fails to converge in the ss models.
-XMNRS1 VG_F nr rs1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half of the 0.5/40 replica sink, 2.4 nA; W=0.5 as W=0.42 at L=20 does not converge in the ss models
-XMNRS2 rs1 nr VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ second half of the replica sink
-XFR VCM_FE VG_F VG_F feedback_device $ diode-connected copy of the feedback device, so VG_F carries the replica current through it
-* The PZ copies couple the CSA output into VG_F through their gate capacitance, about 2 pF in all.
-* 20 pF keeps the bump on VG_F near 10% of the output step.
+XMNRD nr nr VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode for the replica sink, 0.3 uA
+* 5/40 stays saturated with VG_F near 0.1 V at ss_cold.
+XMNRS1 VG_F nr rs1 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half of the 5/40 replica sink, 24 nA
+XMNRS2 rs1 nr VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ second half of the replica sink
+XFR0 VCM_REPLICA VG_F VG_F feedback_device
+XFR1 VCM_REPLICA VG_F VG_F feedback_device
+XFR2 VCM_REPLICA VG_F VG_F feedback_device
+XFR3 VCM_REPLICA VG_F VG_F feedback_device
+XFR4 VCM_REPLICA VG_F VG_F feedback_device
+XFR5 VCM_REPLICA VG_F VG_F feedback_device
+XFR6 VCM_REPLICA VG_F VG_F feedback_device
+XFR7 VCM_REPLICA VG_F VG_F feedback_device
+XFR8 VCM_REPLICA VG_F VG_F feedback_device
+XFR9 VCM_REPLICA VG_F VG_F feedback_device
+
+* The PZ copies couple the CSA output into VG_F through their gate capacitance, about 4.4 pF of it.
 XCG1 VG_F VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF of the 20 pF on VG_F
 XCG2 VG_F VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF of the 20 pF on VG_F
-
-* Return of the replica current into VCM_FE
-* An equal sink and a PMOS mirror put the replica current back, so the VCM_FE filter carries no DC.
-XMNRC1 pr nr rc1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ equal sink to the replica's, for its current's return
-XMNRC2 rc1 nr VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ second half of the equal sink
-XMPRD pr pr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode of the return mirror, at the replica current
-XMPRS VCM_FE pr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ return into VCM_FE; 4.6 um against the diode's 4 um sets the return a little under the replica current
 
 * Wire estimates
 CW1 pb VSS 20f

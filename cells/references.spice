@@ -1,5 +1,5 @@
 * Reference ladder on VREF with filtered taps
-.subckt references VREF VSS VCM_FE VREF2 VCMP
+.subckt references VREF VSS VCM_FE VREF2 VCMP VCM_REPLICA BYPASS
 
 * Ladder of 120 identical 2 kohm units (5 uA), tap ratios independent of the contact heads
 * Taps at 83, 80 and 73.5 units from VSS; a half unit is two units in parallel
@@ -144,7 +144,6 @@ XCR4 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=72 l=72
 
 * VCM_FE filter, 3.7 Mohm and 74 pF
 * Six 79 um squares keep the filter's resistors at 17.2 e- at tt, under their 20 e- share of the ENC (noise bench).
-* The filter resistor carries the VG_F replica's current (under 0.3 nA), so its drop stays near 1 mV.
 XRF1 tap_cm fc1 VSS sky130_fd_pr__res_high_po w=0.35 l=200
 XRF2 fc1 fc2 VSS sky130_fd_pr__res_high_po w=0.35 l=200
 XRF3 fc2 fc3 VSS sky130_fd_pr__res_high_po w=0.35 l=200
@@ -199,6 +198,22 @@ XCG2 VREF2 VSS sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
 XCG3 VREF2 VSS sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
 XCG4 VREF2 VSS sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
 XCG5 VREF2 VSS sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
+
+* Filter bypass at power-up
+* Both filters take about 2 ms to settle to 1 LSB at V_BL from an empty supply. BYPASS, high while the logic is
+* held in reset, shorts their resistors so that they follow the ladder within a few microseconds.
+XSWF tap_cm BYPASS VCM_FE VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kohm at ss_cold, and about 0.4 fC of channel charge against 74 pF
+XSWG tap_ref2 BYPASS VREF2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XSWF, against 50 pF
+
+* Source of the VG_F replica, 0.8 V from a divider of its own
+* The replica's charging current after power-up would move a tap of the main ladder and V_BL with it. Here it
+* moves only VG_F, which the PZ copy follows. 4.3 uA keeps the replica's 24 nA drop near 1.5 mV.
+XRR1 VREF rr1 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XRR2 rr1 VCM_REPLICA VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XRR3 VCM_REPLICA rr3 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XRR4 rr3 rr4 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XRR5 rr4 rr5 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XRR6 rr5 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=50
 
 * VCMP decoupling, 20 pF against comparator kickback
 XCM1 VCMP VSS sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
