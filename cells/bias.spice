@@ -12,7 +12,7 @@ XMN2D pb nb ns VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.
 * PMOS unit, 5 uA at Vov near 0.2 V
 XMP1 nb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ PMOS unit, 5 uA at Vov near 0.2 V; L=4 for matching and output resistance
 XMP2 pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to XMP1
-XRS ns VSS VSS sky130_fd_pr__res_high_po w=1 l=43 $ gm1 = 1/RS, which sets the 5 uA with the 4:1 pair
+XRS ns VSS VSS sky130_fd_pr__res_high_po w=1.41 l=61.09 $ gm1 = 1/RS, which sets the 5 uA with the 4:1 pair
 
 * Start-up
 * The pull-up stays on and draws about 0.2 uA. MS2 holds su low once the master runs.

@@ -10,8 +10,8 @@ XM1 OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58
 XM2 OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion for gm, 5 um2 keeps the hold load small
 
 * loads
-XR1 VDD OUTN VDD sky130_fd_pr__res_high_po w=1 l=157 $ 50 kohm, 0.75 V drop for a gain near 13
-XR2 VDD OUTP VDD sky130_fd_pr__res_high_po w=1 l=157 $ 50 kohm, 0.75 V drop for a gain near 13
+XR1 VDD OUTN VDD sky130_fd_pr__res_high_po w=0.69 l=108 $ 50 kohm, 0.75 V drop for a gain near 13
+XR2 VDD OUTP VDD sky130_fd_pr__res_high_po w=0.69 l=108 $ 50 kohm, 0.75 V drop for a gain near 13
 
 * output clamp, off for small inputs, speeds the recovery after a large DAC step
 XMK1 OUTP OUTP OUTN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, only its threshold matters
