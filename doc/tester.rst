@@ -32,9 +32,9 @@ slowly enough that every code is converted several times, and every conversion's
 Tester log
 ----------
 
-A tester log is a CSV text file. Its sections declare their row counts and the log closes with an end line, so a
-log cut short is told from a whole one. A line that starts with ``#`` is a comment and can stand anywhere before
-the end line. Fields carry no quotes and spaces around a line are ignored.
+A tester log is a CSV text file in UTF-8. Its sections declare their row counts and the log closes with an end
+line, so a log cut short is told from a whole one. A line that starts with ``#`` is a comment and can stand
+anywhere before the end line. Fields carry no quotes and spaces around a line are ignored.
 
 .. list-table::
    :header-rows: 1
@@ -112,11 +112,12 @@ Refused logs
 ------------
 
 A log that cannot give its figures is refused with a message naming the file and line, and no figure is printed.
-``make tester-proc`` then exits non-zero. The log itself is only ever read. The causes are a step that rises or
-does not move (it injects the wrong sign), a step larger than the 1.0 V rest, a code off scale (0 or 1023) in the
-injection section, a log that ends before its declared rows or its end line, and a garbled line (a field that is
-not a number, a missing or extra field, a step out of order, a code outside 0 to 1023, or text after the end
-line). Codes that fall with charge are refused as well, because they give no gain to refer INL to.
+``make tester-proc`` then exits non-zero. The log itself is only ever read. The causes are a file that is not UTF-8
+text, a step that rises (it injects the wrong sign) or does not move (it injects no charge), a step larger than
+the 1.0 V rest, a code off scale (0 or 1023) in the injection section, a log that ends before its declared rows or
+its end line, and a garbled line (a field that is not a number, a missing or extra field, a step out of order, a
+code outside 0 to 1023, or text after the end line). Codes that fall with charge are refused as well, because
+they give no gain to refer INL to.
 
 Bench
 -----

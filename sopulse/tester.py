@@ -63,6 +63,24 @@ def numbered_lines(text):
             yield number, stripped
 
 
+def log_text(path):
+    """Text of a log file, refused unless it is UTF-8."""
+    path = Path(path)
+    if not path.is_file():
+        raise LogError(path, None, "no such file")
+    try:
+        data = path.read_bytes()
+    except OSError as error:
+        raise LogError(path, None, f"cannot be read ({error.strerror})") from None
+    try:
+        return data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        # Lines are counted as numbered_lines counts them, so the line named matches the other messages
+        line = len((data[:error.start].decode("utf-8") + "x").splitlines())
+        byte = data[error.start]
+        raise LogError(path, line, f"the text is not UTF-8 (byte 0x{byte:02x} cannot be decoded)") from None
+
+
 def _integer(path, number, word, what):
     if not _WHOLE.fullmatch(word):
         raise LogError(path, number, f"{what} '{word}' is not a whole number")
@@ -115,7 +133,9 @@ def _step(reader, index, count):
     if not _NUMBER.fullmatch(words[1]):
         raise LogError(path, number, f"INJ step '{words[1]}' is not a number")
     step = float(words[1])
-    if step >= 0:
+    if step == 0:
+        raise LogError(path, number, "INJ does not move (a step of 0 V), so the step injects no charge")
+    if step > 0:
         raise LogError(path, number, f"INJ rises by {step:g} V, which injects charge of the wrong sign (a pulse is a falling step)")
     if step < -INJ_REST_V:
         raise LogError(path, number, f"INJ steps by {step:g} V, below VSS from its rest at {INJ_REST_V:g} V")
@@ -129,9 +149,7 @@ def read_log(path, text=None):
     """Injection steps [(INJ step in volts, code, line)] and ramp codes of a whole tester log."""
     path = Path(path)
     if text is None:
-        if not path.is_file():
-            raise LogError(path, None, "no such file")
-        text = path.read_text()
+        text = log_text(path)
     reader = _Reader(path, text)
 
     line = reader.next("the format line")

@@ -38,9 +38,7 @@ def strobed_codes(folder):
 def ramp_codes(path):
     """Ramp codes from a file of one code a line ('#' starts a comment), or from a tester log's ramp section."""
     path = Path(path)
-    if not path.is_file():
-        raise measure.MeasurementError(f"{path}: no such file")
-    text = path.read_text()
+    text = tester.log_text(path)
     if text.startswith(tester.FORMAT_LINE):
         return tester.read_log(path, text)[1]
     codes = [tester.code_field(path, number, line) for number, line in tester.numbered_lines(text) if line]

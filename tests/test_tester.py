@@ -88,6 +88,9 @@ def test_ramp_without_inner_codes_fails(codes):
     ("tester_rising_step.csv", 7, "wrong sign"),
     ("tester_truncated.csv", 30, "not whole"),
     ("tester_garbled.csv", 8, "not a number"),
+    ("tester_zero_step.csv", 7, "does not move (a step of 0 V), so the step injects no charge"),
+    ("tester_latin1.csv", 3, "not UTF-8 (byte 0xb0"),
+    ("tester_random_bytes.csv", 1, "not UTF-8 (byte 0x85"),
 ])
 def test_bad_log_is_refused_at_its_line(capsys, name, line, words):
     path = CASES / name
@@ -97,6 +100,30 @@ def test_bad_log_is_refused_at_its_line(capsys, name, line, words):
     assert out == ""
     assert f"{path}:{line}:" in err and words in err
     assert (path.read_bytes(), path.stat().st_mtime_ns) == before
+
+
+@pytest.mark.parametrize("step", ["-0.000000", "0.000000", "0", "-0e3"])
+def test_zero_step_is_not_called_a_rise(capsys, tmp_path, step):
+    path = _variant(tmp_path, "3,-0.016000,86", f"3,{step},86")
+    status, out, err = run(capsys, path)
+    assert status != 0 and out == ""
+    assert f"{path}:7:" in err and "injects no charge" in err
+    assert "rises" not in err and "-0 V" not in err
+
+
+def test_binary_log_gives_no_traceback():
+    path = CASES / "tester_random_bytes.csv"
+    result = subprocess.run([sys.executable, "-m", "sopulse.tester", path], capture_output=True, text=True,
+                            cwd=Path(__file__).parents[1])
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert result.stderr.startswith(f"Error: {path}:1: ") and "Traceback" not in result.stderr
+
+
+def test_bench_log_refuses_a_binary_ramp_file(tmp_path):
+    folder = _bench_folder(tmp_path, [-0.08], [147])
+    with pytest.raises(MeasurementError, match="not UTF-8"):
+        tester_log.bench_log(folder, CASES / "tester_random_bytes.csv")
 
 
 def _variant(tmp_path, old, new):
@@ -220,4 +247,4 @@ def test_committed_cases_are_what_their_script_writes(tmp_path):
     written = sorted(path.name for path in tmp_path.iterdir())
     assert written == sorted(path.name for path in CASES.glob("tester_*.csv"))
     for name in written:
-        assert (tmp_path / name).read_text() == (CASES / name).read_text()
+        assert (tmp_path / name).read_bytes() == (CASES / name).read_bytes()

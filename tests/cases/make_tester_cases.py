@@ -1,5 +1,6 @@
 """Writes the tester logs of tests/cases: python3 tests/cases/make_tester_cases.py [FOLDER]"""
 
+import random
 import sys
 from pathlib import Path
 
@@ -52,6 +53,18 @@ def main(folder=HERE):
 
     # Step 4 with a letter O in its voltage
     (folder / "tester_garbled.csv").write_text(linear.replace("4,-0.240000,310", "4,-0.24O000,310"))
+
+    # Step 3 logged as a step of minus zero
+    (folder / "tester_zero_step.csv").write_text(linear.replace("3,-0.016000,86", "3,-0.000000,86"))
+
+    # A comment in Latin-1 (0xb0 for the degree sign) on line 3
+    latin = linear.replace("injection,5", "# 25 \u00b0C\ninjection,5", 1)
+    (folder / "tester_latin1.csv").write_bytes(latin.encode("latin-1"))
+
+    # 512 random bytes from a fixed seed, built from random() alone because its sequence is kept across Python
+    # versions
+    generator = random.Random(130)
+    (folder / "tester_random_bytes.csv").write_bytes(bytes(int(generator.random() * 256) for _ in range(512)))
 
     # One code 8 above the endpoint line and another 4 below it, in both orders: INL is 1% FS either way
     write("tester_bowed_up.csv", linear_steps({24: 8, 48: -4}), flat)
