@@ -10,7 +10,8 @@ CONFIG := signoff/sopulse.toml
 DAC_CONFIG := signoff/sar_dac.toml
 CROSSING_CONFIG := signoff/sopulse_crossings.toml
 
-.PHONY: all rtl gds layout-png datasheet-png cells test pytest signoff convert crossings pending tester-proc tester-sim tester-log clean
+.PHONY: all rtl gds layout-png datasheet-png cells test pytest signoff convert crossings pending tester-proc tester-sim tester-log \
+	routed-power clean
 
 all: rtl gds
 
@@ -25,14 +26,39 @@ build/rtl/sar_ctrl.vvp: rtl/sar_ctrl.sv $(CELL_SOURCES)
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall $(ICARUS_CELLS) -s sar_ctrl -o $@ $< $(CELL_SOURCES)
 
-# Gate netlist at the typical Liberty for the power bench, which runs it through d_cosim and dumps its nets.
-# Its flip-flops switch 0.1 ns after the clock, so that zero-delay gates cannot race them.
+# Gate netlist at the typical Liberty for the power bench, which runs it through d_cosim and dumps its pins.
+# Its flip-flops switch 0.1 ns after the clock, so that zero-delay gates cannot race them. The bridge takes the
+# first root for its ports, so sar_ctrl must stay ahead of the dump's root in the -s order.
 build/rtl/sar_ctrl_gates.v: rtl/sar_ctrl.sv scripts/synth_logic.tcl
 	mkdir -p $(@D)
 	yosys -q -l build/rtl/sar_ctrl_gates.log -c scripts/synth_logic.tcl -- $@
 
 build/rtl/sar_ctrl_gates.vvp: build/rtl/sar_ctrl_gates.v benches/logic/power_dump.sv $(CELL_SOURCES)
-	iverilog -g2012 -DFUNCTIONAL '-DUNIT_DELAY=#0.1' -s sar_ctrl_power -o $@ benches/logic/power_dump.sv $< $(CELL_SOURCES)
+	iverilog -g2012 -DFUNCTIONAL '-DUNIT_DELAY=#0.1' -s sar_ctrl -s sar_ctrl_pins -o $@ $< benches/logic/power_dump.sv \
+		$(CELL_SOURCES)
+
+# Power of the routed block at tt, outside CI. OpenSTA reads the flow's netlist with its extracted wires and clock
+# tree, and the activity comes from the logic bench run on that netlist. The flow reruns when the RTL or its set-up
+# changes, on FLOW_CORES cores.
+FLOW_CORES ?= 2
+FLOW_RESULTS := build/flow/orfs/results/sky130hd/sar_ctrl/base
+ROUTED_POWER := build/routed_power
+
+$(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef &: rtl/sar_ctrl.sv $(wildcard flow/*)
+	NUM_CORES=$(FLOW_CORES) bash flow/run.sh
+
+# The bench's verdict is checked first, since a failing run's activity would mean nothing
+$(ROUTED_POWER)/logic.vcd: $(FLOW_RESULTS)/6_final.v benches/logic/sar_ctrl_tb.sv benches/logic/power_dump.sv \
+		$(CELL_SOURCES)
+	mkdir -p $(@D)
+	iverilog -g2012 -DFUNCTIONAL '-DUNIT_DELAY=#0.1' -DDUMP_SCOPE=sar_ctrl_tb.dut -s sar_ctrl_tb -s sar_ctrl_pins \
+		-o $(@D)/bench.vvp benches/logic/sar_ctrl_tb.sv $< benches/logic/power_dump.sv $(CELL_SOURCES)
+	cd $(@D) && vvp -n bench.vvp > bench.log
+	grep -qx 'failures = 0' $(@D)/bench.log && grep -qx 'unknown_outputs = 0' $(@D)/bench.log || { rm $@; exit 1; }
+
+routed-power: $(ROUTED_POWER)/logic.vcd
+	$(PYTHON) -m sopulse.logic_power $< --scope sar_ctrl_tb/dut --netlist $(FLOW_RESULTS)/6_final.v \
+		--spef $(FLOW_RESULTS)/6_final.spef --sdc flow/sar_ctrl.sdc | tee $(ROUTED_POWER)/power.txt
 
 # DAC array layout, drawn with KLayout's Python module
 gds: build/gds/sar_dac.gds

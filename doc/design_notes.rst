@@ -415,6 +415,12 @@ Comparator clock from a gate
 Simulator facts
 ---------------
 
+A reset held from time 0 is no edge
+   In the logic bench ``bypass`` read unknown under RST_N until the first clock edge, although its flip-flop
+   clears asynchronously. Icarus sees no edge in a value given at time 0, so the clear waited for the clock,
+   while the cell clears on the level. The bench now lets RST_N fall at 10 ns, ahead of the first clock edge.
+   In the whole-channel runs CLK first rises at 0.5 ns, so the outputs are known from then on.
+
 Instance temperature of a noise resistor
    A resistor with ``temp=27`` was given a noise temperature of 327 K at every corner, 9% too much noise power.
    The noise bench's shot-noise resistor uses ``temp=0``, which gives 300.15 K (a 1 kohm resistor alone in

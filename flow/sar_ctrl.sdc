@@ -23,7 +23,7 @@ set_output_delay -clock cmp_clk -min 0 $plates
 set_input_delay -clock cmp_clk -max 20 [get_ports CMP]
 set_input_delay -clock cmp_clk -min 0 [get_ports CMP]
 
-set controls [get_ports {pd_en bleed pd_rst ramp_sel CODE[*] VALID BUSY}]
+set controls [get_ports {pd_en bleed pd_rst ramp_sel bypass CODE[*] VALID BUSY}]
 set_output_delay -clock clk -max 20 $controls
 set_output_delay -clock clk -min 0 $controls
 

@@ -1,11 +1,8 @@
-// SAR control of the Sopulse channel.
-//
-// A rising edge of the synchronised TRIG, seen while idle, starts an event: the bleed turns off so that the
-// detector holds the peak, and after a fixed wait the detector is isolated and the DAC bottom plates walk a
-// 10-bit search with the MSB decided first without switching. The plates then return to their sampling state,
-// and the detector is reconnected with its reset sink on while the loop stays closed, which lands the hold node
-// on the shaper output before the bleed turns back on. The same hold reset runs after RST_N and on a change of
-// TEST_RAMP, and a trigger seen while busy stretches that reset until the pile-up it marks has decayed.
+// SAR control of the Sopulse channel, which turns each trigger edge seen while idle into one 10-bit conversion.
+// The bleed turns off so that the detector holds the peak, and after a fixed wait the detector is isolated while the
+// DAC bottom plates walk the search, MSB first, and return to their sampling state. The detector then reconnects with
+// its reset sink on, a hold reset that also runs after RST_N, on a change of TEST_RAMP and for longer after a trigger
+// seen while busy. The reference filters are bypassed from RST_N until the reset synchroniser releases.
 
 `timescale 1ns / 1ps
 
@@ -25,6 +22,7 @@ module sar_ctrl #(
     output logic       pd_rst,
     output logic       ramp_sel,
     output logic       cmp_clk,
+    output logic       bypass,
     output logic [9:0] CODE,
     output logic       VALID,
     output logic       BUSY
@@ -66,6 +64,10 @@ module sar_ctrl #(
         else        reset_sync <= {reset_sync[0], 1'b1};
     end
     assign rst_local_n = reset_sync[1];
+
+    // Reference filter bypass
+    // It is the last stage inverted and nothing else, so RST_N sets it without a clock and it cannot glitch.
+    assign bypass = ~reset_sync[1];
 
     // Input synchronisers
     always_ff @(posedge CLK or negedge rst_local_n) begin

@@ -1,15 +1,17 @@
 """Supply current of the SAR logic, from OpenSTA's report_power on its gate netlist with the activity of a run."""
 
+import argparse
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 from .measure import MeasurementError
 
 SUPPLY_V = 1.8
 TYPICAL_LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
-SCOPE = "sar_ctrl_power/gates"
+SCOPE = "sar_ctrl"
 ROOT = Path(__file__).resolve().parents[1]
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 
@@ -44,18 +46,25 @@ def logic_idd_ma(report):
     return total_power_w(report) / SUPPLY_V * 1e3
 
 
-def report_power(vcd, netlist=None, liberty=None, timeout=300):
-    """Run OpenSTA on the gate netlist with the dump, and return its report."""
+def report_power(vcd, netlist=None, liberty=None, scope=SCOPE, spef=None, sdc=None, timeout=300):
+    """Run OpenSTA on a netlist with the dump, and return its report. A routed netlist comes with its SPEF and SDC."""
     netlist = Path(netlist or ROOT / "build/rtl/sar_ctrl_gates.v")
     if liberty is None:
         if not os.environ.get("PDK_ROOT"):
             raise MeasurementError("PDK_ROOT is not set, so the typical Liberty cannot be found")
         liberty = Path(os.environ["PDK_ROOT"]) / TYPICAL_LIBERTY
-    for path in (Path(vcd), netlist, Path(liberty)):
+    if (spef is None) != (sdc is None):
+        raise MeasurementError("a routed netlist needs both its SPEF and its SDC")
+    inputs = [Path(vcd), netlist, Path(liberty)] + [Path(path) for path in (spef, sdc) if path is not None]
+    for path in inputs:
         if not path.is_file():
             raise MeasurementError(f"{path} is missing")
     environment = dict(os.environ, LOGIC_LIBERTY=str(liberty), LOGIC_NETLIST=str(netlist),
-                       LOGIC_VCD=str(vcd), LOGIC_SCOPE=SCOPE)
+                       LOGIC_VCD=str(vcd), LOGIC_SCOPE=scope)
+    for name in ("LOGIC_SPEF", "LOGIC_SDC"):
+        environment.pop(name, None)
+    if spef is not None:
+        environment.update(LOGIC_SPEF=str(spef), LOGIC_SDC=str(sdc))
     try:
         run = subprocess.run(["sta", "-no_init", "-exit", str(ROOT / "scripts/logic_power.tcl")], env=environment,
                              capture_output=True, text=True, timeout=timeout)
@@ -66,3 +75,27 @@ def report_power(vcd, netlist=None, liberty=None, timeout=300):
     if run.returncode != 0 or re.search(r"^Error", run.stdout + run.stderr, re.MULTILINE):
         raise MeasurementError(f"OpenSTA failed: {(run.stdout + run.stderr)[-2000:]}")
     return run.stdout
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sopulse.logic_power", description=__doc__.split("\n")[0])
+    parser.add_argument("vcd", help="pin dump of the run")
+    parser.add_argument("--netlist", help="gate netlist (default: the power bench's)")
+    parser.add_argument("--scope", default=SCOPE, help="the netlist's instance in the dump")
+    parser.add_argument("--spef", help="extracted wires of a routed netlist")
+    parser.add_argument("--sdc", help="constraints of a routed netlist")
+    arguments = parser.parse_args(argv)
+    try:
+        report = report_power(arguments.vcd, netlist=arguments.netlist, scope=arguments.scope,
+                              spef=arguments.spef, sdc=arguments.sdc)
+        current = logic_idd_ma(report)
+    except MeasurementError as error:
+        print(f"Error: {error}")
+        return 1
+    print(report)
+    print(f"logic_idd_ma = {current:.6f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

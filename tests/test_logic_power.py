@@ -77,3 +77,23 @@ def test_power_bench_fails_without_the_analog_figure_or_a_conversion(tmp_path, m
     monkeypatch.setattr(logic_power, "report_power", lambda vcd: ANNOTATION + POWER)
     with pytest.raises(MeasurementError):
         post.power(power_folder(tmp_path, log))
+
+
+def test_routed_netlist_needs_both_its_wires_and_its_constraints(tmp_path):
+    for name in ("logic.vcd", "final.v", "tt.lib", "final.spef"):
+        (tmp_path / name).write_text("")
+    with pytest.raises(MeasurementError, match="both"):
+        logic_power.report_power(tmp_path / "logic.vcd", netlist=tmp_path / "final.v", liberty=tmp_path / "tt.lib",
+                                 spef=tmp_path / "final.spef")
+
+
+def test_command_prints_the_current_of_the_report(monkeypatch, capsys):
+    monkeypatch.setattr(logic_power, "report_power", lambda vcd, **options: ANNOTATION + POWER)
+    assert logic_power.main(["logic.vcd", "--scope", "sar_ctrl_tb/dut"]) == 0
+    assert "logic_idd_ma = 0.015215" in capsys.readouterr().out
+
+
+def test_command_fails_on_an_unannotated_dump(monkeypatch, capsys):
+    monkeypatch.setattr(logic_power, "report_power", lambda vcd, **options: "vcd 0\nunannotated 0\n" + POWER)
+    assert logic_power.main(["logic.vcd"]) == 1
+    assert capsys.readouterr().out.startswith("Error:")

@@ -6,9 +6,9 @@ module sar_ctrl_tb;
     localparam int WAIT = 20, RESET = 8, SETTLE = 60;
     localparam int EVENT_CYCLES = WAIT + 1 + 10 + 1 + RESET;
 
-    logic       CLK = 1'b0, RST_N = 1'b0, TRIG = 1'b0, TEST_RAMP = 1'b0, CMP = 1'b0;
+    logic       CLK = 1'b0, RST_N, TRIG = 1'b0, TEST_RAMP = 1'b0, CMP = 1'b0;
     logic [9:0] dac, CODE;
-    logic       pd_en, bleed, pd_rst, ramp_sel, cmp_clk, VALID, BUSY;
+    logic       pd_en, bleed, pd_rst, ramp_sel, cmp_clk, bypass, VALID, BUSY;
 
     sar_ctrl dut (.*);
 
@@ -30,7 +30,7 @@ module sar_ctrl_tb;
     logic last_busy = 1'b0, last_pd_en = 1'b1, last_released = 1'b0;
     logic [9:0] last_dac = 10'b01_1111_1111;
 
-    function automatic bit unknown(input logic [9:0] plates, input logic [6:0] controls, input logic [9:0] code);
+    function automatic bit unknown(input logic [9:0] plates, input logic [7:0] controls, input logic [9:0] code);
         return (^{plates, controls, code}) === 1'bx;
     endfunction
 
@@ -40,7 +40,7 @@ module sar_ctrl_tb;
     endtask
 
     always @(posedge CLK) begin
-        if (unknown(dac, {pd_en, bleed, pd_rst, ramp_sel, cmp_clk, VALID, BUSY}, CODE) && RST_N) unknown_outputs++;
+        if (unknown(dac, {pd_en, bleed, pd_rst, ramp_sel, cmp_clk, bypass, VALID, BUSY}, CODE) && RST_N) unknown_outputs++;
         if (VALID) strobes++;
         if (BUSY) busy_cycles++;
         if (!pd_en) isolated_cycles++;
@@ -63,6 +63,20 @@ module sar_ctrl_tb;
         last_released <= RST_N;
     end
     always @(posedge cmp_clk) compares++;
+
+    // Reference filter bypass: on under RST_N, off once the reset synchroniser has taken two clock edges
+    localparam int RELEASE_EDGES = 2;
+    int released_edges = 0;
+    always @(posedge CLK) begin
+        if (!RST_N && bypass !== 1'b1) fail("bypass off under RST_N");
+        if (RST_N && released_edges >= RELEASE_EDGES && bypass !== 1'b0) fail("bypass on after the reset release");
+        released_edges = RST_N ? released_edges + 1 : 0;
+    end
+    always @(posedge bypass) if (RST_N !== 1'b0) fail("bypass rose with RST_N high");
+
+    task automatic check_bypass_under_reset(input string when);
+        if (bypass !== 1'b1) fail($sformatf("bypass %b under RST_N %s", bypass, when));
+    endtask
 
     task automatic cycles(input int count);
         repeat (count) @(posedge CLK);
@@ -125,12 +139,18 @@ module sar_ctrl_tb;
 
     initial begin
 
-        // Reset: outputs are known, the hold reset runs, then the channel idles with the bleed on
+        // Reset: the bypass is on before any clock edge, outputs are known, the hold reset runs, then the channel
+        // idles with the bleed on and the bypass off. RST_N starts unknown and falls at 10 ns, because a value
+        // given at time 0 is no edge, and the asynchronous clear would not see it before the first clock.
+        #10 RST_N = 1'b0;
+        #10 check_bypass_under_reset("before the first clock edge");
         cycles(3);
-        if (unknown(dac, {pd_en, bleed, pd_rst, ramp_sel, cmp_clk, VALID, BUSY}, CODE)) unknown_outputs++;
+        if (unknown(dac, {pd_en, bleed, pd_rst, ramp_sel, cmp_clk, bypass, VALID, BUSY}, CODE)) unknown_outputs++;
         if (!BUSY || !pd_rst || bleed) fail("reset state");
         RST_N = 1'b1;
-        cycles(RESET + 4);
+        cycles(RELEASE_EDGES);
+        if (bypass !== 1'b0) fail("bypass still on after the reset release");
+        cycles(RESET + 4 - RELEASE_EDGES);
         if (BUSY || pd_rst || !bleed || !pd_en) fail("idle state after reset");
 
         // Codes across the range, with the shortest allowed trigger
@@ -185,8 +205,10 @@ module sar_ctrl_tb;
         pulse_trigger(2);
         cycles(25);
         RST_N = 1'b0;
+        #1;
+        check_bypass_under_reset("within 1 ns of its fall");
         cycles(2);
-        if (unknown(dac, {pd_en, bleed, pd_rst, ramp_sel, cmp_clk, VALID, BUSY}, CODE)) unknown_outputs++;
+        if (unknown(dac, {pd_en, bleed, pd_rst, ramp_sel, cmp_clk, bypass, VALID, BUSY}, CODE)) unknown_outputs++;
         if (!pd_rst || dac != 10'b01_1111_1111 || cmp_clk) fail("state under RST_N");
         RST_N = 1'b1;
         cycles(RESET + 4);

@@ -175,12 +175,17 @@ code.
 
 `rtl/sar_ctrl.sv` registers every control as the state is entered, so no decode glitch reaches a pin or the
 detector's switches, and makes the comparator's clock with the kit's clock-gate cell on the inverted clock.
+Its `bypass` output shorts the two reference filters (VCM_FE and VREF2) while the channel is held in reset, so that
+the front end is ready soon after power-up. It is the reset synchroniser's last stage inverted, which RST_N sets
+without a clock, and it falls on the second rising CLK after RST_N is released.
 `flow/run.sh` runs the kit's stock OpenROAD flow on sky130hd with CORNERS = slow fast (the ss 100 C 1.60 V and
 ff -40 C 1.95 V Liberty), a 5% derate and the SDC of `flow/sar_ctrl.sdc`, then times the routed block with one
 corner loaded at a time and prints the violations and both slacks (`flow` bench, 2.6 minutes).
 
 The power bench runs sar_ctrl as its gate netlist, synthesised by Yosys onto sky130_fd_sc_hd at the 1.8 V, 25 C
-Liberty, inside the whole-channel transient, and dumps every cell pin. OpenSTA then reads that dump with the same
+Liberty, inside the whole-channel transient, and dumps every cell pin. The dump comes from a second root module
+(`benches/logic/power_dump.sv`) that is built after sar_ctrl, because ngspice's Icarus bridge takes the first root
+as the model and reads its ports. OpenSTA then reads that dump with the same
 Liberty and reports the logic's power, which is divided by 1.8 V and added to the analog VDD current. The estimate
 counts the registers, the gates and the clock gate with their pin loads only: wires are not extracted, the clock
 tree does not exist before the flow, and the gates have no delay, so no glitch is counted. The routed block, with
