@@ -154,8 +154,8 @@ where a case says it was measured; the figures in the other columns name their r
        now runs the synthesised gate netlist in its own transient and adds OpenSTA's estimate from that run's
        activity.
      - ``power`` bench at tt: 0.616 mA, of which 0.601 mA analog and 0.015 mA logic (CI run of commit 3505d97).
-       The routed block with its clock tree and wires draws about 0.024 mA (flow run of commit d889312 outside
-       CI, before the controls were registered).
+       The routed block with its clock tree and wires draws 0.0264 mA (``make routed-power`` on commit
+       fa376a2 outside CI, activity from the logic bench).
    * - T4
      - Returning INJ to rest at 10 mV/us drives 1 nA into IN against the leakage, so V_BL falls by about 16 mV
        and recovers with R_f Cf. A step taken right after a return would read up to 11 LSB low.

@@ -174,24 +174,28 @@ code.
 ## SAR control and its flow
 
 `rtl/sar_ctrl.sv` registers every control as the state is entered, so no decode glitch reaches a pin or the
-detector's switches, and makes the comparator's clock with the kit's clock-gate cell on the inverted clock.
-Its `bypass` output shorts the two reference filters (VCM_FE and VREF2) while the channel is held in reset, so that
-the front end is ready soon after power-up. It is the reset synchroniser's last stage inverted, which RST_N sets
-without a clock, and it falls on the second rising CLK after RST_N is released.
-`flow/run.sh` runs the kit's stock OpenROAD flow on sky130hd with CORNERS = slow fast (the ss 100 C 1.60 V and
-ff -40 C 1.95 V Liberty), a 5% derate and the SDC of `flow/sar_ctrl.sdc`, then times the routed block with one
-corner loaded at a time and prints the violations and both slacks (`flow` bench, 2.6 minutes).
+detector's switches, and makes the comparator's clock with the kit's clock-gate cell on the inverted clock. Its
+`bypass` output shorts the two reference filters (VCM_FE and VREF2) while the channel is held in reset, so that the
+front end is ready soon after power-up. It is the reset synchroniser's last stage inverted, which RST_N sets
+without a clock, and it falls on the second rising CLK after RST_N is released. `flow/run.sh` runs the kit's stock
+OpenROAD flow on sky130hd with CORNERS = slow fast (the ss 100 C 1.60 V and ff -40 C 1.95 V Liberty), a 5% derate
+and the SDC of `flow/sar_ctrl.sdc`, then times the routed block with one corner loaded at a time and prints the
+violations and both slacks (`flow` bench, 2.6 minutes).
 
 The power bench runs sar_ctrl as its gate netlist, synthesised by Yosys onto sky130_fd_sc_hd at the 1.8 V, 25 C
 Liberty, inside the whole-channel transient, and dumps every cell pin. The dump comes from a second root module
 (`benches/logic/power_dump.sv`) that is built after sar_ctrl, because ngspice's Icarus bridge takes the first root
-as the model and reads its ports. OpenSTA then reads that dump with the same
-Liberty and reports the logic's power, which is divided by 1.8 V and added to the analog VDD current. The estimate
-counts the registers, the gates and the clock gate with their pin loads only: wires are not extracted, the clock
-tree does not exist before the flow, and the gates have no delay, so no glitch is counted. The routed block, with
-its extracted wires and its tree, drew about 0.024 mA at tt (OpenSTA on the flow's netlist and wires, a run of
-commit d889312 outside CI, before the controls were registered), under the 0.04 mA that the supply budget gives
-the logic. That figure was not remade for the registered controls.
+as the model and reads its ports. OpenSTA then reads that dump with the same Liberty and reports the logic's power,
+which is divided by 1.8 V and added to the analog VDD current. The estimate counts the registers, the gates and the
+clock gate with their pin loads only: wires are not extracted, the clock tree does not exist before the flow, and
+the gates have no delay, so no glitch is counted.
+
+The routed block, with its extracted wires and its clock tree, draws 0.0264 mA at tt (`make routed-power` on commit
+fa376a2, outside CI), under the 0.04 mA that the supply budget gives the logic. The target runs the flow, then the
+logic bench on the flow's netlist, and OpenSTA reads the bench's pin dump with the netlist's SPEF and SDC at the
+typical Liberty. The bench converts 48 times in 270 us, far more often than the power bench's one event in 100 us,
+but most of the power goes to the clock (the tree and the comparator's clock gate take 38% of it), which does not
+depend on the events.
 
 ## Running
 
@@ -206,9 +210,10 @@ crossings and of the channel at every corner) run with:
     make test
 
 The crossings outside CI, each block's shortest bench and the channel bench at four corners and two mismatch runs,
-run with `make crossings`; their figures are in `doc/corners.rst`. `make tester-log` and `make tester-proc
-LOG=build/tester/tester.csv` make and read a tester log, and `make datasheet-png` remakes the datasheet's plots from
-the run folders of the last `signoff run signoff/sopulse.toml`.
+run with `make crossings`; their figures are in `doc/corners.rst`. `make routed-power` gives the routed logic's
+supply current. `make tester-log` and `make tester-proc LOG=build/tester/tester.csv` make and read a tester log,
+and `make datasheet-png` remakes the datasheet's plots from the run folders of the last `signoff run
+signoff/sopulse.toml`.
 
 `.ci/run` installs the Python packages, checks the tools, builds everything and runs `make test`.
 
