@@ -10,7 +10,7 @@ CONFIG := signoff/sopulse.toml
 DAC_CONFIG := signoff/sar_dac.toml
 CROSSING_CONFIG := signoff/sopulse_crossings.toml
 
-.PHONY: all rtl gds layout-png datasheet-png cells test pytest signoff convert crossings pending tester-proc tester-sim tester-log \
+.PHONY: all rtl gds layout-png datasheet-png cells test pytest signoff convert crossings offsets-100 pending tester-proc tester-sim tester-log \
 	routed-power clean
 
 all: rtl gds
@@ -116,6 +116,13 @@ crossings: all
 		--out build/crossings/convert_mismatch | tee build/crossings/convert_mismatch.txt
 	-$(SIGNOFF) sim $(CROSSINGS) channel --corner ss_cold_fast_rc --samples 4 -j $(JOBS) \
 		--out build/crossings/channel_mismatch | tee build/crossings/channel_mismatch.txt
+
+# The offset rows over 100 mismatch samples at ff_hot, where CI takes 16. Not part of CI; the figures are kept in
+# doc/corners.rst.
+offsets-100: all
+	mkdir -p build/offsets-100
+	$(SIGNOFF) sim $(CONFIG) offsets --corner ff_hot --samples 100 -j $(JOBS) --out build/offsets-100/run \
+		| tee build/offsets-100/offsets.txt
 
 # Production test: tester-proc prints the figures of a tester log (LOG=path). tester-log writes one from the
 # tester_log bench at tt, not part of CI, with the ramp section from RAMP=path (one code a line, or another

@@ -7,7 +7,7 @@
 * 10 uA at Vov near 0.15 V
 XMNB IBIAS IBIAS sb VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA diode, unit of the degenerated NMOS family
 * Diode degeneration, six units
-XRB0 sb sb_1 VSS sky130_fd_pr__res_high_po w=1.41 l=8.9 $ 2.33 kohm, drawn as XR9 and at the width of XR5 so the sink ratios hold over the corners
+XRB0 sb sb_1 VSS sky130_fd_pr__res_high_po w=1.41 l=8.9 $ 2.33 kohm, at the width of XR5 and XR9 so the sink ratios hold over the corners
 XRB1 sb_1 sb_2 VSS sky130_fd_pr__res_high_po w=1.41 l=8.9
 XRB2 sb_2 sb_3 VSS sky130_fd_pr__res_high_po w=1.41 l=8.9
 XRB3 sb_3 sb_4 VSS sky130_fd_pr__res_high_po w=1.41 l=8.9
@@ -82,15 +82,15 @@ XMP4 x4 mir VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.
 XMP5 mir pcas x3 VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ cascode, L=2 for output resistance
 XMP6 stage1 pcas x4 VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ matched to XMP5
 
-* Output stage, 60 uA
+* Output stage, 90 uA
 * The PMOS sources the fast rising edge into C_d (210 uA at 80 fC at ff_hot), so the sink only carries the slow decay.
 XMP9 OUT stage1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ dense, so its gate sits low enough to keep MP6 saturated at ff_hot
-XMN9 OUT nb s9 VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 6 units
-XR9 s9 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=8.9 $ one degeneration unit, the unit's 14 kohm over 6
+XMN9 OUT nb s9 VSS sky130_fd_pr__nfet_01v8 w=36 l=2 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 9 units, 90 uA
+XR9 s9 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=5.53 $ 1.55 kohm, the unit's 14 kohm over 9
 
 * Compensation
-XCC OUT cz sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ 0.73 pF, crossover near 13 MHz
-XRZ cz stage1 VSS sky130_fd_pr__res_high_po w=1.41 l=45 $ 10.6 kohm, zero above the crossover
+XCC OUT cz sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5 $ 0.85 pF, crossover near 15 MHz
+XRZ cz stage1 VSS sky130_fd_pr__res_high_po w=1.41 l=60 $ 14 kohm, zero above the crossover
 
 * Feedback and injection
 XCF IN OUT sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ Cf, 0.15 pF at tt
