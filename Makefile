@@ -105,7 +105,7 @@ convert: all
 # channel's model_agreement row has no model, so each step goes on past it and its rows are read in the logs.
 CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := ff_hot_1v7,ff_hot_1v7_slow_rc,ss_cold_fast_rc,ff_cold_slow_rc
-BLOCK_BENCHES := startup stability noise baseline hold_leakage comparator_noise dac_weights
+BLOCK_BENCHES := startup power_up stability noise baseline hold_leakage comparator_noise dac_weights
 JOBS ?= 4
 
 crossings: all

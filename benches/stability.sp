@@ -139,8 +139,6 @@ Cc_SHOUT1 c_shout1 0 30f
 Cc_SHOUT2 c_shout2 0 30f
 Cc_SHOUT3 c_shout3 0 30f
 
-
-
 * Peak detector loop, on its own supply, driven by a second OTA 2 stage whose input sets the level
 Vp_DD p_VDD 0 {vdd}
 Vp_REFS p_VREF_SRC 0 {vref}
@@ -188,8 +186,8 @@ Cp_PRE_N p_PRE_N 0 10f
 .control
 set num_threads=1
 
-* Each margin comes from the phase at crossover taken into (-180, 180]: a lag is 180 deg less the lag, and a
-* positive phase counts as a lag beyond 180 deg, so an unstable loop never reads as a stable one.
+* Margins use the loop phase at crossover wrapped into (-180, 180]. A phase of -x deg gives a margin of 180 - x,
+* and a positive phase counts as a lag beyond 180 deg, so that an unstable loop never reads as a stable one.
 
 * Shaper stages
 

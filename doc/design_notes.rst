@@ -1,11 +1,16 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut of the channel, with its cause and the fix that the
-design now carries. Figures name the run that showed them. All of them come from schematic simulations in ngspice,
-except those of the DAC array, which come from its extraction.
-A "block run" is a development deck of that block alone, run outside CI with ideal supplies and bias currents
-in place of the other blocks; where a run also put an ideal amplifier in place of a block, the entry says so.
+The channel integrates the sensor's charge on 0.15 pF in a folded-cascode CSA whose long PMOS feedback device
+takes its gate voltage VG_F from replicas of itself. Twenty copies of that device and twenty units of Cf end on
+OTA 1's virtual ground, so the pole-zero cancellation holds wherever the feedback device runs, and OTA 2 carries
+both low-pass poles. The shaper's peak is held on the top plate of the DAC, and a SAR loop converts it.
+
+The entries below are the failures we met on the way, each with its cause and the fix that the design now
+carries. Figures name the run that showed them. All of them come from schematic simulations in ngspice, except
+those of the DAC array, which come from its extraction. A "block run" is a development deck of that block alone,
+run outside CI with ideal supplies and bias currents in place of the other blocks; where a run also put an ideal
+amplifier in place of a block, the entry says so.
 
 Front end
 ---------
@@ -14,7 +19,7 @@ Feedback device too long for ss_cold
    A 0.42/100 um feedback device needed VG_F below 0 V at ss_cold to carry its replica current. The gate area
    also sets the device's distributed RC, which lifts its noise above 4kT/R at high frequency. We use two
    0.42/15 um lvt devices in series instead, which run near 2.4 nA and keep VG_F at 0.10 V at ss_cold (bias
-   operating point at each corner).
+   operating point at each corner). The device later grew to four times that area (see "Baseline over mismatch").
 
 Bias did not converge at the slow corners
    An nfet_01v8 of W = 0.42 um and L = 20 um gives a singular matrix with the ss models, so the bias block
@@ -23,7 +28,8 @@ Bias did not converge at the slow corners
 Replica current shifted VCM_FE
    The replica's few nA flowed through the 2 Mohm VCM_FE filter and moved VCM_FE by about 5 mV, which OTA 2
    turns into 40 mV at V_BL. An equal sink and a PMOS mirror now return the replica current into VCM_FE, which
-   leaves 0.2 to 0.6 mV over the corners (bias and references block runs at each corner).
+   leaves 0.2 to 0.6 mV over the corners (bias and references block runs at each corner). That return is gone
+   since the replica takes its source from a divider of its own (see "Channel not ready after power-up").
 
 CSA output coupled into VG_F
    The gates of the 21 feedback devices coupled about 35% of the CSA output step into VG_F when the node had
@@ -121,6 +127,62 @@ VCM_FE filter over its noise budget
    The VCM_FE filter's resistors added 20.3 e- at tt against their budget of 20 e- (noise bench at tt, the
    filter's own lines of its per-device totals). A larger resistor would have moved V_BL by up to 13 mV through
    the replica's current, so a sixth 79 x 79 um MIM was added instead (74 pF), which brings them to 17.2 e-.
+
+Mismatch and power-up
+---------------------
+
+Baseline over mismatch
+   At ss_hot, 30 mismatch samples of the baseline bench gave 0.004 to 0.47% FS with a mean plus 3 sigma of
+   0.58% FS, against 0.5% (``signoff sim`` of the baseline bench with a 30-sample 3sigma row, design of commit
+   b7d295c). The threshold mismatch between the feedback device (0.42/30 um) and the mean of its 20 copies
+   sets the copy's current ratio, and each 1% of ratio leaves about 0.11% FS of tail at 6 us. The device is now
+   0.84/60 um in four 0.84/15 um segments, the same W/L at four times the area, which halves that mismatch.
+   This is the first attempt against the ``baseline_mismatch`` row, and it meets it. Three draws of the 30
+   samples were made while the bias block changed under it, because a device added anywhere moves every later
+   device's draw. They gave 0.341, 0.431 and 0.359% FS, the last on the circuit of commit 21f0538, so the row
+   holds with about 0.07% FS to spare in the worst draw.
+
+Larger copies cost the CSA its margin
+   With the larger device the CSA's phase margin at ff_hot fell from 54.9 to 46.4 deg (stability bench at
+   ff_hot). The load is the copies' channel on the CSA output. Copies of the old size beside the new feedback
+   device and replica gave 53.7 deg, while a short 4 um first segment on the output side gave only 47.3 deg
+   (copies of the stability bench's netlist at ff_hot, development runs). The output stage now carries 90 uA
+   instead of 60 uA, Cc is 0.85 pF instead of 0.73 pF and the nulling resistor 14 kohm instead of 10.6 kohm,
+   which gives 60.2 deg at 16 MHz at ff_hot and 71.9 to 84.9 deg at the other corners (stability bench on
+   commit 21f0538), against 54.9 deg at 14.8 MHz before. It costs 30 uA, and the power bench reads 0.646 mA at
+   tt.
+
+Channel not ready after power-up
+   From all-zero supplies V_BL was still 231 LSB off its settled level 1 ms after power-up at tt and 0.14 LSB
+   off after 6 ms (a front-end transient with ``uic`` on the design of commit b7d295c). The replica that sets VG_F hung from the filtered VCM_FE, so the current that charged VG_F
+   crossed the filter's 3.7 Mohm, where 47 pA is already 1 LSB at V_BL. The fix took four steps, each run
+   with the ``power_up`` bench at the four corners.
+
+   1. A switch across each reference filter, on while the logic is held in reset, let VCM_FE and VREF2 follow
+      the ladder. With RST_N released 21 us after VDD reached 90%, VCM_FE was still 30 mV short, because the
+      ladder's tap charges 74 pF and 50 pF through about 53 kohm. The host now holds RST_N low for 100 us.
+   2. The replica drew its charging current from the ladder's tap instead, which moved the tap by 0.55 mV over
+      a millisecond. It now takes its source from a divider of its own, which no other node uses.
+   3. V_BL still drifted by 1.4 to 2.7 mV over 1.5 ms after the release, following VG_F. The CSA output swings
+      from VDD down to its rest level at power-up, which knocks VG_F about 0.15 V low, and one replica at
+      2.4 nA brings it back only over milliseconds. V_BL follows VG_F because the CSA's input sits 1.3 mV above
+      OTA 1's sum node at tt, so the copies carry an extra 20 times 1.3 mV over R_f, which moves with VG_F.
+      80 pF on VG_F instead of 20 pF made it worse (over 1.5 ms at three corners), because VG_F also starts
+      from zero.
+   4. Ten extra replicas at ten times the current, switched in while in reset, brought the ready time under
+      90 us, but with their switches off the stability bench's operating point no longer converged at any
+      corner. The replica is now ten feedback devices in parallel, always on, at 2.4 nA each, which settles
+      VG_F in tens of microseconds. Its sink is ten repeated 0.5/40 um pairs. One 5/40 um sink ran the
+      replicas at a higher density, and the feedback device's noise rose from 128 to 144 e- at ss_hot (noise
+      bench).
+
+   The ready time is now 54 to 84 us (``ready_time`` row, worst at ss_hot), and V_BL moves by under 0.1 mV
+   when the bypass opens. The separate divider draws 4.3 uA, and the replica's 24 nA drops 1.5 mV in it.
+
+Noise from 1 Hz
+   No baseline restorer removes slow drift of V_BL, so the noise bench now integrates from 1 Hz instead of
+   1 kHz. At ss_hot the ENC is 273.8 e- with the larger feedback device, against 262 e- before both changes
+   (noise bench at ss_hot on commit 21f0538, and the CI run of commit 3505d97).
 
 Shaper
 ------
