@@ -62,6 +62,24 @@ def failures(log):
     return [line.strip() for line in log.splitlines() if FAILURE.search(line)]
 
 
+PARAM = re.compile(r"(?im)^\s*\.param\s+(.+)$")
+PARAM_NAME = re.compile(r"([A-Za-z_]\w*)\s*=")
+
+
+def corner_parameters(header_text, body):
+    """The header's .param lines for every name that the body defines again.
+
+    ngspice keeps the last definition of a parameter, so a bench include's own default (.param vdd=1.8) would
+    otherwise replace the corner's supply and reference."""
+    redefined = {name.lower() for line in PARAM.findall(body) for name in PARAM_NAME.findall(line)}
+    lines = []
+    for line in PARAM.findall(header_text):
+        kept = [name for name in PARAM_NAME.findall(line) if name.lower() in redefined]
+        if kept:
+            lines.append(f".param {line.strip()}")
+    return "\n".join(lines)
+
+
 def run_deck(folder, name, title, body):
     """Writes NAME.sp in folder with the signoff header and netlist, runs ngspice -b there, returns its log."""
     folder = Path(folder)
@@ -69,7 +87,8 @@ def run_deck(folder, name, title, body):
     netlist = environment("SIGNOFF_NETLIST")
     deck = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
-    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n\n{body}\n.end\n")
+    corner = corner_parameters(Path(header).read_text(), body)
+    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n\n{body}\n\n* corner\n{corner}\n.end\n")
     with open(log_path, "w") as log_file:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log_file,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
@@ -348,8 +367,13 @@ wrdata threshold.txt v(hold) v(clk) v(cmp)
     return "\n".join(lines) + "\n" + control
 
 
+# The hold level is read just ahead of each rising clock edge, because the StrongARM's kickback at the edge moves
+# the node by up to 0.6 mV at ff -40 C, more than the ramp's 0.25 mV a clock.
+LEVEL_LEAD = 1e-9
+
+
 def decisions(time, hold, clock, output, vdd, start=0.0):
-    """Hold level at each rising clock edge after start, and the decision latched by the next falling edge."""
+    """Hold level just ahead of each rising clock edge after start, and the decision latched by the next falling edge."""
     time, hold, clock, output = (np.asarray(values, dtype=float) for values in (time, hold, clock, output))
     if not (time.size == hold.size == clock.size == output.size) or time.size < 4:
         raise MeasurementError("the threshold record is empty or its columns differ in length")
@@ -365,7 +389,7 @@ def decisions(time, hold, clock, output, vdd, start=0.0):
         later = falls[falls > rise]
         if later.size == 0:
             break
-        levels.append(np.interp(time[rise - 1] + (time[rise] - time[rise - 1]) / 2, time, hold))
+        levels.append(np.interp(time[rise - 1] - LEVEL_LEAD, time, hold))
         results.append(output[later[0] - 1] > vdd / 2)
     return np.array(levels), np.array(results, dtype=bool)
 

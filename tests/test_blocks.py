@@ -189,6 +189,21 @@ def test_a_deck_that_runs_gives_its_figures(signoff_files):
     assert (signoff_files / "divider.log").is_file()
 
 
+def test_the_corner_supply_wins_over_a_bench_default(signoff_files):
+    (signoff_files / "header.spice").write_text(".param vdd=1.7\n.param vref=1.2\n.temp 85\n")
+    body = ".param vdd=1.8 vref=1.1\nV1 A 0 {vdd}\nV2 B 0 {vref}\nR1 A 0 1k\nR2 B 0 1k\n" \
+           ".control\nop\nlet supply_v = v(a)\nlet reference_v = v(b)\nprint supply_v reference_v\n.endc"
+    found = blocks.figures(blocks.run_deck(signoff_files, "defaults", "Defaults", body))
+    assert found["supply_v"] == pytest.approx(1.7)
+    assert found["reference_v"] == pytest.approx(1.2)
+
+
+def test_corner_parameters_only_for_names_the_body_redefines():
+    header = ".param MC_MM_SWITCH=0\n.param vdd=1.9\n.param vref=1.2\n"
+    assert blocks.corner_parameters(header, ".param vdd=1.8\nR1 a 0 1k") == ".param vdd=1.9"
+    assert blocks.corner_parameters(header, "R1 a 0 1k") == ""
+
+
 def test_a_deck_that_fails_raises(signoff_files):
     body = "V1 A 0 1\nX1 A 0 nokit_device\n.control\nop\nprint v(a)\n.endc"
     with pytest.raises(SimulationError):
