@@ -20,6 +20,9 @@ XPRE_LOAD IB_PRE IB_PRE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 
 CSENSOR SENSOR VSS 2p
 ILEAK SENSOR VSS 1n
 RSENSOR SENSOR IN 20
+* Operating-point hint. With some mismatch draws the solver can settle IN near -1000 V, where gmin carries the
+* leakage and the feedback device is off, a state that no transient from power-up reaches.
+.nodeset v(IN)=0.8
 VINJ INJ_SRC 0 1.0
 RINJ INJ_SRC INJ 50
 

@@ -11,6 +11,9 @@ RVREF VREF_SRC VREF 50
 CSENSOR SENSOR VSS 2p
 ILEAK SENSOR VSS 1n
 RSENSOR SENSOR IN 20
+* Operating-point hint. With some mismatch draws the solver can settle IN near -1000 V, where gmin carries the
+* leakage and the feedback device is off, a state that no transient from power-up reaches.
+.nodeset v(IN)=0.8
 
 RINJ INJ_SRC INJ 50
 RRAMP RAMP_SRC RAMP 50

@@ -61,7 +61,8 @@ Pins
      - 10 MHz
    * - RST_N
      - in
-     - asynchronous, active low. Its release runs the hold reset
+     - asynchronous, active low. Hold it low from power-up until at least 100 us after VDD reaches 90% of its
+       value. Its release runs the hold reset
    * - TRIG
      - in
      - asynchronous. A rising edge seen while BUSY is low starts a conversion. High for at least two clock periods,
@@ -103,6 +104,19 @@ synchroniser adds up to one clock period.
      - 3.45 to 4.25 us
    * - reset held after a trigger seen while BUSY
      - 6 us from that trigger
+
+Power-up and reset
+------------------
+
+While RST_N is low the control shorts the two reference filters (VCM_FE and VREF2, each 3.7 Mohm with 74 pF
+and 50 pF), so that they follow the reference ladder within a few microseconds instead of milliseconds. The host
+must therefore hold RST_N low from power-up until at least 100 us after VDD reaches 90% of its value. The
+switches open two clock cycles after RST_N rises, and the hold reset then runs as after every conversion. The
+channel is ready once V_BL stays within 1 LSB of its settled level, which takes READY_TT us at tt and READY_MAX us
+at worst (power_up bench, from supplies ramped from zero in 10 us). The ready time therefore sits inside the
+100 us of reset, and a trigger may follow the release.
+
+.. image:: datasheet_power_up.png
 
 Test modes
 ----------
@@ -262,5 +276,5 @@ of dummies (``make layout-png``):
 
 .. image:: sar_dac.png
 
-``doc/datasheet_png.py`` makes the four plots from the run folders of a ``signoff run`` on
+``doc/datasheet_png.py`` makes the five plots from the run folders of a ``signoff run`` on
 ``signoff/sopulse.toml`` (``make datasheet-png``).

@@ -20,6 +20,7 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 COLOURS = {"tt": "#1f77b4", "ss_cold": "#2ca02c", "ss_hot": "#d62728", "ff_hot": "#ff7f0e"}
 DOC = Path(__file__).resolve().parent
 SHAPE_WINDOWS_US = {"1/4 ns triangle": 5, "10/40 ns triangle": 17, "50 ns square": 29}
+LSB_V = 1.12e-3
 ENC_PARTS = ("feedback", "csa", "shot", "ota1", "r1", "pz_copy", "ota2", "t_network", "r2", "output_filter", "bias", "references")
 
 
@@ -107,6 +108,26 @@ def plot_enc(run):
     save(figure, "datasheet_enc.png")
 
 
+def plot_power_up(run):
+    figure, axes = plt.subplots(figsize=(5.5, 3.2), dpi=100)
+    for corner in CORNERS:
+        folder = run / "spec" / "power_up" / corner
+        path = folder / "power_up.txt"
+        if not path.is_file():
+            raise SystemExit(f"{path} is missing")
+        time, baseline = np.loadtxt(path, usecols=(0, 1), unpack=True)
+        settled = figures(folder / "run.log")["settled_v"]
+        axes.plot(time * 1e6, (baseline - settled) / LSB_V, linewidth=0.9, color=COLOURS[corner], label=corner)
+    axes.axhspan(-1, 1, color="grey", alpha=0.2, linewidth=0)
+    axes.set_xlim(0, 200)
+    axes.set_ylim(-20, 20)
+    axes.set_xlabel("time after VDD starts to rise (us)")
+    axes.set_ylabel("V_BL against its settled level (LSB)")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7)
+    save(figure, "datasheet_power_up.png")
+
+
 def save(figure, name):
     figure.tight_layout()
     figure.savefig(DOC / name, dpi=100)
@@ -123,6 +144,7 @@ def main():
     plot_inl(table)
     plot_shapes(run)
     plot_enc(run)
+    plot_power_up(run)
 
 
 if __name__ == "__main__":

@@ -446,6 +446,21 @@ Random decisions of the StrongARM at ss_cold
    node at ss_cold. With reltol 1e-4 in that deck they go cleanly from low to high, and 1e-5 moves the
    threshold by 1 uV (comparator runs at ss_cold).
 
+Command benches ran at 1.8 V at every corner
+   The channel bench's decks, and every other deck that a command bench writes, include the benches' host
+   file, whose ``.param vdd=1.8 vref=1.2`` came after the corner's header. ngspice keeps the last definition,
+   so until commit 640cb28 the channel bench and the model's held levels ran at 1.8 V at ss_cold, ss_hot and
+   ff_hot, and at the crossings. The codes at the two ff crossings at 85 C came out equal to those at ff_hot,
+   which gave it away. Each command deck now ends with the header's definitions of every parameter that its
+   body sets again, which a test checks. At 1.7 V the channel's INL at ss_cold is 0.30% FS, the largest of the
+   four corners (channel bench on commit 640cb28).
+
+Kickback in the comparator run at ff -40 C
+   The comparator run read the hold node at each rising clock edge, in the middle of the StrongARM's kickback,
+   which moved it by up to 0.6 mV at ff, 1.9 V, -40 C, more than the ramp's 0.25 mV a clock. The levels then
+   fell between two decisions and the channel bench stopped at that crossing (``make crossings`` on commit
+   1aeaa93). The level is now read 1 ns ahead of the edge, where it steps by 0.13 to 0.25 mV a clock.
+
 Logic in the whole-channel runs
 -------------------------------
 
