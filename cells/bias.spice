@@ -40,13 +40,13 @@ XMC4 IB_PD pc o4 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.5
 XMO5 o5 pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit, 5 uA for the preamp
 XMC5 IB_PRE pc o5 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode, L=1 for a low Vgs
 
-* Replica, ten feedback devices at 2.4 nA each
+* Replica, five feedback devices at 2.4 nA each
 * One device at 2.4 nA would take milliseconds to bring VG_F back after the CSA output knocks it at power-up,
-* and V_BL follows VG_F through the small offset between the CSA's and OTA 1's inputs. Ten of them settle VG_F
+* and V_BL follows VG_F through the small offset between the CSA's and OTA 1's inputs. Five of them settle VG_F
 * in tens of microseconds at the same current density.
 XMPR nr pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L a twentieth of the unit, about 0.3 uA
 XMNRD nr nr VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode for the replica sink, 0.3 uA
-* Ten 0.5/40 sinks of 2.4 nA each, repeated rather than widened so that each replica device keeps its current
+* Five 0.5/40 sinks of 2.4 nA each, repeated rather than widened so that each replica device keeps its current
 * density. 0.5/40 stays saturated with VG_F near 0.1 V at ss_cold, and W = 0.42 at L = 20 fails to converge in
 * the ss models.
 XMNRS0A VG_F nr rs0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -59,30 +59,16 @@ XMNRS3A VG_F nr rs3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=
 XMNRS3B rs3 nr VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMNRS4A VG_F nr rs4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMNRS4B rs4 nr VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNRS5A VG_F nr rs5 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNRS5B rs5 nr VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNRS6A VG_F nr rs6 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNRS6B rs6 nr VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNRS7A VG_F nr rs7 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNRS7B rs7 nr VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNRS8A VG_F nr rs8 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNRS8B rs8 nr VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNRS9A VG_F nr rs9 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNRS9B rs9 nr VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XFR0 VCM_REPLICA VG_F VG_F feedback_device
 XFR1 VCM_REPLICA VG_F VG_F feedback_device
 XFR2 VCM_REPLICA VG_F VG_F feedback_device
 XFR3 VCM_REPLICA VG_F VG_F feedback_device
 XFR4 VCM_REPLICA VG_F VG_F feedback_device
-XFR5 VCM_REPLICA VG_F VG_F feedback_device
-XFR6 VCM_REPLICA VG_F VG_F feedback_device
-XFR7 VCM_REPLICA VG_F VG_F feedback_device
-XFR8 VCM_REPLICA VG_F VG_F feedback_device
-XFR9 VCM_REPLICA VG_F VG_F feedback_device
 
-* The PZ copies couple the CSA output into VG_F through their gate capacitance, about 4.4 pF of it.
-XCG1 VG_F VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF of the 20 pF on VG_F
-XCG2 VG_F VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF of the 20 pF on VG_F
+* The PZ copies couple about a fifth of the CSA output step into VG_F through their gate capacitance. We keep
+* that coupling. It lifts VG_F with the step and holds the devices' conduction down while IN is away from VCM_FE,
+* which halves the front end's bow at ss, 1.7 V, -40 C with fast passives against 20 pF on VG_F.
+XCG1 VG_F VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, besides about 12 pF of device gates
 
 * Wire estimates
 CW1 pb VSS 20f

@@ -207,7 +207,7 @@ XSWG tap_ref2 BYPASS VREF2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as
 
 * Source of the VG_F replica, 0.8 V from a divider of its own
 * The replica's charging current after power-up would move a tap of the main ladder and V_BL with it. Here it
-* moves only VG_F, which the PZ copy follows. 4.3 uA keeps the replica's 24 nA drop near 1.5 mV.
+* moves only VG_F, which the PZ copy follows. 4.3 uA keeps the replica's 12 nA drop under 1 mV.
 XRR1 VREF rr1 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 XRR2 rr1 VCM_REPLICA VSS sky130_fd_pr__res_high_po w=0.35 l=50
 XRR3 VCM_REPLICA rr3 VSS sky130_fd_pr__res_high_po w=0.35 l=50

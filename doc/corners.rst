@@ -47,11 +47,12 @@ the schematic, with the DAC array as its extraction (parasitics "c"), and is rea
 Each block's shortest bench and the channel
 -------------------------------------------
 
-Run: ``make crossings``, first step (``signoff sim benches/crossings.toml startup stability noise baseline
-hold_leakage comparator_noise dac_weights channel --corner`` with the four corners, ``--samples 0``), on the
-circuit and benches of commit eec86f2, which CI signs off; the whole target, with its two mismatch runs, took
-12.8 minutes with 8 jobs on 8 cores. Every row of the specification and of the project that these benches carry
-is met at all four crossings.
+Run: ``make crossings``, first step (``signoff sim benches/crossings.toml startup power_up stability noise
+baseline hold_leakage comparator_noise dac_weights channel`` at the four corners, ``--samples 0``), on commit
+640cb28. The power-up bench was added to the target after that run had started, so its four figures come from
+the same command with ``power_up`` alone on the same commit. The target shared the machine with other runs, so
+its time is not given. Commit 995cb46 added only an operating-point hint to the benches, which moves no figure
+of a run whose operating point converges normally (see the offsets run below).
 
 .. list-table::
    :header-rows: 1
@@ -69,24 +70,30 @@ is met at all four crossings.
      - 0
      - 0
      - 0
+   * - ``power_up.ready_time_us`` (max 1000)
+     - us
+     - 54.7
+     - 86.9
+     - 43.6
+     - 73.5
    * - ``stability.csa_pm_deg`` (min 45)
      - deg
-     - 55.8
-     - 62.5
-     - 69.9
-     - 71.1
+     - 61.8
+     - 68.5
+     - 77.3
+     - 78.7
    * - ``stability.shaper1_pm_deg`` (min 45)
      - deg
-     - 84.6
-     - 89.7
-     - 78.3
-     - 90.6
+     - 78.9
+     - 83.1
+     - 75.5
+     - 85.4
    * - ``stability.shaper2_pm_deg`` (min 45)
      - deg
-     - 84.6
-     - 91.7
-     - 87.9
-     - 96.2
+     - 84.7
+     - 91.8
+     - 87.8
+     - 96.3
    * - ``stability.pd_pm_deg`` (min 60)
      - deg
      - 71.4
@@ -95,28 +102,28 @@ is met at all four crossings.
      - 74.2
    * - ``noise.enc_e`` (max 500, stretch 300)
      - e- rms
-     - 251.7
-     - 273.2
-     - 206.4
-     - 234.3
+     - 265.4
+     - 286.6
+     - 214.5
+     - 243.2
    * - ``baseline.error_pct_fs`` (max 0.5)
      - % FS
-     - 0.027
-     - 0.175
-     - 0.017
-     - 0.083
+     - 0.006
+     - 0.179
+     - 0.004
+     - 0.090
    * - ``hold_leakage.hold_leakage_na`` (max 0.9)
      - nA
      - 0.119
      - 0.119
-     - 0.0047
-     - 0.0057
+     - 0.005
+     - 0.006
    * - ``comparator_noise.comparator_noise_mv`` (max 0.23)
      - mV rms
-     - 0.145
-     - 0.133
-     - 0.119
-     - 0.111
+     - 0.147
+     - 0.135
+     - 0.120
+     - 0.112
    * - ``dac_weights.ratio_error_pct`` (max 0.05)
      - %
      - 0.042
@@ -125,40 +132,45 @@ is met at all four crossings.
      - 0.029
    * - ``channel.inl_pct_fs`` (max 0.5)
      - % FS
-     - 0.315
-     - 0.215
-     - 0.175
-     - 0.151
+     - 0.220
+     - 0.258
+     - 0.259
+     - 0.282
    * - ``channel.codes_ordered`` (min 10)
      - count
      - 10
      - 10
      - 10
      - 10
+   * - ``channel.model_error_lsb`` (max 2)
+     - LSB
+     - 3
+     - 2
+     - 1
+     - 1
    * - Channel code at 80 fC
      - code
-     - 936
-     - 737
-     - 937
-     - 742
+     - 928
+     - 734
+     - 932
+     - 736
    * - Channel code at 1.6 fC
      - code
-     - 79
-     - 86
-     - 82
-     - 91
+     - 75
+     - 84
+     - 76
+     - 84
 
-At ``ff_hot_1v7`` the channel bench holds 80 fC at 1.3001 V, 50 mV under the detector's 1.35 V ceiling. The channel's
-``model_error_lsb`` is not printed at any corner, because the channel model is not built yet (pending row
-``sopulse:spec:model_agreement``); ``signoff sim`` exits non-zero for that row alone, which is why the target goes
-on past each step.
+Every row is met at the four crossings except the model's agreement at ``ff_hot_1v7``, where the model puts
+1.6 fC at code 72 against 75 on the transistors, 3 LSB against the 2 LSB of the ``model_agreement`` row. The
+same row gives 2 LSB at ff_hot in CI, where the model also sits low at the small charges. The miss stands in
+``signoff/pending`` as ``crossing_model_agreement``, because the crossings are not part of CI.
 
 Failures the crossings found
 ----------------------------
 
-The first runs of the target failed at ``ss_cold_fast_rc``. Each failure was mended in the circuit, kept as a row
-that CI runs at the locked corners and as a row of ``signoff/sopulse_crossings.toml`` at the four crossings, and
-written up in ``doc/design_notes.rst``.
+Each failure below was mended in the circuit or the bench, kept as a row where it is a circuit fault, and written
+up in ``doc/design_notes.rst``. The first three came from the first runs of the target at ``ss_cold_fast_rc``.
 
 .. list-table::
    :header-rows: 1
@@ -184,17 +196,29 @@ written up in ``doc/design_notes.rst``.
        threshold.
      - A low-Vt PMOS in the ramp gate, 0.022 mV. Row ``ramp_gate_settle`` (max 0.28 mV) at the locked corners
        and the crossings.
+   * - The channel bench gave the same codes at ``ff_hot_1v7`` as at ff_hot (1.9 V), and ran at 1.8 V at every
+       corner (``make crossings`` on commit 1aeaa93).
+     - The decks that a command bench writes include the host file, whose ``.param vdd=1.8`` came after the
+       corner's header and replaced it.
+     - Each command deck ends with the corner's definitions again, and a test checks it. Every row of the
+       channel bench at the locked corners now runs at its corner's supply.
+   * - The channel bench stopped at ``ff_cold_slow_rc``: "the hold node did not rise from one decision to the
+       next" (same run).
+     - The comparator run read the hold node at the clock edge, inside the StrongARM's kickback of up to 0.6 mV,
+       against a ramp of 0.25 mV a clock.
+     - The level is read 1 ns ahead of the edge. A bench fault, so no circuit row.
 
 Mismatch at the crossings
 -------------------------
 
-Two mismatch runs, the last two steps of ``make crossings``, on the same circuit. Each sample draws the kit's
+Two mismatch runs, the last two steps of ``make crossings``, on commit 640cb28. Each sample draws the kit's
 device mismatch, the extracted array's MIM units included, from the fixed seed that ``signoff sim`` gives its
 sample number, so a rerun gives the same samples.
 
 ``convert`` at ``ff_hot_1v7``, five samples (``signoff sim benches/crossings.toml convert --corner ff_hot_1v7
---samples 5``). The 80 fC peak holds at 1.2979 to 1.3095 V (sigma 4.2 mV), so the highest of the five leaves the
-detector 40 mV under its 1.35 V ceiling. The codes of the five samples:
+--samples 5``). The 80 fC peak holds at 1.2842 to 1.3057 V (sigma 8.4 mV), so the highest of the five leaves the
+detector 44 mV under its 1.35 V ceiling. Both charges are in order in every sample (row ``function_typical``,
+2 of 2).
 
 .. list-table::
    :header-rows: 1
@@ -205,27 +229,25 @@ detector 40 mV under its 1.35 V ceiling. The codes of the five samples:
      - Greatest
      - Sigma
    * - Code of a trigger with no pulse
-     - 55
-     - 72
-     - 6.5
+     - 49
+     - 70
+     - 8.3
    * - Code of 1.6 fC
-     - 71
-     - 87
-     - 6.2
+     - 65
+     - 86
+     - 8.3
    * - Code of 80 fC
-     - 932
-     - 945
-     - 5.1
+     - 921
+     - 941
+     - 7.8
    * - Step from no pulse to 1.6 fC (``small_step_codes``)
-     - 15
      - 16
-     - 0.55
-
-Both charges are in order in every sample (row ``function_typical``, 2 of 2).
+     - 16
+     -
 
 ``channel`` at ``ss_cold_fast_rc``, the nominal run and four samples (``signoff sim benches/crossings.toml channel
 --corner ss_cold_fast_rc --samples 4``). The row ``channel_inl_mismatch`` (at most 0.5% FS, ``benches/crossings.toml``)
-is met:
+is met, with 0.378% FS in the worst sample:
 
 .. list-table::
    :header-rows: 1
@@ -236,26 +258,59 @@ is met:
      - Samples 1 to 4
      - Sigma
    * - ``channel.inl_pct_fs``
-     - 0.175% FS
-     - 0.099 to 0.184% FS
-     - 0.039
+     - 0.259% FS
+     - 0.259 to 0.378% FS
+     - 0.058% FS
    * - ``channel.codes_ordered``
      - 10
      - 10 in each
      -
    * - Code of 80 fC
-     - 937
-     - 931 to 941
-     - 4.6
+     - 932
+     - 926 to 945
+     - 8.3
    * - Code of 1.6 fC
-     - 82
-     - 81 to 90
-     - 4.0
-   * - Hold level of 80 fC
-     - 1.3027 V
-     - 1.2948 to 1.3058 V
-     - 5.0 mV
+     - 76
+     - 69 to 86
+     - 7.1
 
-T1 put this crossing at 0.475% FS before the CSA's third cut; with the present circuit the worst sample leaves
-0.32% FS of margin to the limit. Four samples set no 3-sigma bound. The INL row that CI runs with mismatch is
-``inl_mismatch``: the ``linearity`` bench (80, 1.6, 48, 24 and 32 fC) over eight samples at tt.
+The model is built without mismatch, so with mismatch its codes differ from the transistors' by 5 to 17 LSB in
+these samples. Its agreement is judged only without mismatch. Four samples set no 3-sigma bound. The INL row
+that CI runs with mismatch is ``inl_mismatch``: the ``linearity`` bench (80, 1.6, 48, 24 and 32 fC) over eight
+samples at tt.
+
+Offsets over 100 samples
+------------------------
+
+``make offsets-100`` runs the offsets bench over 100 mismatch samples at ff_hot, the corner of the highest gain,
+where CI takes 16 (``signoff sim signoff/sopulse.toml offsets --corner ff_hot --samples 100``, on commit 995cb46).
+Both rows hold:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Code
+     - Mean
+     - Sigma
+     - Least
+     - Greatest
+     - 3 sigma bound (limit)
+   * - 1.6 fC
+     - 74.7
+     - 7.2
+     - 60
+     - 95
+     - 53.1 (at least 40)
+   * - 80 fC
+     - 927.6
+     - 6.9
+     - 911
+     - 948
+     - 948.4 (at most 985)
+
+A first run of the target on commit 640cb28 put 3 of the 100 samples at code 0 for both charges. In those runs
+the operating point had settled IN near -1000 V, where gmin carries the sensor's leakage and the feedback device
+is off, so the front end never started. Sample 34's deck, run again alone, converged normally, so the state
+depends on the solver's path. The channel and front-end benches now give the operating point a hint on IN (``.nodeset``
+at 0.8 V), and the run above, with the same seeds, has no such sample.
