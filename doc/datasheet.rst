@@ -23,8 +23,8 @@ valid with the one-cycle VALID strobe about 3.4 us after the trigger. The detect
 after the trigger. A trigger edge that comes while BUSY is high is ignored, and the reset is then held on for
 6 us, so that the pulse it marks has left the shaper before the detector tracks again.
 
-For example, at the typical corner a 40 fC pulse gives a code near 450, and a channel without a pulse reads
-the pedestal near code 72 (convert bench at tt).
+For example, at the typical corner a 40 fC pulse gives code 442 (channel bench at tt), and a trigger without a
+pulse reads the pedestal, codes 54 to 76 over five mismatch samples (convert bench at tt).
 
 The channel is placed as one block with the pins below. Every logic input has a pad load of about 0.5 pF and is
 read at VDD/2. VREF should be decoupled by the host as well, because the DAC plates draw their charge from it
@@ -112,8 +112,8 @@ While RST_N is low the control shorts the two reference filters (VCM_FE and VREF
 and 50 pF), so that they follow the reference ladder within a few microseconds instead of milliseconds. The host
 must therefore hold RST_N low from power-up until at least 100 us after VDD reaches 90% of its value. The
 switches open two clock cycles after RST_N rises, and the hold reset then runs as after every conversion. The
-channel is ready once V_BL stays within 1 LSB of its settled level, which takes READY_TT us at tt and READY_MAX us
-at worst (power_up bench, from supplies ramped from zero in 10 us). The ready time therefore sits inside the
+channel is ready once V_BL stays within 1 LSB of its settled level, which takes 58 us at tt and 79 us
+at worst (at ss_hot) (power_up bench, from supplies ramped from zero in 10 us). The ready time therefore sits inside the
 100 us of reset, and a trigger may follow the release.
 
 .. image:: datasheet_power_up.png
@@ -133,21 +133,23 @@ extracted, outside CI).
 Key parameters
 --------------
 
-Every figure comes from the CI run of commit 3505d97 over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V,
+Every figure comes from the CI run of commit f8de7df over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V,
 -40 C, slow passives), ss_hot (ss, 1.7 V, 85 C, slow passives) and ff_hot (ff, 1.9 V, 85 C, fast passives).
 "Schematic" means the blocks' SPICE netlists with the DAC array extracted from its layout, "model" the Python
 model built from block runs at the same corner, and "estimate" a ``.noise`` analysis. Min and max are over the
-corners, and typ is tt, or the median of the samples where a row has mismatch samples.
+corners, and typ is tt, or the median of the samples where a row has mismatch samples. The limit is the
+specification's, or the project's where the specification sets none.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 10 10 10 10 20
+   :widths: 32 8 8 8 9 15 20
 
    * - Parameter
      - Min
      - Typ
      - Max
      - Unit
+     - Limit
      - Source (bench)
    * - Full-scale charge
      -
@@ -155,100 +157,225 @@ corners, and typ is tt, or the median of the samples where a row has mismatch sa
      -
      - fC
      -
+     -
    * - Code of 80 fC
-     - 739
-     - 829
-     - 935
+     - 731
+     - 820
+     - 925
+     -
      -
      - schematic (channel)
    * - Code of 1.6 fC
-     - 78
-     - 87
-     - 89
+     - 75
+     - 81
+     - 84
+     -
      -
      - schematic (channel)
    * - Gain, endpoint line
-     - 8.29
-     - 9.46
-     - 10.93
+     - 8.27
+     - 9.43
+     - 10.84
      - codes/fC
+     -
      - schematic (channel)
    * - INL, 1.6 to 80 fC, endpoint fit
-     - 0.19
-     - 0.19
-     - 0.26
+     - 0.15
+     - 0.15
+     - 0.25
      - % FS
+     - at most 0.5
      - schematic (channel)
    * - Code spread of 64 fC, three pulse shapes
      - 0
      - 0
      - 1
      - LSB
+     - at most 2
      - schematic (shapes)
    * - Baseline 6 us after 80 fC
-     - 0.024
-     - 0.024
-     - 0.119
+     - 0.008
+     - 0.038
+     - 0.079
      - % FS
+     - at most 0.5
      - schematic (baseline)
-   * - ENC, 2 pF sensor with 1 nA leakage
-     - 229
-     - 239
-     - 262
+   * - ENC, 2 pF sensor with 1 nA leakage, from 1 Hz
+     - 237
+     - 249
+     - 274
      - e- rms
+     - at most 500 (stretch 300)
      - estimate (noise)
    * - ADC DNL, 20 mismatch samples at tt
      - 0.040
-     - 0.069
-     - 0.121
+     - 0.070
+     - 0.159
      - LSB
+     - at most 0.6
      - model (adc_model)
-   * - Missing codes
+   * - Missing codes, same samples
      - 0
      - 0
      - 0
      -
+     - 0
      - model (adc_model)
    * - ADC SNDR
-     - 61.07
-     - 61.27
-     - 61.45
+     - 61.04
+     - 61.25
+     - 61.44
      - dB
+     - at least 59 (stretch)
      - model (adc_model)
    * - LSB at the hold node
-     - 1.104
+     - 1.103
      - 1.118
      - 1.127
      - mV
+     -
      - model (adc_model)
    * - Comparator input noise
-     - 0.109
-     - 0.126
-     - 0.144
+     - 0.111
+     - 0.128
+     - 0.146
      - mV rms
+     - at most 0.23
      - estimate (comparator_noise)
    * - Model against transistor codes
      - 1
      - 1
      - 2
      - LSB
+     - at most 2
      - model and schematic (channel)
-   * - Supply current at 1.8 V, 27 C, one event in 100 us
+   * - Supply current at 1.8 V, 27 C, one event in 100 us (analog 0.632, logic 0.015)
      -
-     - 0.616
+     - 0.647
      -
      - mA
+     - at most 0.72
      - schematic, logic estimated from its gate netlist (power)
    * - Hold-node leakage with the detector isolated
      - 0.005
      - 0.005
      - 0.111
      - nA
+     - at most 0.9
      - schematic (hold_leakage)
+   * - Ready time after power-up
+     - 48
+     - 58
+     - 79
+     - us
+     - at most 1000
+     - schematic (power_up)
 
-The offsets of 16 mismatch samples at ff_hot, the corner of the highest gain, put 1.6 fC at code 81.9 on average
-with a sigma of 10.6 codes and 80 fC at 938.6 with a sigma of 13.4 (offsets bench). Mean less 3 sigma of the
-small code is 50.3 and mean plus 3 sigma of the full-scale code 978.8, inside the range of 1 to 1022.
+Other sign-off rows
+-------------------
+
+The rows that the table above does not carry, from the same CI run, with the worst figure over the corners or
+over the samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 16 14 20
+
+   * - Row (bench)
+     - Limit
+     - Worst
+     - Where
+   * - CSA phase margin (stability)
+     - at least 45 deg
+     - 60.9 deg
+     - ff_hot
+   * - Shaper stage 1 phase margin (stability)
+     - at least 45 deg
+     - 78.1 deg
+     - ff_hot
+   * - Shaper stage 2 phase margin (stability)
+     - at least 45 deg
+     - 85.5 deg
+     - ff_hot
+   * - Peak detector phase margin (stability)
+     - at least 60 deg
+     - 70.3 deg
+     - ff_hot
+   * - Bias start-up after VDD reaches 90% (startup)
+     - at most 10 us
+     - 0 us
+     - every corner
+   * - Charges converted in order (channel)
+     - 10
+     - 10
+     - every corner
+   * - 1.6 and 80 fC in order, five mismatch samples (convert)
+     - 2
+     - 2
+     - tt
+   * - INL over eight mismatch samples, 80, 1.6, 48, 24, 32 fC (linearity)
+     - at most 0.5% FS
+     - 0.287% FS
+     - tt
+   * - 1.6 fC code, mean less 3 sigma of 16 samples (offsets)
+     - at least 40
+     - 59.1
+     - ff_hot
+   * - 80 fC code, mean plus 3 sigma of 16 samples (offsets)
+     - at most 985
+     - 945.2
+     - ff_hot
+   * - Baseline, mean plus 3 sigma of 30 samples (baseline)
+     - at most 0.5% FS
+     - 0.438% FS
+     - ss_hot
+   * - 8 fC after an ignored 80 fC trigger (sequence)
+     - at most 2 LSB
+     - 1 LSB
+     - ss_hot
+   * - Extra conversions from a long or late trigger (sequence)
+     - 0
+     - 0
+     - every corner
+   * - Hold node against RAMP at the end of the wait (test_paths)
+     - at most 0.28 mV
+     - 0.0006 mV
+     - ss_cold
+   * - INJ step against the sensor at equal charge (test_paths)
+     - at most 2 LSB
+     - 0.40 LSB
+     - ss_hot
+   * - 1.6 fC injected after a ramp conversion at 1.30 V (test_paths)
+     - at most 2 LSB
+     - 0.34 LSB
+     - ff_hot
+   * - 1.6 fC 18 us after INJ returns to rest (test_paths)
+     - at most 2 LSB
+     - 0 LSB
+     - every corner
+   * - Ramp gate, hold node against RAMP from 0.30 to 1.35 V (ramp_gate)
+     - at most 0.28 mV
+     - 0.022 mV
+     - ss_cold
+   * - DAC plates, hold node 45 ns after a switch (dac_settle)
+     - at most 0.28 mV
+     - 0.051 mV
+     - ss_hot
+   * - DAC bit weights against binary, extracted array (dac_weights)
+     - at most 0.05%
+     - 0.042%
+     - ff_hot
+   * - SAR control bench failures, unknown outputs after reset (logic)
+     - 0, 0
+     - 0, 0
+     - Icarus
+   * - SAR control through the stock flow: violations, setup slack, hold slack (flow)
+     - 0, 0 ns, 0 ns
+     - 0, 3.17 ns, 0.093 ns
+     - once
+
+Over 100 mismatch samples at ff_hot (``make offsets-100``, outside CI) the two offset figures are in
+``doc/corners.rst``.
 
 Curves
 ------

@@ -33,8 +33,9 @@ Replica current shifted VCM_FE
 
 CSA output coupled into VG_F
    The gates of the 21 feedback devices coupled about 35% of the CSA output step into VG_F when the node had
-   only 2 pF (CSA block run with an 80 fC step at tt), which also upset the first loop-gain bench. VG_F now carries 20 pF, and each copy in the CSA
-   loop-gain bench has its own bias block.
+   only 2 pF (CSA block run with an 80 fC step at tt), which also upset the first loop-gain bench. VG_F then
+   carried 20 pF, and each copy in the CSA loop-gain bench has its own bias block. With the larger device some
+   coupling turned out to help, and VG_F now carries 5 pF (see "Larger device bent the front end").
 
 Bias mirrors and start-up short of headroom
    Regular-Vt PMOS left the bias mirrors only 0.2 V of drain-source voltage, so they were moved to lvt. The
@@ -136,11 +137,11 @@ Baseline over mismatch
    0.58% FS, against 0.5% (``signoff sim`` of the baseline bench with a 30-sample 3sigma row, design of commit
    b7d295c). The threshold mismatch between the feedback device (0.42/30 um) and the mean of its 20 copies
    sets the copy's current ratio, and each 1% of ratio leaves about 0.11% FS of tail at 6 us. The device is now
-   0.84/60 um in four 0.84/15 um segments, the same W/L at four times the area, which halves that mismatch.
-   This is the first attempt against the ``baseline_mismatch`` row, and it meets it. Three draws of the 30
+   0.84/60 um in three 0.84/20 um segments, the same W/L at four times the area, which halves that mismatch.
+   This is the first attempt against the ``baseline_mismatch`` row, and it meets it. Five draws of the 30
    samples were made while the bias block changed under it, because a device added anywhere moves every later
-   device's draw. They gave 0.341, 0.431 and 0.359% FS, the last on the circuit of commit 21f0538, so the row
-   holds with about 0.07% FS to spare in the worst draw.
+   device's draw. They gave 0.34 to 0.44% FS, the last 0.438% FS on commit f8de7df (``signoff sim`` of the
+   baseline bench at ss_hot), so the row holds with about 0.06% FS to spare in the worst draw.
 
 Larger copies cost the CSA its margin
    With the larger device the CSA's phase margin at ff_hot fell from 54.9 to 46.4 deg (stability bench at
@@ -148,9 +149,8 @@ Larger copies cost the CSA its margin
    device and replica gave 53.7 deg, while a short 4 um first segment on the output side gave only 47.3 deg
    (copies of the stability bench's netlist at ff_hot, development runs). The output stage now carries 90 uA
    instead of 60 uA, Cc is 0.85 pF instead of 0.73 pF and the nulling resistor 14 kohm instead of 10.6 kohm,
-   which gives 60.2 deg at 16 MHz at ff_hot and 71.9 to 84.9 deg at the other corners (stability bench on
-   commit 21f0538), against 54.9 deg at 14.8 MHz before. It costs 30 uA, and the power bench reads 0.646 mA at
-   tt.
+   which gives 60.2 deg at 16 MHz at ff_hot (stability bench on commit 21f0538), against 54.9 deg at 14.8 MHz
+   before, and 60.9 deg with the final VG_F network below (commit f8de7df). It costs 30 uA of supply.
 
 Channel not ready after power-up
    From all-zero supplies V_BL was still 231 LSB off its settled level 1 ms after power-up at tt and 0.14 LSB
@@ -171,18 +171,37 @@ Channel not ready after power-up
       from zero.
    4. Ten extra replicas at ten times the current, switched in while in reset, brought the ready time under
       90 us, but with their switches off the stability bench's operating point no longer converged at any
-      corner. The replica is now ten feedback devices in parallel, always on, at 2.4 nA each, which settles
-      VG_F in tens of microseconds. Its sink is ten repeated 0.5/40 um pairs. One 5/40 um sink ran the
-      replicas at a higher density, and the feedback device's noise rose from 128 to 144 e- at ss_hot (noise
-      bench).
+      corner. The replica is now several feedback devices in parallel, always on, at 2.4 nA each, which
+      settles VG_F in tens of microseconds. Its sinks are repeated 0.5/40 um pairs, one a device. One 5/40 um
+      sink for ten devices ran them at a higher density, and the feedback device's noise rose from 128 to
+      144 e- at ss_hot (noise bench).
 
-   The ready time is now 54 to 84 us (``ready_time`` row, worst at ss_hot), and V_BL moves by under 0.1 mV
-   when the bypass opens. The separate divider draws 4.3 uA, and the replica's 24 nA drops 1.5 mV in it.
+   With five replicas and 5 pF on VG_F (next entry) the ready time is 48 to 79 us at the four corners
+   (``power_up`` bench on commit f8de7df, worst at ss_hot), and V_BL moves by under 0.1 mV when the bypass
+   opens. The separate divider draws 4.3 uA, and the replicas' 12 nA drop under 1 mV in it.
+
+Larger device bent the front end
+   With 20 pF on VG_F the front end's INL at ss, 1.7 V, -40 C with fast passives rose to 0.296% FS against the
+   0.25% FS of the ``front_end_inl`` row (CI run of commit 995cb46), where the smaller device gave 0.113%. The
+   bow is the feedback device's conduction while IN is away from VCM_FE, and the PZ copies couple part of the
+   CSA's step into VG_F, which lifts the gate and holds that conduction down. More capacitance on VG_F dilutes
+   that coupling. Front-end runs at that crossing gave 0.370% FS with 80 pF, 0.296% with 20 pF, 0.209% with
+   10 pF, 0.144% with 5 pF and 0.066% with 2.5 pF, and 0.198% with 20 pF and the CSA's old 0.73 pF of
+   compensation (copies of the CI run's deck and ``signoff sim``). VG_F now carries 5 pF besides about 12 pF of
+   device gates, so about a fifth of the step reaches it. With three 20 um segments and five replicas the
+   front_end bench gives 0.108 to 0.136% FS at the four crossings (commit f8de7df).
+
+Longer runs with the larger device
+   The CI run of commit 995cb46 took 213 core-minutes against 141 before this work, over the 200 that CI may
+   use. The convert deck at tt took 117.6 s with four segments and ten replicas, 111.4 s with three segments
+   and 95.3 s with the old device (copies of the CI run's deck, run one beside the other). The device is now
+   three 20 um segments, the longest that the kit's models take, and five replicas serve with the smaller
+   capacitance on VG_F.
 
 Noise from 1 Hz
    No baseline restorer removes slow drift of V_BL, so the noise bench now integrates from 1 Hz instead of
-   1 kHz. At ss_hot the ENC is 273.8 e- with the larger feedback device, against 262 e- before both changes
-   (noise bench at ss_hot on commit 21f0538, and the CI run of commit 3505d97).
+   1 kHz. At ss_hot the ENC is 273.6 e- with the larger feedback device, against 262 e- before both changes
+   (noise bench at ss_hot on commit f8de7df, and the CI run of commit 3505d97).
 
 Shaper
 ------

@@ -155,7 +155,7 @@ where a case says it was measured; the figures in the other columns name their r
      - The analog figure stayed at or under 0.68 mA until the power bench counted the logic's share. The bench
        now runs the synthesised gate netlist in its own transient and adds OpenSTA's estimate from that run's
        activity.
-     - ``power`` bench at tt: 0.616 mA, of which 0.601 mA analog and 0.015 mA logic (CI run of commit 3505d97).
+     - ``power`` bench at tt: 0.647 mA, of which 0.632 mA analog and 0.015 mA logic (CI run of commit f8de7df).
        The routed block with its clock tree and wires draws 0.0264 mA (``make routed-power`` on commit
        fa376a2 outside CI, activity from the logic bench).
    * - T4
@@ -184,8 +184,8 @@ where a case says it was measured; the figures in the other columns name their r
      - Serious
      - The feedback device is 0.84/60 um in four segments, the same W/L at four times the area. The CSA's output
        stage and compensation were reworked for the larger copies on its output (design notes).
-     - ``baseline_mismatch`` row: the baseline bench at ss_hot, 30 samples, mean plus 3 sigma, 0.359% FS on
-       commit 21f0538 (three draws gave 0.34 to 0.43% FS).
+     - ``baseline_mismatch`` row: the baseline bench at ss_hot, 30 samples, mean plus 3 sigma, 0.438% FS in the
+       CI run of commit f8de7df (five draws on the way gave 0.34 to 0.44% FS).
    * - U2
      - Sixteen samples hold a 3 sigma figure only loosely. Two draws of the offset rows gave a sigma of 6.4 and
        13.4 codes, and 100 samples at ff_hot gave 969.4 for 80 fC (limit 985) and 47.2 for 1.6 fC (limit 40).
@@ -201,21 +201,21 @@ where a case says it was measured; the figures in the other columns name their r
      - Serious
      - See V1. The host holds RST_N low for at least 100 us after VDD reaches 90%, and the datasheet states the
        ready time.
-     - ``ready_time`` row: the ``power_up`` bench at every corner, 54 to 84 us on commit 21f0538, and 44 to 87 us
-       at the four crossings.
+     - ``ready_time`` row: the ``power_up`` bench at every corner, 48 to 79 us in the CI run of commit f8de7df,
+       and at the four crossings in ``make crossings`` (``doc/corners.rst``).
    * - U4
      - The ENC was integrated from 1 kHz, but no restorer removes slow drift of V_BL, which OTA 2 carries with
        a gain near 7. From 10 mHz the ENC at ss_hot was 269 e- against 262 e- (measured on the design of commit
        b7d295c).
      - Small
      - The noise bench integrates from 1 Hz.
-     - ``enc`` and ``enc_stretch`` rows, 273.8 e- at ss_hot on commit 21f0538.
+     - ``enc`` and ``enc_stretch`` rows, 273.6 e- at ss_hot in the CI run of commit f8de7df.
    * - V1
      - A bypass of the reference filters alone cannot bring the ready time under 1 ms. VG_F's replica hung from
        the filtered VCM_FE, so its charging current crossed 3.7 Mohm, where 1 LSB at V_BL is 47 pA, and the
        larger feedback device of U1 would have taken the ready time near 5 ms.
      - Serious
-     - The replica takes its source from a divider of its own and is ten feedback devices at 2.4 nA each, so
+     - The replica takes its source from a divider of its own and is five feedback devices at 2.4 nA each, so
        VG_F settles in tens of microseconds without touching VCM_FE. BYPASS from the logic shorts both
        reference filters while RST_N is low. Its switches are off in operation and each sees no DC across it,
        so they add no leakage, and they open with under 0.1 mV of step at V_BL (``power_up`` bench).

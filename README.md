@@ -18,116 +18,102 @@ except the DAC array and its switches, whose netlists `scripts/gen_dac.py` write
                           + long PMOS                                                                    |
  RAMP ------------------------------------------------------------- ramp gate -------------------------+-- HOLD
                                                                                                         |  (DAC top plate)
- VREF --> references (VCM_FE, VREF2, VCMP)    bias (constant-gm, replica sets VG_F)      DAC plates <---+-- preamp --> StrongARM --+
-                                                                                             ^                                  | CMP
+ VREF --> references (VCM_FE, VREF2, VCMP,   bias (constant-gm,                          DAC plates <---+-- preamp --> StrongARM --+
+          filters bypassed in reset)         5 replicas set VG_F)                            ^                                  | CMP
  CLK, RST_N, TRIG, TEST_RAMP ---------------------------------------> sar_ctrl -------------+----------------------------------+
-                                                                          |--> CODE[9:0], VALID, BUSY
+                                                                          |--> CODE[9:0], VALID, BUSY, bypass
 ```
 
-The feedback device's gate VG_F comes from a diode-connected replica of it, so the device stays in strong
+The feedback device's gate VG_F comes from diode-connected replicas of it, so the device stays in strong
 inversion at about 25 Mohm at every corner. The pole-zero copy (20 feedback devices) and C_d (20 units of Cf)
 both end on OTA 1's virtual ground at VCM_FE, the same voltage as the CSA input, so the copy sees the feedback
 device's terminal voltages at every instant and the cancellation holds even where that device is far from linear.
+The feedback device is 0.84/60 um, large enough that its threshold mismatch against the copy's mean keeps the
+baseline's tail in its row over mismatch.
 
-## Results
+## Key parameters
 
-Every figure below comes from the CI run of commit 3505d97 (`.ci/run` on a clean clone, which runs `make test`:
-`signoff run` on `signoff/sar_dac.toml`, `signoff/sopulse_crossings.toml` and `signoff/sopulse.toml`, each of
-which ended in SIGNOFF PASS). Each block is simulated from its SPICE file, with junction areas and estimated wire
-loads, except the DAC array, which every bench simulates as its extraction from the drawn layout (capacitance
-only). The rows marked "model" come from the Python model (`sopulse/model.py`), whose parameters come from block
-runs in the same bench at the same corner and seed; every other figure comes from the transistors. The worst value
-over the corners is given with its corner. INL is in percent of the code span that the endpoint line gives to
-80 fC, and the baseline error in percent of the pulse's own peak. The datasheet (`doc/datasheet.rst`) gives the
-spread over the corners and the main curves.
+Min and max are over the four corners (tt; ss at 1.7 V and -40 C or 85 C with slow passives; ff at 1.9 V and
+85 C with fast passives) and typ is tt, all from the CI run of commit f8de7df. Gain, INL and the supply current
+come from the transistors with the DAC array extracted, ENC from `.noise`, DNL from the model over 20 mismatch
+samples at tt. The datasheet (`doc/datasheet.rst`) gives the conditions, every other figure and the curves.
 
-| row | limit | worst | where | status |
+| parameter | min | typ | max | unit |
 |---|---|---|---|---|
-| channel INL, 1.6 to 80 fC, endpoint fit (`channel`) | 0.5% FS | 0.26% FS | ff_hot | met |
-| charges converted in order (`channel`) | 10 | 10 | every corner | met |
-| model against transistor codes over the ten charges (`channel`, model) | 2 LSB | 2 LSB | ss_hot, ff_hot | met |
-| 1.6 and 80 fC in order, five mismatch samples (`convert`) | 2 | 2 | tt | met |
-| shape spread of 64 fC (`shapes`) | 2 LSB | 1 LSB | ff_hot | met |
-| baseline 6 us after 80 fC (`baseline`) | 0.5% FS | 0.12% FS | ss_hot | met |
-| ENC (`noise`, estimate from .noise) | 500 e- | 262 e- | ss_hot | met |
-| ENC, stretch (`noise`, estimate from .noise) | 300 e- | 262 e- | ss_hot | met |
-| ADC DNL, 20 mismatch samples at tt and each corner without (`adc_model`, model) | 0.6 LSB | 0.121 LSB | tt, sample 8 | met |
-| missing codes, same runs (`adc_model`, model) | 0 | 0 | every run | met |
-| ADC SNDR, stretch (`adc_model`, model) | at least 59 dB | 61.07 dB | ff_hot | met |
-| supply current, one event in 100 us (`power`) | 0.72 mA | 0.616 mA | tt | met: analog 0.601 mA, logic 0.015 mA (an estimate, below) |
-| CSA phase margin (`stability`) | 45 deg | 54.9 deg | ff_hot | met |
-| shaper stage 1 phase margin (`stability`) | 45 deg | 84.5 deg | ss_cold | met |
-| shaper stage 2 phase margin (`stability`) | 45 deg | 85.4 deg | ff_hot | met |
-| peak detector phase margin (`stability`) | 60 deg | 70.3 deg | ff_hot | met |
-| bias start-up after VDD reaches 90% (`startup`) | 10 us | 0 us | every corner | met |
-| SAR control bench failures, unknown outputs after reset (`logic`) | 0, 0 | 0, 0 | Icarus | met |
-| SAR control through the stock flow: violations, setup slack at the slow Liberty, hold slack at the fast (`flow`) | 0, 0 ns, 0 ns | 0, 3.26 ns, 0.128 ns | once | met |
-| DAC bit weights against binary, extracted array (`dac_weights`) | 0.05% | 0.042% | ff_hot | met |
-| 8 fC after an ignored 80 fC trigger (`sequence`) | 2 LSB | 0 LSB | every corner | met |
-| extra conversions from a long or late trigger (`sequence`) | 0 | 0 | every corner | met |
-| hold node against RAMP at the end of the wait (`test_paths`) | 0.28 mV | 0.0006 mV | ss_cold | met |
-| INJ step against the sensor at equal charge (`test_paths`) | 2 LSB | 0.39 LSB | ss_hot | met |
-| 1.6 fC injected after a ramp conversion at 1.30 V (`test_paths`) | 2 LSB | 0.41 LSB | ff_hot | met |
-| 1.6 fC from the sensor 18 us after INJ returns to rest at 10 mV/us (`test_paths`, R11, T4) | 2 LSB | 0 LSB | every corner | met |
-| hold node leakage, EN low, bleed off, 0.3 to 1.35 V (`hold_leakage`, R12) | 0.9 nA | 0.111 nA | ff_hot | met |
-| comparator noise referred to the preamp input (`comparator_noise`, R12, estimate from .noise) | 0.23 mV rms | 0.144 mV rms | ff_hot | met |
-| ramp gate, hold node against RAMP from 0.30 to 1.35 V (`ramp_gate`) | 0.28 mV | 0.022 mV | ss_cold | met |
-| DAC plates, hold node 45 ns after a switch (`dac_settle`) | 0.28 mV | 0.051 mV | ss_hot | met |
-| INL over eight mismatch samples, 80, 1.6, 48, 24, 32 fC (`linearity`) | 0.5% FS | 0.22% FS | tt | met |
-| 1.6 fC code, mean less 3 sigma of 16 mismatch samples (`offsets`) | at least 40 | 50.3 | ff_hot | met |
-| 80 fC code, mean plus 3 sigma of 16 mismatch samples (`offsets`) | at most 985 | 978.8 | ff_hot | met |
+| VDD | 1.7 | 1.8 | 1.9 | V |
+| temperature | -40 | 27 | 85 | C |
+| VREF | | 1.2 | | V |
+| CLK | | 10 | | MHz |
+| full scale | | 80 | | fC |
+| gain, endpoint line | 8.27 | 9.43 | 10.84 | codes/fC |
+| INL, 1.6 to 80 fC | | 0.15 | 0.25 | % FS |
+| ENC, 2 pF and 1 nA | 237 | 249 | 274 | e- rms |
+| DNL | 0.04 | 0.07 | 0.16 | LSB |
+| supply current, one event in 100 us | | 0.647 | | mA |
+| ready time after power-up | 48 | 58 | 79 | us |
 
-`signoff/sopulse_crossings.toml` runs the front end's rows at the four crossings of `benches/crossing_corners.toml`
-(1.7 V at ff 85 C with fast and with slow passives, ss -40 C with fast passives, and 1.9 V at ff -40 C with slow
-passives), where the locked corners leave the ranges out. In the same CI run: shaper peaks of six charges after an
-endpoint fit (`front_end`) at most 0.25% FS, worst 0.137% at ff_hot_1v7; baseline 0.177% FS at ff_hot_1v7_slow_rc;
-phase margins of at least 56.3, 79.0, 84.6 and 69.6 deg (CSA, shaper stages, detector); ramp gate 0.021 mV and DAC
-plates 0.049 mV. `make crossings` runs every bench there, with two mismatch runs; `doc/corners.rst` keeps those
-figures from the run of commit 1453b1b, before this change's circuit edits (the VCM_FE filter's sixth capacitor and
-the registered controls), and the failures they found.
+The host must hold RST_N low from power-up until at least 100 us after VDD reaches 90% of its value. While it is
+low, the control shorts the two reference filters, so that the front end settles within the ready time above
+instead of milliseconds; the filters open two clocks after RST_N rises.
 
-At tt without mismatch the channel bench converts 80, 1.6, 64, 8, 56, 16, 48, 24, 40 and 32 fC to codes 829,
-87, 678, 147, 602, 222, 526, 298, 449 and 374, and the model gives 830, 86, 678, 147, 602, 222, 526, 298, 450 and
-374. The convert bench's five mismatch samples at tt give 67 to 86 for a trigger with no pulse, 82 to 101 for
-1.6 fC and 819 to 849 for 80 fC, so the 1.6 fC pulse stands 14 or 15 codes above the pedestal in every sample.
-Over the 16 samples of the offsets bench at ff_hot the 1.6 fC code has a mean of 81.9 and a sigma of 10.6 codes,
-and the 80 fC code a mean of 938.6 and a sigma of 13.4 codes. These samples are other draws than those of the
-earlier run (60.2 and 954.6 at 3 sigma then), because a device added to the references block moves every later
-device's draw, and the spread is wider: the full-scale figure now has 6 codes of margin.
+## Views
+
+| view | path | make target |
+|---|---|---|
+| SPICE netlists | `cells/*.spice`, the DAC array's and its switches' written by `scripts/gen_dac.py` | `make cells` remakes the written two |
+| layout | `build/gds/sar_dac.gds`, the DAC array, from `scripts/draw_dac.py` | `make gds`, `make layout-png` for its picture |
+| extracted netlist | `build/signoff/sar_dac/cells/sar_dac/flat.spice`, capacitance only | `make signoff` (`signoff run signoff/sar_dac.toml`) |
+| RTL | `rtl/sar_ctrl.sv` | `make rtl` |
+| gate netlist | `build/rtl/sar_ctrl_gates.v` (Yosys), and the routed block in `build/flow/` | `make rtl`, and `make routed-power` for the flow |
+| model | `sopulse/model.py` with its block runs in `sopulse/blocks.py` | built inside the channel and adc_model benches (`make test`) |
+| datasheet | `doc/datasheet.rst` | `make datasheet-png` for its plots |
+
+## Sign-off
+
+`signoff` is the project's sign-off, and its last line is the verdict: only SIGNOFF PASS is signed off. CI
+(`.ci/run` on a clean clone) runs `make test`, which runs pytest on the measurement package, then `signoff run`
+on `signoff/sar_dac.toml` (the drawn DAC array), `signoff/sopulse_crossings.toml` (the front end and converter
+blocks at the crossings of `benches/crossing_corners.toml`) and `signoff/sopulse.toml` (the channel at the four
+locked corners), and prints the open items. In the CI run of commit f8de7df all three end in SIGNOFF PASS. The
+datasheet lists every row with its limit and worst figure. Each block is simulated from its SPICE file, with
+junction areas and estimated wire loads, except the DAC array, which every bench simulates as its extraction
+from the drawn layout. The rows marked as model come from `sopulse/model.py`, whose parameters come from block
+runs in the same bench at the same corner and seed.
 
 Five planted faults, each a patch that `signoff` applies to a copy, are caught in the same run:
 
 | patch | slip | caught by |
 |---|---|---|
-| `tests/faults/pz_copy_on_vcm_fe.patch` | the pole-zero copy's gate on VCM_FE instead of VG_F | `baseline`, 1.5 to 11.1% FS at all four corners |
-| `tests/faults/dac_unit_on_neighbour_line.patch` | one unit's bottom plate on the neighbouring bit line in the layout script | the array's `unit_ratio`, 1.05 to 1.08 LSB against 0.25 |
+| `tests/faults/pz_copy_on_vcm_fe.patch` | the pole-zero copy's gate on VCM_FE instead of VG_F | `baseline`, 1.1 to 13.6% FS at all four corners |
+| `tests/faults/dac_unit_on_neighbour_line.patch` | one unit's bottom plate on the neighbouring bit line in the layout script | the array's `unit_ratio` row in `signoff/sar_dac.toml` |
 | `tests/faults/dac_drivers_4_5_crossed.patch` | the plate drivers of B4 and B5 take each other's control | `dnl` (16.0 LSB) and `missing_codes` (256) of the model, in all 20 samples |
 | `tests/faults/wait_count_off_by_one.patch` | the wait after the trigger one cycle short | `logic_bench`, 94 errors |
 | `tests/faults/plates_return_late.patch` | the plates return to their sampling state one cycle late, as the detector reconnects | `logic_bench`, 48 errors |
 
 ### Bench times
 
-Measured in the same CI run, one ngspice thread per run, on 8 cores: the time of each run from its deck to its last
-file. `.ci/run` took 22.2 minutes from start to end and 141 core-minutes of CPU in all (the `time` of the
-whole run), the planted faults 3.1 minutes of it.
+Measured in the same CI run, one ngspice thread per run, on 8 cores: the time of each run from its deck to its
+last file. `.ci/run` took 27.0 minutes from start to end and 178 core-minutes of CPU in all (the `time` of the
+whole run), the planted faults 4.4 minutes of it.
 
 | bench | runs | longest run | sum of runs |
 |---|---|---|---|
-| channel (the whole channel and the model's block runs) | 4 corners | 7.4 min | 29.4 min |
-| test_paths | 4 corners | 5.1 min | 20.0 min |
-| linearity | 8 mismatch samples at tt | 2.8 min | 19.9 min |
-| offsets | 16 mismatch samples at ff_hot | 0.7 min | 10.4 min |
-| stability | 4 corners | 3.3 min | 9.1 min |
-| sequence | 4 corners | 2.2 min | 8.3 min |
-| convert | 5 mismatch samples at tt | 1.7 min | 7.9 min |
-| shapes | 4 corners | 1.7 min | 6.5 min |
-| power | tt | 4.3 min | 4.3 min |
-| adc_model | 20 mismatch samples at tt and 4 corners | 0.2 min | 4.0 min |
+| channel (the whole channel and the model's block runs) | 4 corners | 9.0 min | 35.7 min |
+| linearity | 8 mismatch samples at tt | 3.4 min | 24.6 min |
+| test_paths | 4 corners | 6.1 min | 23.0 min |
+| offsets | 16 mismatch samples at ff_hot | 1.0 min | 14.6 min |
+| sequence | 4 corners | 2.7 min | 10.4 min |
+| convert | 5 mismatch samples at tt | 2.1 min | 9.4 min |
+| stability | 4 corners | 4.1 min | 9.3 min |
+| shapes | 4 corners | 2.3 min | 8.1 min |
+| adc_model | 20 mismatch samples at tt and 4 corners | 0.3 min | 5.2 min |
+| power | tt | 5.0 min | 5.0 min |
+| baseline | 4 corners and 30 mismatch samples at ss_hot | 0.1 min | 2.6 min |
 | flow | once | 2.6 min | 2.6 min |
-| ramp_gate, dac_settle | 4 corners each | 0.3 min | 2.2 min |
-| baseline, noise, startup, hold_leakage, comparator_noise, dac_weights | 4 corners each | 0.1 min | 0.8 min |
-| `sopulse_crossings`: front_end, stability, dac_settle, ramp_gate, baseline | 4 crossings each | 2.6 min | 13.7 min |
-| `sar_dac`: DRC, LVS, extraction, dac_units, fault | | 7 s (DRC) | under 0.5 min |
+| ramp_gate, dac_settle | 4 corners each | 0.4 min | 2.4 min |
+| power_up, noise, startup, hold_leakage, comparator_noise, dac_weights | 4 corners each | 0.1 min | 1.2 min |
+| `sopulse_crossings`: front_end, stability, dac_settle, ramp_gate, baseline | 4 crossings each | 2.9 min | 14.8 min |
+| `sar_dac`: DRC, LVS, extraction, dac_units, fault | | under 0.5 min | under 0.5 min |
 | logic | once, in Icarus | under 1 s | |
 
 ## Model
@@ -141,7 +127,7 @@ charge Q becomes a code in three steps:
    is the ENC from the noise bench times the gain at small charge.
 2. The top plate carries the charge Q_top(V_hold) with respect to the threshold, from a sweep of the loaded hold
    node. The node's capacitance peaks where the preamp's input pair is balanced (10.909 pF at 0.83 V against
-   10.868 pF at 0.31 V, the channel bench's sweep at tt in the CI run above), so a level far from the threshold
+   10.868 pF at 0.31 V, the channel bench's sweep at tt in the CI run of commit 3505d97), so a level far from the threshold
    converts as u = V_th + Q_top / C(V_th).
 3. The SAR walks the plates as `rtl/sar_ctrl.sv` does. Each plate's weight is its top-plate step, taken from carry
    steps of the extracted array through the schematic plate drivers near the threshold, the threshold is that of a
@@ -152,24 +138,27 @@ The adc_model bench runs a ramp of 1,000 points a code through the converter for
 missing codes, and a coherent sine of 4,096 samples and 1,021 cycles, whose peaks sit on the first and last
 transitions, for the SNDR. Its DNL and SNDR leave out the top plate's charge curve, which bends the transfer by
 up to 2 LSB over the range (channel bench at ff_hot, model with and without it) and changes a code's width by
-under 0.4%, the spread of the node's capacitance. In the CI run above, at tt without mismatch, the converter has an LSB
-of 1.1183 mV and a threshold of 829.7 mV; over the 20 samples the threshold spans 827.0 to 832.7 mV and the MSB's
-carry error -0.12 to +0.12 LSB.
+under 0.4%, the spread of the node's capacitance.
+
+| converter figure (adc_model bench, CI run of commit f8de7df, model) | value |
+|---|---|
+| LSB at the hold node, tt without mismatch | 1.1182 mV |
+| comparator threshold, tt without mismatch | 829.7 mV |
+| threshold over the 20 samples at tt | 825.0 to 834.1 mV |
+| MSB's carry error over the same samples | -0.16 to +0.14 LSB |
 
 ## Production test
 
 `make tester-proc LOG=path` runs `sopulse/tester.py` on a tester log and prints the gain in codes per fC (at the
 nominal 0.1 pF of C_inj), the offset (the code at zero charge), INL after an endpoint fit, the code-density DNL and
 the missing codes. `doc/tester.rst` gives the log's layout and the sequence that the tester applies. A log with a
-rising step, a garbled line or an early end is refused with its file and line, and no figure is printed.
+rising or zero step, a garbled line, text that is not UTF-8 or an early end is refused with its file and line,
+and no figure is printed.
 
-`make tester-log` writes `build/tester/tester.csv` from a whole-channel run at tt (`benches/tester_log.sp`, 7
-minutes, outside CI) that steps INJ through 8, 80, 1.6, 24 and 48 fC by that sequence, with the ramp section from
-the converter model at tt (a ramp through every code is too long for transistors). In a run of `make tester-log`
-on commit 27b553c its steps read 147, 829, 87, 298 and 525, so `make tester-proc` gives 9.464 codes/fC, an offset of 71.9 codes and
-0.132% FS of INL. The channel bench at tt has the same endpoint line ((829 - 87) / 78.4 = 9.464 codes/fC) and
-0.189% FS over its ten charges. The model's ramp gives a DNL of 0.14 LSB and no missing code at 64 conversions a
-code.
+`make tester-log` writes `build/tester/tester.csv` from a whole-channel run at tt (`benches/tester_log.sp`, about
+7 minutes, outside CI) that steps INJ through 8, 80, 1.6, 24 and 48 fC by that sequence, with the ramp section from
+the converter model at tt (a ramp through every code is too long for transistors). The figures of a run on the
+final circuit are in `doc/tester.rst`.
 
 ## SAR control and its flow
 
@@ -204,15 +193,15 @@ codes (it takes about two minutes):
 
     make convert
 
-The tests (pytest on the measurement package, then the whole sign-off of the DAC array, of the front end at the
-crossings and of the channel at every corner) run with:
+The tests and the whole sign-off, as CI runs them:
 
     make test
 
-The crossings outside CI, each block's shortest bench and the channel bench at four corners and two mismatch runs,
-run with `make crossings`; their figures are in `doc/corners.rst`. `make routed-power` gives the routed logic's
-supply current. `make tester-log` and `make tester-proc LOG=build/tester/tester.csv` make and read a tester log,
-and `make datasheet-png` remakes the datasheet's plots from the run folders of the last `signoff run
+Outside CI, `make crossings` runs each block's shortest bench, the power-up bench and the channel bench at the four
+crossings, with two mismatch runs, and `make offsets-100` runs the offset rows over 100 mismatch samples at
+ff_hot; both records are in `doc/corners.rst`. `make routed-power` gives the routed logic's supply current.
+`make tester-log` and `make tester-proc LOG=build/tester/tester.csv` make and read a tester log, and
+`make datasheet-png` remakes the datasheet's plots from the run folders of the last `signoff run
 signoff/sopulse.toml`.
 
 `.ci/run` installs the Python packages, checks the tools, builds everything and runs `make test`.
@@ -258,6 +247,8 @@ array's schematic, run one after the other on a shared machine, on the circuit o
 
 ## Pins
 
+The datasheet gives the pins with their timing. In short:
+
 | pin | type | use |
 |---|---|---|
 | VDD, VSS | supply | 1.7 to 1.9 V |
@@ -266,14 +257,10 @@ array's schematic, run one after the other on a shared machine, on the circuit o
 | INJ | analog in | rests at 1.0 V; a falling step of dV injects dV x 0.1 pF, and it returns to rest at 10 mV/us or slower, outside conversions |
 | RAMP | analog in | code-density ramp, connected to the hold node during the wait while TEST_RAMP is high |
 | CLK | in | 10 MHz |
-| RST_N | in | asynchronous, active low; its release runs the hold reset |
-| TRIG | in | asynchronous. Only a rising edge, synchronised and seen while BUSY is low, starts a conversion, so TRIG must go low again before the next one. It must stay high for at least two clock periods and come within 100 ns of the sensor pulse |
+| RST_N | in | asynchronous, active low; held low from power-up until 100 us after VDD reaches 90%, and its release runs the hold reset |
+| TRIG | in | asynchronous. Only a rising edge, synchronised and seen while BUSY is low, starts a conversion. It must stay high for at least two clock periods and come within 100 ns of the sensor pulse |
 | TEST_RAMP | in | sampled at the trigger; a change runs the hold reset |
 | CODE[9:0], VALID, BUSY | out | result, a one-cycle strobe, and high from the trigger to the end of the hold reset |
-
-The strobe comes 3.4 us after the trigger (power bench at tt), and BUSY ends about 4.3 us after it. A trigger edge that
-comes while BUSY is high is ignored, and it keeps the hold reset on for 6 us after it, so that the pulse it
-marks has left the shaper before the detector tracks again.
 
 ## Tools
 
@@ -296,7 +283,7 @@ marks has left the shaper before the detector tracks again.
 | `cells/` | one block per file: `bias`, `references`, `feedback_device`, `csa`, `miller_ota`, `shaper`, `peak_detector`, `sar_dac`, `dac_switches`, `preamp`, `strongarm`, `ctrl_buffer`, and the analog top `sopulse` |
 | `rtl/sar_ctrl.sv` | SAR control |
 | `flow/` | the stock flow's configuration, the SDC, and the script that prints the flow's figures |
-| `benches/` | ngspice decks; `harness.spice` and `host.spice` hold the whole channel and the host's sources, `frontend.spice` the front end for its block benches; `cells.toml` lists the blocks and the DAC array's layout for both channel configurations, `crossing_corners.toml` the crossings, and `crossings.toml` the configuration of `make crossings` |
+| `benches/` | ngspice decks; `harness.spice` and `host.spice` hold the whole channel and the host's sources, `frontend_core.spice` the front end, `frontend.spice` its steady supplies for the block benches and `power_up.sp` its start from empty supplies; `cells.toml` lists the blocks and the DAC array's layout for both channel configurations, `crossing_corners.toml` the crossings, and `crossings.toml` the configuration of `make crossings` |
 | `sopulse/` | measurements (INL after an endpoint fit, codes in order, code spread, baseline error, ENC and its split by block), the figures printed after each whole-channel run, the model and its block runs, the channel and adc_model commands, the tester procedure, and the flow's and the logic power's readers |
 | `scripts/dac_plan.py` | the DAC array's unit, placement and dummy ring |
 | `scripts/gen_dac.py` | generator of `cells/sar_dac.spice` and `cells/dac_switches.spice` |
@@ -308,5 +295,6 @@ marks has left the shaper before the detector tracks again.
 ## Open items
 
 `signoff/pending` lists every row that is not met yet, with its measured figure, and every part of the
-specification that is not built yet. `make test` prints it after the sign-off. It is empty: every row and part of
-the specification is built and met.
+specification that is not built yet. `make test` prints it after the sign-off. Every row and part of the
+specification is built and met at the locked corners. One figure of the crossings, which CI does not run, is open:
+the model's agreement with the transistors at `ff_hot_1v7` (3 LSB against 2, `doc/corners.rst`).
