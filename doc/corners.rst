@@ -49,10 +49,8 @@ Each block's shortest bench and the channel
 
 Run: ``make crossings``, first step (``signoff sim benches/crossings.toml startup power_up stability noise
 baseline hold_leakage comparator_noise dac_weights channel`` at the four corners, ``--samples 0``), on commit
-640cb28. The power-up bench was added to the target after that run had started, so its four figures come from
-the same command with ``power_up`` alone on the same commit. The target shared the machine with other runs, so
-its time is not given. Commit 995cb46 added only an operating-point hint to the benches, which moves no figure
-of a run whose operating point converges normally (see the offsets run below).
+f8de7df, the circuit that CI signs off. The target shared the machine with other runs, so its time is not
+given.
 
 .. list-table::
    :header-rows: 1
@@ -72,22 +70,22 @@ of a run whose operating point converges normally (see the offsets run below).
      - 0
    * - ``power_up.ready_time_us`` (max 1000)
      - us
-     - 54.7
-     - 86.9
-     - 43.6
-     - 73.5
+     - 48.9
+     - 79.9
+     - 41.2
+     - 69.5
    * - ``stability.csa_pm_deg`` (min 45)
      - deg
-     - 61.8
-     - 68.5
-     - 77.3
-     - 78.7
+     - 62.6
+     - 69.1
+     - 79.3
+     - 79.8
    * - ``stability.shaper1_pm_deg`` (min 45)
      - deg
-     - 78.9
-     - 83.1
-     - 75.5
-     - 85.4
+     - 76.7
+     - 81.8
+     - 74.7
+     - 84.5
    * - ``stability.shaper2_pm_deg`` (min 45)
      - deg
      - 84.7
@@ -102,16 +100,16 @@ of a run whose operating point converges normally (see the offsets run below).
      - 74.2
    * - ``noise.enc_e`` (max 500, stretch 300)
      - e- rms
-     - 265.4
-     - 286.6
-     - 214.5
-     - 243.2
+     - 264.6
+     - 286.0
+     - 214.3
+     - 243.1
    * - ``baseline.error_pct_fs`` (max 0.5)
      - % FS
-     - 0.006
-     - 0.179
-     - 0.004
-     - 0.090
+     - 0.008
+     - 0.147
+     - 0.013
+     - 0.054
    * - ``hold_leakage.hold_leakage_na`` (max 0.9)
      - nA
      - 0.119
@@ -132,10 +130,10 @@ of a run whose operating point converges normally (see the offsets run below).
      - 0.029
    * - ``channel.inl_pct_fs`` (max 0.5)
      - % FS
-     - 0.220
-     - 0.258
-     - 0.259
-     - 0.282
+     - 0.184
+     - 0.191
+     - 0.132
+     - 0.133
    * - ``channel.codes_ordered`` (min 10)
      - count
      - 10
@@ -150,10 +148,10 @@ of a run whose operating point converges normally (see the offsets run below).
      - 1
    * - Channel code at 80 fC
      - code
-     - 928
-     - 734
-     - 932
-     - 736
+     - 925
+     - 732
+     - 927
+     - 733
    * - Channel code at 1.6 fC
      - code
      - 75
@@ -163,7 +161,8 @@ of a run whose operating point converges normally (see the offsets run below).
 
 Every row is met at the four crossings except the model's agreement at ``ff_hot_1v7``, where the model puts
 1.6 fC at code 72 against 75 on the transistors, 3 LSB against the 2 LSB of the ``model_agreement`` row. The
-same row gives 2 LSB at ff_hot in CI, where the model also sits low at the small charges. The miss stands in
+same row gives 2 LSB at ff_hot in CI, where the model also sits low at the small charges. The transistor codes at
+``ff_hot_1v7`` are within a code of ff_hot's at 1.9 V, while the model's held levels move with the supply. The miss stands in
 ``signoff/pending`` as ``crossing_model_agreement``, because the crossings are not part of CI.
 
 Failures the crossings found
@@ -211,13 +210,13 @@ up in ``doc/design_notes.rst``. The first three came from the first runs of the 
 Mismatch at the crossings
 -------------------------
 
-Two mismatch runs, the last two steps of ``make crossings``, on commit 640cb28. Each sample draws the kit's
+Two mismatch runs, the last two steps of ``make crossings``, on commit f8de7df. Each sample draws the kit's
 device mismatch, the extracted array's MIM units included, from the fixed seed that ``signoff sim`` gives its
 sample number, so a rerun gives the same samples.
 
 ``convert`` at ``ff_hot_1v7``, five samples (``signoff sim benches/crossings.toml convert --corner ff_hot_1v7
---samples 5``). The 80 fC peak holds at 1.2842 to 1.3057 V (sigma 8.4 mV), so the highest of the five leaves the
-detector 44 mV under its 1.35 V ceiling. Both charges are in order in every sample (row ``function_typical``,
+--samples 5``). The 80 fC peak holds at 1.2794 to 1.2954 V (sigma 6.5 mV), so the highest of the five leaves the
+detector 55 mV under its 1.35 V ceiling. Both charges are in order in every sample (row ``function_typical``,
 2 of 2).
 
 .. list-table::
@@ -229,17 +228,17 @@ detector 44 mV under its 1.35 V ceiling. Both charges are in order in every samp
      - Greatest
      - Sigma
    * - Code of a trigger with no pulse
-     - 49
+     - 46
      - 70
-     - 8.3
+     - 8.7
    * - Code of 1.6 fC
-     - 65
+     - 62
      - 86
-     - 8.3
+     - 8.7
    * - Code of 80 fC
-     - 921
-     - 941
-     - 7.8
+     - 914
+     - 938
+     - 8.8
    * - Step from no pulse to 1.6 fC (``small_step_codes``)
      - 16
      - 16
@@ -247,7 +246,7 @@ detector 44 mV under its 1.35 V ceiling. Both charges are in order in every samp
 
 ``channel`` at ``ss_cold_fast_rc``, the nominal run and four samples (``signoff sim benches/crossings.toml channel
 --corner ss_cold_fast_rc --samples 4``). The row ``channel_inl_mismatch`` (at most 0.5% FS, ``benches/crossings.toml``)
-is met, with 0.378% FS in the worst sample:
+is met, with 0.206% FS in the worst sample:
 
 .. list-table::
    :header-rows: 1
@@ -258,23 +257,23 @@ is met, with 0.378% FS in the worst sample:
      - Samples 1 to 4
      - Sigma
    * - ``channel.inl_pct_fs``
-     - 0.259% FS
-     - 0.259 to 0.378% FS
-     - 0.058% FS
+     - 0.132% FS
+     - 0.086 to 0.206% FS
+     - 0.063% FS
    * - ``channel.codes_ordered``
      - 10
      - 10 in each
      -
    * - Code of 80 fC
-     - 932
-     - 926 to 945
-     - 8.3
+     - 927
+     - 917 to 939
+     - 9.9
    * - Code of 1.6 fC
      - 76
-     - 69 to 86
-     - 7.1
+     - 64 to 86
+     - 9.1
 
-The model is built without mismatch, so with mismatch its codes differ from the transistors' by 5 to 17 LSB in
+The model is built without mismatch, so with mismatch its codes differ from the transistors' by 8 to 17 LSB in
 these samples. Its agreement is judged only without mismatch. Four samples set no 3-sigma bound. The INL row
 that CI runs with mismatch is ``inl_mismatch``: the ``linearity`` bench (80, 1.6, 48, 24 and 32 fC) over eight
 samples at tt.
@@ -283,7 +282,7 @@ Offsets over 100 samples
 ------------------------
 
 ``make offsets-100`` runs the offsets bench over 100 mismatch samples at ff_hot, the corner of the highest gain,
-where CI takes 16 (``signoff sim signoff/sopulse.toml offsets --corner ff_hot --samples 100``, on commit 995cb46).
+where CI takes 16 (``signoff sim signoff/sopulse.toml offsets --corner ff_hot --samples 100``, on commit f8de7df).
 Both rows hold:
 
 .. list-table::
@@ -297,20 +296,20 @@ Both rows hold:
      - Greatest
      - 3 sigma bound (limit)
    * - 1.6 fC
-     - 74.7
-     - 7.2
-     - 60
-     - 95
-     - 53.1 (at least 40)
+     - 75.9
+     - 6.3
+     - 61
+     - 90
+     - 56.9 (at least 40)
    * - 80 fC
-     - 927.6
-     - 6.9
-     - 911
-     - 948
-     - 948.4 (at most 985)
+     - 925.8
+     - 6.7
+     - 913
+     - 946
+     - 945.8 (at most 985)
 
 A first run of the target on commit 640cb28 put 3 of the 100 samples at code 0 for both charges. In those runs
 the operating point had settled IN near -1000 V, where gmin carries the sensor's leakage and the feedback device
 is off, so the front end never started. Sample 34's deck, run again alone, converged normally, so the state
-depends on the solver's path. The channel and front-end benches now give the operating point a hint on IN (``.nodeset``
-at 0.8 V), and the run above, with the same seeds, has no such sample.
+depends on the solver's path. The channel and front-end benches now give the operating point a hint on IN
+(``.nodeset`` at 0.8 V). Its run on commit 995cb46 and the run above, with the same seeds, have no such sample.

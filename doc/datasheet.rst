@@ -126,9 +126,9 @@ RAMP reaches the hold node through the ramp gate while TEST_RAMP is high, bypass
 returns INJ to rest at 10 mV/us or slower and waits 18 us before the next step, because the return drives 1 nA into
 IN and moves the baseline for a few microseconds. ``make tester-proc`` turns a tester log into gain, offset, INL,
 code-density DNL and missing codes, and ``doc/tester.rst`` gives the sequence and the log's layout. At tt, five
-injection steps through the whole channel give 9.464 codes/fC, an offset of 71.9 codes and 0.132% FS of INL, the
-same endpoint line as the sensor's pulses (``make tester-log`` on commit 27b553c, schematic with the DAC array
-extracted, outside CI).
+injection steps through the whole channel give 9.439 codes/fC, an offset of 65.9 codes and 0.189% FS of INL, and
+each step's code is within one code of the sensor's at the same charge (``make tester-log`` on commit f8de7df,
+schematic with the DAC array extracted, outside CI).
 
 Key parameters
 --------------

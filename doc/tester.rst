@@ -140,9 +140,33 @@ minutes on one core), then ``python3 -m sopulse.tester_log`` writes ``build/test
 that the deck measured at the pin, the codes strobed at VALID and the ramp codes. Comment lines in the log name
 the sources of both sections.
 
-In a run of ``make tester-log`` on commit 27b553c the bench converts 8, 80, 1.6, 24 and 48 fC to codes 147, 829,
-87, 298 and 525. The procedure then gives a gain of 9.464 codes/fC, an offset of 71.9 codes and an INL of 0.132% FS,
-and the model's ramp a DNL of 0.14 LSB with no missing code. The channel bench's sensor pulses give the same codes at the same charges except 526 at 48 fC, so INJ
-and the sensor agree to one code, and its ten charges give the same endpoint line, (829 - 87) / 78.4 = 9.464
-codes/fC. At each step that follows a return, the shaper output stands within 0.07 mV of its level
-before the first step.
+In a run of ``make tester-log`` on commit f8de7df the bench converts 8, 80, 1.6, 24 and 48 fC to the codes in the
+table, and the channel bench at tt in the CI run of the same commit converts the sensor's pulses of the same
+charges as the second column shows. INJ and the sensor agree to one code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Charge
+     - INJ step (tester log)
+     - Sensor pulse (channel bench)
+   * - 8 fC
+     - 141
+     - 141
+   * - 80 fC
+     - 821
+     - 820
+   * - 1.6 fC
+     - 81
+     - 81
+   * - 24 fC
+     - 291
+     - 291
+   * - 48 fC
+     - 518
+     - 518
+
+The procedure then gives a gain of 9.439 codes/fC, an offset of 65.9 codes and an INL of 0.189% FS, and the
+model's ramp a DNL of 0.14 LSB with no missing code. At each step that follows a return, the shaper output stands
+within 0.01 mV of its level before the first step.
