@@ -54,7 +54,7 @@ samples at tt. The datasheet (`doc/datasheet.rst`) gives the conditions, every o
 
 The host must hold RST_N low from power-up until at least 100 us after VDD reaches 90% of its value. While it is
 low, the control shorts the two reference filters, so that the front end settles within the ready time above
-instead of milliseconds; the filters open two clocks after RST_N rises.
+instead of milliseconds. The filters open two clocks after RST_N rises.
 
 ## Views
 
