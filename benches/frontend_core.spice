@@ -51,4 +51,6 @@ CW_HOLD HOLD VSS 60f
 CW_VCM_FE VCM_FE VSS 40f
 CW_VG_F VG_F VSS 30f
 CW_VREF2 VREF2 VSS 20f
+CW_VCM_REPLICA VCM_REPLICA VSS 20f
+CW_BYPASS BYPASS VSS 30f
 

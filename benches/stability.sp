@@ -76,6 +76,8 @@ CW_HOLD HOLD VSS 60f
 CW_VCM_FE VCM_FE VSS 40f
 CW_VG_F VG_F VSS 30f
 CW_VREF2 VREF2 VSS 20f
+CW_VCM_REPLICA VCM_REPLICA VSS 20f
+CW_BYPASS BYPASS VSS 30f
 
 * CSA loop, on copies with their own supply so that their AC sources reach no other loop
 * Loop broken by node-voltage drive: copy 2 has IN driven (forward gain A), copy 3 has OUT driven

@@ -207,9 +207,9 @@ XSWG tap_ref2 BYPASS VREF2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as
 
 * Source of the VG_F replica, 0.8 V from a divider of its own
 * The replica's charging current after power-up would move a tap of the main ladder and V_BL with it. Here it
-* moves only VG_F, which the PZ copy follows. 4.3 uA keeps the replica's 12 nA drop under 1 mV.
-XRR1 VREF rr1 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XRR2 rr1 VCM_REPLICA VSS sky130_fd_pr__res_high_po w=0.35 l=50
+* moves only VG_F, which the PZ copy follows. 3.9 uA at tt keeps the replicas' 12 nA drop under 1 mV.
+XRR1 VREF rr1 VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ one of six equal units, 51 kohm at tt, so 1.2 V over six gives 3.9 uA; 0.35 um, the narrowest characterised width, for the least area
+XRR2 rr1 VCM_REPLICA VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ second unit above the tap, which sits four units of six above VSS, at 0.8 V as VCM_FE
 XRR3 VCM_REPLICA rr3 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 XRR4 rr3 rr4 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 XRR5 rr4 rr5 VSS sky130_fd_pr__res_high_po w=0.35 l=50

@@ -45,7 +45,7 @@ Pins
      - 1.7 to 1.9 V
    * - VREF
      - analog in
-     - 1.2 V from the host's reference buffer, decoupled on chip by 40 pF
+     - 1.2 V from the host's reference buffer, decoupled on chip by 41 pF
    * - IN
      - analog in
      - sensor, 2 pF with up to 1 nA of leakage, collecting electrons
@@ -112,9 +112,10 @@ While RST_N is low the control shorts the two reference filters (VCM_FE and VREF
 and 50 pF), so that they follow the reference ladder within a few microseconds instead of milliseconds. The host
 must therefore hold RST_N low from power-up until at least 100 us after VDD reaches 90% of its value. The
 switches open two clock cycles after RST_N rises, and the hold reset then runs as after every conversion. The
-channel is ready once V_BL stays within 1 LSB of its settled level, which takes 58 us at tt and 79 us
-at worst (at ss_hot) (power_up bench, from supplies ramped from zero in 10 us). The ready time therefore sits inside the
-100 us of reset, and a trigger may follow the release.
+channel is ready once V_BL stays within 1 LSB of its settled level, which takes 58 us at tt and 79 us at worst,
+at ss_hot (power_up bench from supplies ramped from zero in 10 us, CI run of commit f8de7df, transistors). The
+ready time therefore sits inside the 100 us of reset, and a trigger may follow the release. When the filters open,
+V_BL steps by at most 0.41 mV, under half an LSB (the same bench in the CI run of commit 4f3d448).
 
 .. image:: datasheet_power_up.png
 

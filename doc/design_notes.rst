@@ -177,8 +177,10 @@ Channel not ready after power-up
       144 e- at ss_hot (noise bench).
 
    With five replicas and 5 pF on VG_F (next entry) the ready time is 48 to 79 us at the four corners
-   (``power_up`` bench on commit f8de7df, worst at ss_hot), and V_BL moves by under 0.1 mV when the bypass
-   opens. The separate divider draws 4.3 uA, and the replicas' 12 nA drop under 1 mV in it.
+   (``power_up`` bench on commit f8de7df, worst at ss_hot). When the bypass opens, V_BL steps by 0.18 to
+   0.41 mV for a few microseconds, and from then on it stays within 0.54 mV (half an LSB) of the level it
+   settles to (the ``power_up`` bench's waveforms in the CI run of commit 4f3d448). The separate divider draws
+   3.9 uA at tt, and the replicas' 12 nA drop 0.8 mV in it (operating point of that run's baseline deck at tt).
 
 Larger device bent the front end
    With 20 pF on VG_F the front end's INL at ss, 1.7 V, -40 C with fast passives rose to 0.296% FS against the
@@ -479,6 +481,15 @@ Kickback in the comparator run at ff -40 C
    which moved it by up to 0.6 mV at ff, 1.9 V, -40 C, more than the ramp's 0.25 mV a clock. The levels then
    fell between two decisions and the channel bench stopped at that crossing (``make crossings`` on commit
    1aeaa93). The level is now read 1 ns ahead of the edge, where it steps by 0.13 to 0.25 mV a clock.
+
+Model steeper than the transistors at the fast corners (open)
+   At ff_hot the model puts 1.6 fC and 8 fC 2 LSB under the transistors' codes (73 and 142 against 75 and 144)
+   and 80 fC 2 LSB over them (927 against 925), while at tt and ss_cold the two agree within 1 LSB (channel
+   bench in the CI run of commit 4f3d448). At the crossing ff_hot_1v7 the gap at 1.6 fC is 3 LSB, 72 against
+   75 (``make crossings`` on commit f8de7df), over the ``model_agreement`` row's 2 LSB. The transistors give
+   75 at both supplies and the model one code less at 1.7 V. The cause is not found: no run has yet set the
+   model's held level beside the channel's hold node at the first decision at these corners. It stays in
+   ``signoff/pending`` as ``crossing_model_agreement``, with no attempt at a fix recorded yet.
 
 Logic in the whole-channel runs
 -------------------------------

@@ -182,7 +182,7 @@ where a case says it was measured; the figures in the other columns name their r
        0.47% FS and a mean plus 3 sigma of 0.58% FS against 0.5%, from the threshold mismatch between the
        feedback device and the mean of its 20 copies (measured on the design of commit b7d295c).
      - Serious
-     - The feedback device is 0.84/60 um in four segments, the same W/L at four times the area. The CSA's output
+     - The feedback device is 0.84/60 um in three 0.84/20 um segments, the same W/L at four times the area. The CSA's output
        stage and compensation were reworked for the larger copies on its output (design notes).
      - ``baseline_mismatch`` row: the baseline bench at ss_hot, 30 samples, mean plus 3 sigma, 0.438% FS in the
        CI run of commit f8de7df (five draws on the way gave 0.34 to 0.44% FS).
@@ -217,6 +217,7 @@ where a case says it was measured; the figures in the other columns name their r
      - Serious
      - The replica takes its source from a divider of its own and is five feedback devices at 2.4 nA each, so
        VG_F settles in tens of microseconds without touching VCM_FE. BYPASS from the logic shorts both
-       reference filters while RST_N is low. Its switches are off in operation and each sees no DC across it,
-       so they add no leakage, and they open with under 0.1 mV of step at V_BL (``power_up`` bench).
+       reference filters while RST_N is low. Its switches are off in operation with no DC across their
+       channels, so only their junctions leak to VSS, and every bench's operating point carries that. Their opening steps V_BL by 0.18 to 0.41 mV, under half an LSB, for a few
+       microseconds (``power_up`` bench in the CI run of commit 4f3d448).
      - ``ready_time`` row at every corner, and the ``noise`` and offset rows with the switches off.

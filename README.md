@@ -136,9 +136,9 @@ charge Q becomes a code in three steps:
 
 The adc_model bench runs a ramp of 1,000 points a code through the converter for the code-density DNL and the
 missing codes, and a coherent sine of 4,096 samples and 1,021 cycles, whose peaks sit on the first and last
-transitions, for the SNDR. Its DNL and SNDR leave out the top plate's charge curve, which bends the transfer by
-up to 2 LSB over the range (channel bench at ff_hot, model with and without it) and changes a code's width by
-under 0.4%, the spread of the node's capacitance.
+transitions, for the SNDR. Its DNL and SNDR leave out the top plate's charge curve. Without that curve the model's
+codes ran 2 LSB high at 80 fC and 2 LSB low at 1.6 fC (channel bench at tt on commit 87518d9), and it changes a
+code's width by under 0.4%, the spread of the node's capacitance in the sweep above.
 
 | converter figure (adc_model bench, CI run of commit f8de7df, model) | value |
 |---|---|
@@ -228,20 +228,19 @@ the centre hold B1 twice, B0 and BD.
 | met1 | the bit lines, up to six tracks under each row |
 
 The VSS sheet keeps every bit line out of sight of TOP, so each line's capacitance to TOP is that of its own
-units. The extraction gives each unit 10.18 fF at tt, of which 0.93 fF is wiring (dac_units bench and the
-extracted netlist).
+units. The extraction gives each unit 10.18 fF at tt (dac_units bench in the CI run of commit 4f3d448), of which
+0.93 fF is wiring (extraction of the array, design notes, "Edge units short of top-plate wiring").
 
-| figure (run) | value |
+| figure (`signoff run signoff/sar_dac.toml` in the CI run of commit 4f3d448) | value |
 |---|---|
-| DRC in the kit's KLayout deck and in Magic (`signoff run signoff/sar_dac.toml`) | no violation |
-| LVS (same run) | 1,156 devices and 13 ports match |
-| extraction of capacitance (same run) | 1.7 s, 7,858 fF of wiring, one MIM device of 2 x 2 um per unit and per dummy |
+| DRC in the kit's KLayout deck and in Magic | no violation |
+| LVS | 1,156 devices and 13 ports match |
+| extraction of capacitance | 2 s, 7,858 fF of wiring, one MIM device of 2 x 2 um per unit and per dummy |
 | largest error of a line against 2^k BD units (`dac_units`, four corners) | 0.054 to 0.077 LSB, worst at ff_hot, against 0.25 LSB |
-| largest error of a line against its binary weight (`dac_weights`, four corners) | 0.029 to 0.042%, worst at ff_hot, against 0.05% |
+| largest error of a line against its binary weight (`dac_weights` of `signoff/sopulse.toml`, four corners) | 0.029 to 0.042%, worst at ff_hot, against 0.05% |
 
-Every whole-channel bench simulates the extracted array. In the CI run above the test-path bench, the longest
-whole-channel deck, took 5.1 minutes at its longest corner, and the extraction 1.7 s (the `pex` check of
-`signoff run signoff/sar_dac.toml` in the CI run of commit 1453b1b). When the
+Every whole-channel bench simulates the extracted array. In the CI run of commit f8de7df the test-path bench, the
+longest single whole-channel deck, took 6.1 minutes at its longest corner (bench times above). When the
 array was first drawn, the channel bench at tt took 10.2 minutes with the extraction against 8.5 minutes with the
 array's schematic, run one after the other on a shared machine, on the circuit of that time.
 
@@ -252,7 +251,7 @@ The datasheet gives the pins with their timing. In short:
 | pin | type | use |
 |---|---|---|
 | VDD, VSS | supply | 1.7 to 1.9 V |
-| VREF | analog in | 1.2 V from the host's reference buffer, decoupled on chip by 40 pF |
+| VREF | analog in | 1.2 V from the host's reference buffer, decoupled on chip by 41 pF |
 | IN | analog in | sensor |
 | INJ | analog in | rests at 1.0 V; a falling step of dV injects dV x 0.1 pF, and it returns to rest at 10 mV/us or slower, outside conversions |
 | RAMP | analog in | code-density ramp, connected to the hold node during the wait while TEST_RAMP is high |
