@@ -112,8 +112,8 @@ While RST_N is low the control shorts the two reference filters (VCM_FE and VREF
 and 50 pF), so that they follow the reference ladder within a few microseconds instead of milliseconds. The host
 must therefore hold RST_N low from power-up until at least 100 us after VDD reaches 90% of its value. The
 switches open two clock cycles after RST_N rises, and the hold reset then runs as after every conversion. The
-channel is ready once V_BL stays within 1 LSB of its settled level, which takes 58 us at tt and 79 us at worst,
-at ss_hot (power_up bench from supplies ramped from zero in 10 us, CI run of commit f8de7df, transistors). The
+channel is ready once V_BL stays within 1 LSB of its settled level, which takes 57 us at tt and 78 us at worst,
+at ss_hot (power_up bench from supplies ramped from zero in 10 us, CI run of commit d70f92f, transistors). The
 ready time therefore sits inside the 100 us of reset, and a trigger may follow the release. When the filters open,
 V_BL steps by at most 0.41 mV, under half an LSB (the same bench in the CI run of commit 4f3d448).
 
@@ -134,7 +134,8 @@ schematic with the DAC array extracted, outside CI).
 Key parameters
 --------------
 
-Every figure comes from the CI run of commit f8de7df over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V,
+Every figure comes from the CI run of commit f8de7df, except the ready time, from the CI run of commit d70f92f,
+whose front-end benches carry wire estimates on VCM_REPLICA and BYPASS (its other figures are the same), over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V,
 -40 C, slow passives), ss_hot (ss, 1.7 V, 85 C, slow passives) and ff_hot (ff, 1.9 V, 85 C, fast passives).
 "Schematic" means the blocks' SPICE netlists with the DAC array extracted from its layout, "model" the Python
 model built from block runs at the same corner, and "estimate" a ``.noise`` analysis. Min and max are over the
@@ -266,8 +267,8 @@ specification's, or the project's where the specification sets none.
      - schematic (hold_leakage)
    * - Ready time after power-up
      - 48
-     - 58
-     - 79
+     - 57
+     - 78
      - us
      - at most 1000
      - schematic (power_up)
@@ -405,4 +406,5 @@ of dummies (``make layout-png``):
 .. image:: sar_dac.png
 
 ``doc/datasheet_png.py`` makes the five plots from the run folders of a ``signoff run`` on
-``signoff/sopulse.toml`` (``make datasheet-png``).
+``signoff/sopulse.toml`` (``make datasheet-png``), here those of the CI run of commit d70f92f. The power-up plot is the
+only one that differs from the run of commit f8de7df.

@@ -34,7 +34,9 @@ baseline's tail in its row over mismatch.
 ## Key parameters
 
 Min and max are over the four corners (tt; ss at 1.7 V and -40 C or 85 C with slow passives; ff at 1.9 V and
-85 C with fast passives) and typ is tt, all from the CI run of commit f8de7df. Gain, INL and the supply current
+85 C with fast passives) and typ is tt, all from the CI run of commit f8de7df except the ready time, which comes
+from the CI run of commit d70f92f, where the front-end benches carry wire estimates on VCM_REPLICA and BYPASS
+(every other figure here is the same in both runs). Gain, INL and the supply current
 come from the transistors with the DAC array extracted, ENC from `.noise`, DNL from the model over 20 mismatch
 samples at tt. The datasheet (`doc/datasheet.rst`) gives the conditions, every other figure and the curves.
 
@@ -50,7 +52,7 @@ samples at tt. The datasheet (`doc/datasheet.rst`) gives the conditions, every o
 | ENC, 2 pF and 1 nA | 237 | 249 | 274 | e- rms |
 | DNL | 0.04 | 0.07 | 0.16 | LSB |
 | supply current, one event in 100 us | | 0.647 | | mA |
-| ready time after power-up | 48 | 58 | 79 | us |
+| ready time after power-up | 48 | 57 | 78 | us |
 
 The host must hold RST_N low from power-up until at least 100 us after VDD reaches 90% of its value. While it is
 low, the control shorts the two reference filters, so that the front end settles within the ready time above
