@@ -1,4 +1,4 @@
-Sopulse baseline bench: CSA, shaper and peak detector load, 80 fC
+Sopulse baseline bench: CSA, shaper and peak detector load, 80 fC, its tail 4 and 6 us later
 .include $ROOT/benches/frontend.spice
 .include $ROOT/benches/detector_tracking.spice
 
@@ -11,6 +11,7 @@ save v(SHAPER_OUT) v(CSA_OUT) v(HOLD)
 tran 5n 26.5u 0 20n
 meas tran base_v find v(SHAPER_OUT) at=19.9u
 meas tran top_v max v(SHAPER_OUT) from=20u to=23u
+meas tran early_v find v(SHAPER_OUT) at=24u
 meas tran late_v find v(SHAPER_OUT) at=26u
 let peak_v = top_v - base_v
 let level = base_v + 0.999 * peak_v

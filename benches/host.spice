@@ -18,6 +18,7 @@ RSENSOR SENSOR IN 20
 RINJ INJ_SRC INJ 50
 RRAMP RAMP_SRC RAMP 50
 RTEST TEST_SRC TEST_RAMP 50
+RSHORT SHORT_SRC SHORT_SHAPING 50
 
 VCLK CLK_SRC 0 PULSE(0 {vdd} 0 1n 1n 49n 100n)
 RCLK CLK_SRC CLK 50
@@ -25,5 +26,5 @@ VRST RST_SRC 0 PWL(0 0 1u 0 1.002u {vdd})
 RRST RST_SRC RST_N 50
 RTRIG TRIG_SRC TRIG 50
 
-Xchannel VDD VSS VREF IN INJ RAMP CLK RST_N TRIG TEST_RAMP
-+ CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VALID BUSY sopulse_harness
+Xchannel VDD VSS VREF IN INJ RAMP CLK RST_N TRIG TEST_RAMP SHORT_SHAPING
++ CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VALID PILEUP BUSY sopulse_harness

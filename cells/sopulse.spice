@@ -1,5 +1,5 @@
 * Sopulse analog top
-.subckt sopulse VDD VSS VREF IN INJ RAMP D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 RAMP_SEL PD_EN BLEED PD_RST CMP_CLK BYPASS CMP
+.subckt sopulse VDD VSS VREF IN INJ RAMP D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 RAMP_SEL PD_EN BLEED PD_RST CMP_CLK BYPASS SHORT CMP
 
 * Bias and references
 Xbias VDD VSS VCM_REPLICA VG_F IB_CSA IB_OTA1 IB_OTA2 IB_PD IB_PRE bias
@@ -7,7 +7,7 @@ Xreferences VREF VSS VCM_FE VREF2 VCMP VCM_REPLICA BYPASS_B references
 
 * Front end
 Xcsa IN INJ CSA_OUT VCM_FE VG_F IB_CSA VDD VSS csa
-Xshaper CSA_OUT SHAPER_OUT VCM_FE VREF2 VG_F IB_OTA1 IB_OTA2 VDD VSS shaper
+Xshaper CSA_OUT SHAPER_OUT VCM_FE VREF2 VG_F IB_OTA1 IB_OTA2 SHORT_B VDD VSS shaper
 Xpd SHAPER_OUT HOLD PD_EN_B BLEED_B PD_RST_B IB_PD VDD VSS peak_detector
 
 * Converter
@@ -33,6 +33,7 @@ XbufBleed BLEED BLEED_B VDD VSS ctrl_buffer
 XbufReset PD_RST PD_RST_B VDD VSS ctrl_buffer
 XbufClock CMP_CLK CMP_CLK_B VDD VSS ctrl_buffer
 XbufBypass BYPASS BYPASS_B VDD VSS ctrl_buffer
+XbufShort SHORT SHORT_B VDD VSS ctrl_buffer
 
 * Wire estimates
 CHOLD_WIRE HOLD VSS 60f
@@ -61,5 +62,6 @@ CBLEED_WIRE BLEED_B VSS 30f
 CPD_RST_WIRE PD_RST_B VSS 30f
 CCMP_CLK_WIRE CMP_CLK_B VSS 30f
 CBYPASS_WIRE BYPASS_B VSS 30f
+CSHORT_WIRE SHORT_B VSS 30f
 CVCM_REPLICA_WIRE VCM_REPLICA VSS 20f
 .ends sopulse

@@ -40,11 +40,17 @@ def compose(bench):
     return title, text.replace(f'"{ROOT}/{LOGIC}"', '"./sar_ctrl.vvp"')
 
 
-def run(bench, folder):
-    """Run one bench deck in a folder of its own and return the figures that it printed."""
+def run(bench, folder, short_mode=False):
+    """Run one bench deck in a folder of its own and return the figures that it printed.
+
+    short_mode selects the short shaping time in a deck on the front end's bench file, which reads short_mode."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     title, body = compose(bench)
+    if short_mode:
+        if not re.search(r"\{short_mode\*vdd\}", body):
+            raise MeasurementError(f"{bench} has no shaping-mode source that reads short_mode")
+        body += "\n* Short shaping\n.param short_mode=1\n"
     if "./sar_ctrl.vvp" in body:
         logic = folder / "sar_ctrl.vvp"
         logic.unlink(missing_ok=True)

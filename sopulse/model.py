@@ -9,6 +9,9 @@ from sopulse.measure import ELECTRONS_PER_FC, MeasurementError
 BITS = 10
 CODES = 1 << BITS
 
+# Shaping modes: time constants of 0.38 us and 0.25 us
+MODES = ("standard", "short")
+
 # Plates in the sampling state, index = bit number: MSB at VSS, every other plate at VREF
 SAMPLE_PLATES = np.array([1] * (BITS - 1) + [0])
 
@@ -196,16 +199,19 @@ class TopPlate:
 # Front end
 
 class FrontEnd:
-    """Hold-node level at the first decision against the charge, and the front end's noise.
+    """Hold-node level at the first decision against the charge, and the front end's noise, in one shaping mode.
 
     V_hold(Q) = V_ped + g1 Q + g2 Q^2 + g3 Q^3, a least-squares cubic through the held levels of a few charges, so the
     pedestal, the gain and the bow of the CSA, shaper and detector are all in it. The noise is the ENC times the gain at
-    the small-charge end: sigma_V = ENC / (6241.5 e-/fC) x dV/dQ(0).
+    the small-charge end: sigma_V = ENC / (6241.5 e-/fC) x dV/dQ(0). The held levels and the ENC must come from
+    runs in the mode given, because the pedestal, the gain, the bow and the noise all move with the shaping time.
     """
 
     DEGREE = 3
 
-    def __init__(self, charges_fc, held_v, enc_e):
+    def __init__(self, charges_fc, held_v, enc_e, mode="standard"):
+        if mode not in MODES:
+            raise MeasurementError(f"the shaping mode must be one of {', '.join(MODES)}, not {mode}")
         charges = np.asarray(charges_fc, dtype=float)
         held = np.asarray(held_v, dtype=float)
         if charges.ndim != 1 or charges.shape != held.shape or charges.size <= self.DEGREE:
@@ -216,6 +222,7 @@ class FrontEnd:
             raise MeasurementError("each charge must be given once")
         self.polynomial = np.polynomial.Polynomial.fit(charges, held, self.DEGREE).convert()
         self.enc_e = float(enc_e)
+        self.mode = mode
         if self.gain_v_per_fc(0.0) <= 0:
             raise MeasurementError("the held level does not rise with charge")
 
@@ -237,6 +244,10 @@ class Channel:
 
     def __init__(self, front_end, top_plate, converter):
         self.front_end, self.top_plate, self.converter = front_end, top_plate, converter
+
+    @property
+    def mode(self):
+        return self.front_end.mode
 
     def codes(self, charge_fc, rng=None):
         held = self.front_end.held_v(charge_fc)

@@ -74,10 +74,39 @@ def offsets(folder):
     return _charge_codes(OFFSET_CHARGES_FC, codes)
 
 
-def shapes(folder):
-    codes = _codes(folder, len(SHAPES))
+def _shapes(codes):
     figures = {f"code_{shape}": code for shape, code in zip(SHAPES, codes)}
     figures["spread_lsb"] = measure.spread_lsb(codes)
+    return figures
+
+
+def shapes(folder):
+    return _shapes(_codes(folder, len(SHAPES)))
+
+
+def _pileup_flags(folder):
+    """PILEUP at each VALID strobe, from the deck's listing of VALID and PILEUP."""
+    path = folder / "pileup.txt"
+    if not path.is_file():
+        raise measure.MeasurementError(f"{path} is missing: the deck did not list the pile-up flag")
+    return events.strobed_codes(path.read_text())
+
+
+# Short-mode channel bench: 48 fC first after the change to the short mode, the ten charges, the three shapes,
+# then 24 fC first after the change back to the standard mode and 24 fC again 12 us later
+def channel_short(folder):
+    codes = _codes(folder, 1 + len(CHANNEL_CHARGES_FC) + len(SHAPES) + 2)
+    first_short, charges, shaped, (first_standard, later_standard) = (
+        codes[0], codes[1:11], codes[11:14], codes[14:16])
+    figures = {"code_first_short_48fc": first_short, "code_first_standard_24fc": first_standard,
+               "code_later_standard_24fc": later_standard}
+    figures |= _charge_codes(CHANNEL_CHARGES_FC, charges)
+    figures["codes_ordered"] = measure.codes_ordered(CHANNEL_CHARGES_FC, charges)
+    figures["inl_pct_fs"] = measure.inl_pct_fs(CHANNEL_CHARGES_FC, charges, FULL_SCALE_FC)
+    figures |= _shapes(shaped)
+    later_short = charges[CHANNEL_CHARGES_FC.index(48)]
+    figures["mode_change_error_lsb"] = max(abs(first_short - later_short), abs(first_standard - later_standard))
+    figures["pileup_flags"] = sum(flag for _, flag in _pileup_flags(folder))
     return figures
 
 
@@ -96,8 +125,9 @@ def _printed(folder, name):
 
 
 def baseline(folder):
-    before, peak, after = (_printed(folder, name) for name in ("base_v", "top_v", "late_v"))
-    return {"error_pct_fs": measure.baseline_error_pct(before, after, peak)}
+    before, peak, after, early = (_printed(folder, name) for name in ("base_v", "top_v", "late_v", "early_v"))
+    return {"error_pct_fs": measure.baseline_error_pct(before, after, peak),
+            "error_4us_pct_fs": measure.baseline_error_pct(before, early, peak)}
 
 
 def noise(folder):
@@ -129,7 +159,8 @@ def front_end(folder):
 
 
 # Conversions the sequence bench expects, by the window in which each one is strobed (us); the first in a window counts
-SEQUENCE = {"reference": (4, 12), "first": (12, 22), "after_ignored": (22, 30), "long_trigger": (30, 38), "over_busy": (38, 50)}
+SEQUENCE = {"reference": (4, 12), "first": (12, 22), "after_ignored": (22, 30), "long_trigger": (30, 38), "over_busy": (38, 50),
+            "piled_up": (50, 60)}
 
 
 def sequence(folder):
@@ -137,6 +168,10 @@ def sequence(folder):
     figures = {"conversions": len(found), "extra_conversions": len(found) - len(SEQUENCE)}
     figures |= {f"code_{name}": code for name, code in _windowed(found, SEQUENCE).items()}
     figures["pileup_error_lsb"] = abs(figures["code_after_ignored"] - figures["code_reference"])
+    flags = _pileup_flags(folder)
+    start, stop = SEQUENCE["piled_up"]
+    figures["pileup_missed"] = 1 - _windowed(flags, {"piled_up": (start, stop)})["piled_up"]
+    figures["pileup_false"] = sum(flag for time, flag in flags if not start <= time * 1e6 < stop)
     return figures
 
 
@@ -196,7 +231,8 @@ def power(folder):
     return {"idd_ma": analog + logic, "analog_idd_ma": analog, "logic_idd_ma": logic}
 
 
-BENCHES = {"test_paths": test_paths, "sequence": sequence, "convert": convert, "channel": channel, "linearity": linearity,
+BENCHES = {"test_paths": test_paths, "sequence": sequence, "convert": convert, "channel": channel,
+           "channel_short": channel_short, "linearity": linearity,
            "offsets": offsets, "front_end": front_end, "shapes": shapes, "noise": noise, "baseline": baseline,
            "power": power}
 

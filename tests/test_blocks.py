@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from sopulse import adc_model, blocks
+from sopulse import adc_model, blocks, decks
 from sopulse.blocks import SimulationError
 from sopulse.measure import MeasurementError
 from sopulse.model import Converter
@@ -227,3 +227,11 @@ def test_bench_exits_non_zero_when_a_simulation_fails(signoff_files, capsys):
     # The netlist holds none of the cells, so the weight run fails.
     assert adc_model.main() == 1
     assert "adc_model:" in capsys.readouterr().err
+
+
+def test_short_mode_needs_a_deck_that_reads_it(tmp_path, monkeypatch):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text("* no cells\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    with pytest.raises(MeasurementError, match="short_mode"):
+        decks.run("benches/channel.sp", tmp_path / "run", short_mode=True)

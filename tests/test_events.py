@@ -88,30 +88,86 @@ def sequence_listing(times_and_codes):
     return f"Time or Step\n{names}\n\n" + "\n".join(rows) + "\n"
 
 
+def flag_listing(times_and_flags):
+    """eprint listing of VALID and PILEUP."""
+    rows = ["0.0 0s 0s"]
+    for time, flag in times_and_flags:
+        rows += [f"{time:.6e} 1s {flag}s", f"{time + 1e-7:.6e} 0s {flag}s"]
+    return "Time or Step\nvalid\npileup\n\n" + "\n".join(rows) + "\n"
+
+
+SEQUENCE_STROBES = [(8.3e-6, 156), (16.3e-6, 448), (26.3e-6, 170), (34.3e-6, 301), (42.3e-6, 301), (53.6e-6, 270)]
+
+
+def write_sequence_run(folder, strobes, flags):
+    (folder / "codes.txt").write_text(sequence_listing(strobes))
+    (folder / "pileup.txt").write_text(flag_listing([(time, flag) for (time, _), flag in zip(strobes, flags)]))
+
+
 def test_sequence_finds_an_extra_conversion_and_the_pileup_error(tmp_path):
-    strobes = [(8.3e-6, 156), (16.3e-6, 448), (26.3e-6, 170), (34.3e-6, 301), (35.5e-6, 72), (42.3e-6, 301)]
-    (tmp_path / "codes.txt").write_text(sequence_listing(strobes))
+    strobes = [*SEQUENCE_STROBES[:4], (35.5e-6, 72), *SEQUENCE_STROBES[4:]]
+    write_sequence_run(tmp_path, strobes, [0, 0, 0, 0, 0, 0, 1])
     figures = post.sequence(tmp_path)
     assert figures["extra_conversions"] == 1
     assert figures["pileup_error_lsb"] == 14
     assert figures["code_long_trigger"] == 301
+    assert figures["pileup_missed"] == 0
+    assert figures["pileup_false"] == 0
 
 
-def test_sequence_with_a_missed_conversion_fails(tmp_path):
-    strobes = [(8.3e-6, 156), (16.3e-6, 448), (34.3e-6, 301), (42.3e-6, 301)]
-    (tmp_path / "codes.txt").write_text(sequence_listing(strobes))
+def test_sequence_counts_a_missed_and_a_false_pileup(tmp_path):
+    write_sequence_run(tmp_path, SEQUENCE_STROBES, [0, 1, 0, 0, 1, 0])
+    figures = post.sequence(tmp_path)
+    assert figures["pileup_missed"] == 1
+    assert figures["pileup_false"] == 2
+
+
+def test_sequence_needs_the_pileup_listing(tmp_path):
+    (tmp_path / "codes.txt").write_text(sequence_listing(SEQUENCE_STROBES))
     with pytest.raises(MeasurementError):
         post.sequence(tmp_path)
 
 
+def test_sequence_with_a_missed_conversion_fails(tmp_path):
+    strobes = [(8.3e-6, 156), (16.3e-6, 448), (34.3e-6, 301), (42.3e-6, 301), (53.6e-6, 270)]
+    write_sequence_run(tmp_path, strobes, [0] * 5)
+    with pytest.raises(MeasurementError):
+        post.sequence(tmp_path)
+
+
+# Short-mode channel: 48 fC first, ten charges, three shapes, then 24 fC twice in the standard mode
+SHORT_CODES = [551, 931, 85, 748, 152, 656, 256, 548, 318, 443, 381, 740, 739, 741, 322, 320]
+
+
+def test_short_channel_figures(tmp_path):
+    times = [8e-6 + 7e-6 * index for index in range(14)] + [108.5e-6, 120.5e-6]
+    write_sequence_run(tmp_path, list(zip(times, SHORT_CODES)), [0] * 16)
+    figures = post.channel_short(tmp_path)
+    assert figures["code_48fc"] == 548
+    assert figures["codes_ordered"] == 10
+    assert figures["spread_lsb"] == 2
+    assert figures["mode_change_error_lsb"] == 3
+    assert figures["pileup_flags"] == 0
+
+
+def test_short_channel_needs_every_conversion(tmp_path):
+    times = [8e-6 + 7e-6 * index for index in range(15)]
+    write_sequence_run(tmp_path, list(zip(times, SHORT_CODES)), [0] * 15)
+    with pytest.raises(MeasurementError):
+        post.channel_short(tmp_path)
+
+
 def test_baseline_from_printed_levels(tmp_path):
     (tmp_path / "run.log").write_text("base_v              =  3.000000e-01\ntop_v               =  1.150000e+00 at=  2.08e-05\n"
-                                      "late_v              =  3.017000e-01\n")
-    assert post.baseline(tmp_path)["error_pct_fs"] == pytest.approx(0.2)
+                                      "early_v             =  3.034000e-01\nlate_v              =  3.017000e-01\n")
+    figures = post.baseline(tmp_path)
+    assert figures["error_pct_fs"] == pytest.approx(0.2)
+    assert figures["error_4us_pct_fs"] == pytest.approx(0.4)
 
 
 def test_baseline_with_a_failed_measure_fails(tmp_path):
-    (tmp_path / "run.log").write_text("base_v              =  3.000000e-01\ntop_v               =  1.150000e+00\nlate_v = failed\n")
+    (tmp_path / "run.log").write_text("base_v              =  3.000000e-01\ntop_v               =  1.150000e+00\nearly_v = 3.1e-01\n"
+                                      "late_v = failed\n")
     with pytest.raises(MeasurementError):
         post.baseline(tmp_path)
 

@@ -245,3 +245,13 @@ def test_channel_codes_of_a_linear_chain():
     top = model.TopPlate(levels, 10e-12 * levels, 0.5115)
     channel = model.Channel(front_end, top, model.Converter.ideal(1e-3))
     assert list(channel.codes(np.array([40.0, 20.0]))) == [500, 300]
+
+
+def test_front_end_keeps_its_shaping_mode():
+    front_end = model.FrontEnd([80, 1.6, 48, 8, 24], [1.2, 0.39, 0.88, 0.45, 0.61], 250, "short")
+    assert front_end.mode == "short"
+
+
+def test_front_end_refuses_an_unknown_mode():
+    with pytest.raises(MeasurementError):
+        model.FrontEnd([80, 1.6, 48, 8, 24], [1.2, 0.39, 0.88, 0.45, 0.61], 250, "fast")
