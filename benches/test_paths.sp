@@ -14,6 +14,9 @@ VINJ INJ_SRC 0 PWL(0 1.0 22u 1.0 22.05u 0.6 48u 0.6 48.05u 0.584 53u 0.584 94.6u
 VTEST TEST_SRC 0 PWL(0 0 27u 0 27.002u {vdd} 46u {vdd} 46.002u 0)
 VRAMP RAMP_SRC 0 PWL(0 0.35 34u 0.35 34.01u 0.85 40u 0.85 40.01u 1.30)
 
+* Standard shaping
+VSHORT SHORT_SRC 0 0
+
 VTRIG TRIG_SRC 0 PWL(0 0
 + 4.05u 0 4.052u {vdd} 4.35u {vdd} 4.352u 0
 + 10.05u 0 10.052u {vdd} 10.35u {vdd} 10.352u 0
