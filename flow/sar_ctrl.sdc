@@ -23,12 +23,12 @@ set_output_delay -clock cmp_clk -min 0 $plates
 set_input_delay -clock cmp_clk -max 20 [get_ports CMP]
 set_input_delay -clock cmp_clk -min 0 [get_ports CMP]
 
-set controls [get_ports {pd_en bleed pd_rst ramp_sel bypass CODE[*] VALID BUSY}]
+set controls [get_ports {pd_en bleed pd_rst ramp_sel bypass short_mode CODE[*] VALID PILEUP BUSY}]
 set_output_delay -clock clk -max 20 $controls
 set_output_delay -clock clk -min 0 $controls
 
-# TRIG and TEST_RAMP enter two-stage synchronisers and RST_N only clears the reset synchroniser, so each
-# keeps a bound on its wire but has no hold relation to CLK.
-set asynchronous [get_ports {RST_N TRIG TEST_RAMP}]
+# TRIG, TEST_RAMP and SHORT_SHAPING enter two-stage synchronisers and RST_N only clears the reset
+# synchroniser, so each keeps a bound on its wire but has no hold relation to CLK.
+set asynchronous [get_ports {RST_N TRIG TEST_RAMP SHORT_SHAPING}]
 set_max_delay 10 -ignore_clock_latency -from $asynchronous
 set_false_path -hold -from $asynchronous

@@ -3,12 +3,30 @@
 
 module sar_ctrl_tb;
 
-    localparam int WAIT = 20, RESET = 8, SETTLE = 60;
+    localparam int WAIT = 20, SHORT_WAIT = 13, RESET = 8, MODE_RESET = 30, SETTLE = 60, SHORT_SETTLE = 40;
     localparam int EVENT_CYCLES = WAIT + 1 + 10 + 1 + RESET;
 
-    logic       CLK = 1'b0, RST_N, TRIG = 1'b0, TEST_RAMP = 1'b0, CMP = 1'b0;
+    // Pile-up window after the isolation, and clock edges from a change of an input to the edge that takes it
+    localparam int PILEUP_WINDOW = 4, SYNC_LAG = 3;
+
+    logic       CLK = 1'b0, RST_N, TRIG = 1'b0, TEST_RAMP = 1'b0, SHORT_SHAPING = 1'b0, CMP = 1'b0;
     logic [9:0] dac, CODE;
-    logic       pd_en, bleed, pd_rst, ramp_sel, cmp_clk, bypass, VALID, BUSY;
+    logic       pd_en, bleed, pd_rst, ramp_sel, cmp_clk, bypass, short_mode, VALID, PILEUP, BUSY;
+
+    // Shaping time the bench has asked for, and the figures that follow from it
+    bit shaping_short = 1'b0;
+
+    function automatic int wait_of(input bit short);
+        return short ? SHORT_WAIT : WAIT;
+    endfunction
+
+    function automatic int settle_of(input bit short);
+        return short ? SHORT_SETTLE : SETTLE;
+    endfunction
+
+    function automatic int event_of(input bit short);
+        return wait_of(short) + 1 + 10 + 1 + RESET;
+    endfunction
 
     sar_ctrl dut (.*);
 
@@ -30,8 +48,9 @@ module sar_ctrl_tb;
     logic last_busy = 1'b0, last_pd_en = 1'b1, last_released = 1'b0;
     logic [9:0] last_dac = 10'b01_1111_1111;
 
-    function automatic bit unknown(input logic [9:0] plates, input logic [7:0] controls, input logic [9:0] code);
-        return (^{plates, controls, code}) === 1'bx;
+    function automatic bit outputs_unknown();
+        return (^{dac, CODE, pd_en, bleed, pd_rst, ramp_sel, cmp_clk, bypass, short_mode, VALID, PILEUP, BUSY})
+               === 1'bx;
     endfunction
 
     task automatic fail(input string what);
@@ -40,7 +59,7 @@ module sar_ctrl_tb;
     endtask
 
     always @(posedge CLK) begin
-        if (unknown(dac, {pd_en, bleed, pd_rst, ramp_sel, cmp_clk, bypass, VALID, BUSY}, CODE) && RST_N) unknown_outputs++;
+        if (outputs_unknown() && RST_N) unknown_outputs++;
         if (VALID) strobes++;
         if (BUSY) busy_cycles++;
         if (!pd_en) isolated_cycles++;
@@ -63,6 +82,39 @@ module sar_ctrl_tb;
         last_released <= RST_N;
     end
     always @(posedge cmp_clk) compares++;
+
+    // The shaper's switches may only move at an edge that leaves idle, and a result holds until the next strobe.
+    logic last_short_mode = 1'b0, strobe_pileup = 1'b0;
+    logic [10:0] held_result;
+    always @(posedge CLK) begin
+        if (RST_N && last_released && short_mode !== last_short_mode && last_busy)
+            fail("short_mode moved while busy");
+        if (RST_N && last_released && !VALID && {PILEUP, CODE} !== held_result)
+            fail("result moved without a strobe");
+        if (!RST_N || VALID) held_result = {PILEUP, CODE};
+        if (VALID) strobe_pileup = PILEUP;
+        last_short_mode <= short_mode;
+    end
+
+    // Times of the edges that the event checks measure. In the ramp mode the detector is isolated for the whole
+    // event, and the end of the ramp gate stands for the isolation.
+    realtime busy_rise_time = 0, busy_fall_time = 0, isolation_time = 0;
+    always @(posedge BUSY) busy_rise_time = $realtime;
+    always @(negedge BUSY) busy_fall_time = $realtime;
+    always @(negedge pd_en) isolation_time = $realtime;
+    always @(negedge ramp_sel) isolation_time = $realtime;
+
+    function automatic int cycles_from(input realtime start, input realtime stop);
+        return $rtoi((stop - start) / 100.0 + 0.5);
+    endfunction
+
+    function automatic int measured_wait();
+        return cycles_from(busy_rise_time, isolation_time);
+    endfunction
+
+    function automatic int busy_length();
+        return cycles_from(busy_rise_time, busy_fall_time);
+    endfunction
 
     // Reference filter bypass: on under RST_N, off once the reset synchroniser has taken two clock edges
     localparam int RELEASE_EDGES = 2;
@@ -104,6 +156,7 @@ module sar_ctrl_tb;
         before_ramp = ramp_cycles;
         before_waiting = waiting_cycles;
         before_reset = reset_cycles;
+        if (short_mode !== shaping_short) fail($sformatf("short_mode %b in an event", short_mode));
         level = target;
         longest_busy = 0;
         fork
@@ -116,12 +169,86 @@ module sar_ctrl_tb;
         if (strobes != before_strobes + 1) fail($sformatf("%0d strobes for one trigger", strobes - before_strobes));
         if (compares != before_compares + 10) fail($sformatf("%0d comparator clocks", compares - before_compares));
         if (CODE != 10'($rtoi(target + 0.5))) fail($sformatf("code %0d for level %0.1f", CODE, target));
-        if (longest_busy != EVENT_CYCLES) fail($sformatf("BUSY for %0d cycles", longest_busy));
-        if (isolated_cycles - before_isolated != (ramp ? WAIT + 12 : 12))
+        if (strobe_pileup !== 1'b0) fail("PILEUP on a clean event");
+        if (longest_busy != event_of(shaping_short)) fail($sformatf("BUSY for %0d cycles", longest_busy));
+        if (measured_wait() != wait_of(shaping_short))
+            fail($sformatf("%0d cycles from the trigger's edge to the isolation", measured_wait()));
+        if (isolated_cycles - before_isolated != (ramp ? wait_of(shaping_short) + 12 : 12))
             fail($sformatf("detector isolated for %0d cycles", isolated_cycles - before_isolated));
-        if (ramp_cycles - before_ramp != (ramp ? WAIT : 0)) fail($sformatf("ramp gate on for %0d cycles", ramp_cycles - before_ramp));
-        if (waiting_cycles - before_waiting != WAIT) fail($sformatf("peak wait of %0d cycles", waiting_cycles - before_waiting));
+        if (ramp_cycles - before_ramp != (ramp ? wait_of(shaping_short) : 0))
+            fail($sformatf("ramp gate on for %0d cycles", ramp_cycles - before_ramp));
+        if (waiting_cycles - before_waiting != wait_of(shaping_short))
+            fail($sformatf("peak wait of %0d cycles", waiting_cycles - before_waiting));
         if (reset_cycles - before_reset != RESET) fail($sformatf("hold reset of %0d cycles", reset_cycles - before_reset));
+    endtask
+
+    // One event with a second trigger `delay` cycles after the first. Both edges are taken SYNC_LAG edges after
+    // TRIG rises, so the second comes delay - wait cycles after the isolation. An edge past the conversion leaves
+    // PILEUP low but still holds the reset for the settling count after it.
+    task automatic pileup_event(input real target, input int delay);
+        int before_strobes, before_compares, busy_expected;
+        bit piled_up;
+        realtime second;
+        before_strobes = strobes;
+        before_compares = compares;
+        piled_up = delay - wait_of(shaping_short) <= PILEUP_WINDOW;
+        busy_expected = delay + settle_of(shaping_short) > event_of(shaping_short) ?
+                        delay + settle_of(shaping_short) : event_of(shaping_short);
+        level = target;
+        longest_busy = 0;
+        fork
+            pulse_trigger(2);
+        join_none
+        cycles(delay);
+        second = $realtime;
+        pulse_trigger(2);
+        until_busy(1'b0);
+        cycles(3);
+        if (strobes != before_strobes + 1)
+            fail($sformatf("%0d strobes for a piled-up event", strobes - before_strobes));
+        if (compares != before_compares + 10) fail($sformatf("%0d comparator clocks", compares - before_compares));
+        if (CODE != 10'($rtoi(target + 0.5))) fail($sformatf("code %0d for level %0.1f", CODE, target));
+        if (strobe_pileup !== piled_up)
+            fail($sformatf("PILEUP %b for a second trigger %0d cycles after the first", strobe_pileup, delay));
+        if (measured_wait() != wait_of(shaping_short))
+            fail($sformatf("%0d cycles from the trigger's edge to the isolation", measured_wait()));
+        if (longest_busy != busy_expected)
+            fail($sformatf("BUSY for %0d cycles with a second trigger %0d cycles later", longest_busy, delay));
+        if (delay + settle_of(shaping_short) > event_of(shaping_short) &&
+            cycles_from(second, busy_fall_time) != SYNC_LAG + settle_of(shaping_short))
+            fail($sformatf("hold reset ended %0d cycles after a second trigger", cycles_from(second, busy_fall_time)));
+    endtask
+
+    // A change of an input and a trigger in the same cycle: the change is served, the trigger is not converted,
+    // and the reset lasts the standard settling count from the edge. A second trigger `delay` cycles later (none
+    // at 0) holds it for the settling count of the new mode, and must not cut the first one short.
+    task automatic change_with_trigger(input bit ramp, input bit short, input int delay = 0);
+        int before_strobes, before_compares, before_isolated, busy_expected;
+        before_strobes = strobes;
+        before_compares = compares;
+        before_isolated = isolated_cycles;
+        longest_busy = 0;
+        if (ramp) TEST_RAMP = ~TEST_RAMP;
+        else begin
+            SHORT_SHAPING = short;
+            shaping_short = short;
+        end
+        pulse_trigger(2);
+        if (delay > 0) begin
+            cycles(delay - 2);
+            pulse_trigger(2);
+        end
+        until_busy(1'b1);
+        until_busy(1'b0);
+        cycles(3);
+        busy_expected = delay > 0 && delay + settle_of(short) > SETTLE ? delay + settle_of(short) : SETTLE;
+        if (strobes != before_strobes)
+            fail($sformatf("%0d strobes for a trigger with a change", strobes - before_strobes));
+        if (compares != before_compares) fail($sformatf("%0d comparator clocks", compares - before_compares));
+        if (isolated_cycles != before_isolated) fail("detector isolated for a trigger with a change");
+        if (longest_busy != busy_expected)
+            fail($sformatf("BUSY for %0d cycles after a trigger with a change", longest_busy));
+        if (short_mode !== shaping_short) fail($sformatf("short_mode %b after a change with a trigger", short_mode));
     endtask
 
     // Watchdog: a sequence that never ends is a failure, not a hang
@@ -133,7 +260,8 @@ module sar_ctrl_tb;
         $finish;
     end
 
-    int strobes_before;
+    int strobes_before, resets_before;
+    realtime ignored_time;
     int seed = 7;
     real value;
 
@@ -145,13 +273,13 @@ module sar_ctrl_tb;
         #10 RST_N = 1'b0;
         #10 check_bypass_under_reset("before the first clock edge");
         cycles(3);
-        if (unknown(dac, {pd_en, bleed, pd_rst, ramp_sel, cmp_clk, bypass, VALID, BUSY}, CODE)) unknown_outputs++;
+        if (outputs_unknown()) unknown_outputs++;
         if (!BUSY || !pd_rst || bleed) fail("reset state");
         RST_N = 1'b1;
         cycles(RELEASE_EDGES);
         if (bypass !== 1'b0) fail("bypass still on after the reset release");
         cycles(RESET + 4 - RELEASE_EDGES);
-        if (BUSY || pd_rst || !bleed || !pd_en) fail("idle state after reset");
+        if (BUSY || pd_rst || !bleed || !pd_en || short_mode || PILEUP) fail("idle state after reset");
 
         // Codes across the range, with the shortest allowed trigger
         for (int index = 0; index < 40; index++) begin
@@ -172,10 +300,15 @@ module sar_ctrl_tb;
         fork
             pulse_trigger(3);
         join_none
+        ignored_time = $realtime;
         cycles(SETTLE);
         if (!BUSY || !pd_rst || !pd_en) fail("hold reset ended within the settling count of an ignored trigger");
         until_busy(1'b0);
         if (strobes == 0) fail("no strobe");
+        if (strobe_pileup !== 1'b0) fail("PILEUP for a trigger after the conversion");
+        if (cycles_from(ignored_time, busy_fall_time) != SYNC_LAG + SETTLE)
+            fail($sformatf("hold reset ended %0d cycles after an ignored trigger",
+                           cycles_from(ignored_time, busy_fall_time)));
         cycles(2);
 
         // A trigger that spans the end of BUSY starts nothing
@@ -201,6 +334,83 @@ module sar_ctrl_tb;
         cycles(2);
         convert(40.0, 2, 1'b0);
 
+        // Second triggers in the wait, at the end of the pile-up window, just past it and after the conversion
+        pileup_event(200.0, 10);
+        pileup_event(810.0, WAIT + PILEUP_WINDOW);
+        convert(333.0, 2, 1'b0);
+        pileup_event(650.0, WAIT + PILEUP_WINDOW + 1);
+        pileup_event(90.0, WAIT + 14);
+
+        // A change of TEST_RAMP with a trigger, then back alone
+        change_with_trigger(1'b1, 1'b0);
+        TEST_RAMP = 1'b0;
+        cycles(3);
+        until_busy(1'b0);
+        cycles(2);
+
+        // Shaping time changed while busy: served once idle, then the longer hold reset
+        strobes_before = strobes;
+        level = 420.0;
+        fork
+            pulse_trigger(2);
+        join_none
+        cycles(8);
+        SHORT_SHAPING = 1'b1;
+        shaping_short = 1'b1;
+        until_busy(1'b0);
+        if (short_mode !== 1'b0) fail("short_mode moved within the event");
+        if (strobes != strobes_before + 1 || CODE != 10'd420) fail("event with a pending change");
+        if (measured_wait() != WAIT) fail("wait of an event with a pending change");
+        if (busy_length() != EVENT_CYCLES) fail("BUSY of an event with a pending change");
+        resets_before = reset_cycles;
+        #1;
+        if (!BUSY || short_mode !== 1'b1) fail("change not served in the first idle cycle after the event");
+        else begin
+            until_busy(1'b0);
+            if (busy_length() < MODE_RESET)
+                fail($sformatf("hold reset of %0d cycles on a change of shaping time", busy_length()));
+            if (reset_cycles - resets_before != busy_length())
+                fail("reset sink off during the hold reset of a change");
+        end
+        if (strobes != strobes_before + 1) fail("strobe during the hold reset of a change");
+        cycles(2);
+
+        // Short shaping time: codes, the ramp and piled-up events
+        for (int index = 0; index < 8; index++) begin
+            value = $urandom(seed) % 1024;
+            convert(value, 2, 1'b0);
+            cycles(1 + $urandom(seed) % 7);
+        end
+        TEST_RAMP = 1'b1;
+        cycles(3);
+        until_busy(1'b0);
+        cycles(2);
+        convert(512.0, 2, 1'b1);
+        TEST_RAMP = 1'b0;
+        cycles(3);
+        until_busy(1'b0);
+        cycles(2);
+        pileup_event(100.0, 6);
+        pileup_event(900.0, SHORT_WAIT + PILEUP_WINDOW);
+        pileup_event(555.0, SHORT_WAIT + PILEUP_WINDOW + 1);
+        pileup_event(37.0, SHORT_WAIT + 14);
+        convert(777.0, 2, 1'b0);
+
+        // Changes of shaping time with a trigger each way, then a change alone
+        change_with_trigger(1'b0, 1'b0);
+        convert(250.0, 2, 1'b0);
+        change_with_trigger(1'b0, 1'b1, 10);
+        convert(260.0, 2, 1'b0);
+        SHORT_SHAPING = 1'b0;
+        shaping_short = 1'b0;
+        until_busy(1'b1);
+        until_busy(1'b0);
+        if (short_mode !== 1'b0) fail("change back to the standard shaping time not served");
+        if (busy_length() < MODE_RESET)
+            fail($sformatf("hold reset of %0d cycles on a change of shaping time", busy_length()));
+        cycles(2);
+        convert(270.0, 2, 1'b0);
+
         // Reset in the middle of a conversion
         pulse_trigger(2);
         cycles(25);
@@ -208,7 +418,7 @@ module sar_ctrl_tb;
         #1;
         check_bypass_under_reset("within 1 ns of its fall");
         cycles(2);
-        if (unknown(dac, {pd_en, bleed, pd_rst, ramp_sel, cmp_clk, bypass, VALID, BUSY}, CODE)) unknown_outputs++;
+        if (outputs_unknown()) unknown_outputs++;
         if (!pd_rst || dac != 10'b01_1111_1111 || cmp_clk) fail("state under RST_N");
         RST_N = 1'b1;
         cycles(RESET + 4);
