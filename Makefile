@@ -11,7 +11,7 @@ DAC_CONFIG := signoff/sar_dac.toml
 CROSSING_CONFIG := signoff/sopulse_crossings.toml
 
 .PHONY: all rtl gds layout-png datasheet-png cells test pytest signoff convert crossings offsets-100 pending tester-proc tester-sim tester-log \
-	routed-power clean
+	tester-mode routed-power clean
 
 all: rtl gds
 
@@ -127,23 +127,32 @@ offsets-100: all
 # Production test: tester-proc prints the figures of a tester log (LOG=path). tester-log writes one from the
 # tester_log bench at tt, not part of CI, with the ramp section from RAMP=path (one code a line, or another
 # log's ramp section), by default the converter model's ramp at tt. Each run is remade only when its sources change.
+# MODE=short runs the bench in the short shaping mode, with its own run folder and log.
 TESTER_CONFIG := benches/tester.toml
-TESTER_RUN := build/tester/run
-TESTER_FOLDER := $(TESTER_RUN)/spec/tester_log/tt
-TESTER_LOG := build/tester/tester.csv
+MODE ?= standard
+TESTER_SUFFIX := $(if $(filter short,$(MODE)),_short)
+TESTER_AT := $(if $(filter short,$(MODE)),--at short_mode=1)
+TESTER_RUN := build/tester/run$(TESTER_SUFFIX)
+# signoff names a run folder after its corner and the values given with --at
+TESTER_FOLDER := $(TESTER_RUN)/spec/tester_log/tt$(if $(TESTER_AT),_short_mode_1.0)
+TESTER_LOG := build/tester/tester$(TESTER_SUFFIX).csv
 
 tester-proc:
 	@test -n "$(LOG)" || { echo "give the tester log: make tester-proc LOG=path" >&2; exit 2; }
 	$(PYTHON) -m sopulse.tester $(LOG)
 
-tester-sim: $(TESTER_FOLDER)/codes.txt
+tester-mode:
+	@test -n "$(filter standard short,$(MODE))" || { echo "MODE is standard or short, not '$(MODE)'" >&2; exit 2; }
+
+tester-sim: tester-mode $(TESTER_FOLDER)/codes.txt
 
 # signoff sim exits non-zero while rows of the configuration are unbuilt, so the listing decides
 $(TESTER_FOLDER)/codes.txt: benches/tester_log.sp benches/harness.spice benches/host.spice $(wildcard cells/*.spice) \
-		build/rtl/sar_ctrl.vvp build/gds/sar_dac.gds
+		build/rtl/sar_ctrl.vvp build/gds/sar_dac.gds | tester-mode
 	rm -rf $(TESTER_RUN)
 	mkdir -p $(TESTER_RUN)
-	-$(SIGNOFF) sim $(TESTER_CONFIG) tester_log --corner tt --samples 0 --out $(TESTER_RUN) | tee build/tester/sim.txt
+	-$(SIGNOFF) sim $(TESTER_CONFIG) tester_log --corner tt --samples 0 $(TESTER_AT) --out $(TESTER_RUN) \
+		| tee build/tester/sim$(TESTER_SUFFIX).txt
 	test -f $@
 
 # The ramp section comes from the converter model at tt unless RAMP names another file.
@@ -157,7 +166,7 @@ $(MODEL_RAMP): sopulse/adc_model.py sopulse/model.py sopulse/blocks.py $(wildcar
 	-$(SIGNOFF) sim $(TESTER_CONFIG) model_ramp --corner tt --samples 0 --out $(MODEL_RAMP_RUN) | tee build/tester/model_ramp.txt
 	test -f $@
 
-tester-log: $(TESTER_FOLDER)/codes.txt $(RAMP)
+tester-log: tester-mode $(TESTER_FOLDER)/codes.txt $(RAMP)
 	$(PYTHON) -m sopulse.tester_log $(TESTER_FOLDER) $(RAMP) $(TESTER_LOG)
 
 clean:

@@ -1,9 +1,17 @@
-Sopulse tester-log bench: five INJ steps from 1.6 to 80 fC by the production-test sequence
+Sopulse tester-log bench: five INJ steps from 1.6 to 80 fC by the production-test sequence, in either shaping mode
 .include $ROOT/benches/harness.spice
 .include $ROOT/benches/host.spice
 
+* Shaping mode, 1 for the short one (make tester-log MODE=short)
+.param short_mode=0
+
 VRAMP RAMP_SRC 0 0
 VTEST TEST_SRC 0 0
+
+* SHORT_SHAPING is held from time zero. In the short mode its change is served only after the hold reset that
+* follows RST_N, and the 30-cycle reset it runs ends just before the first trigger reaches the control. A first
+* step earlier than 5 us would be lost to that reset.
+VSHORT SHORT_SRC 0 {short_mode*vdd}
 
 * Falling steps of 80, 800, 16, 240 and 480 mV (8, 80, 1.6, 24 and 48 fC) with 50 ns edges like the sensor's slowest
 * pulse. After each conversion INJ climbs back to 1.0 V at 10 mV/us, then 18 us pass before the next step. The
@@ -24,7 +32,7 @@ VTRIG TRIG_SRC 0 PWL(0 0
 
 .control
 set num_threads=1
-save v(inj) v(xchannel.xdut.hold) v(xchannel.xdut.shaper_out)
+save v(inj) v(short_shaping) v(vdd) v(xchannel.xdut.hold) v(xchannel.xdut.shaper_out)
 tran 2n 216u
 
 * Step at the pin, from rest just before the edge to the level 1 us after it
@@ -44,6 +52,11 @@ let step3_v = low3_v - rest3_v
 let step4_v = low4_v - rest4_v
 let step5_v = low5_v - rest5_v
 print step1_v step2_v step3_v step4_v step5_v
+
+* Shaping pin over the whole run, judged against the supply
+meas tran shaping_low_v min v(short_shaping) from=0 to=216u
+meas tran shaping_high_v max v(short_shaping) from=0 to=216u
+meas tran supply_v find v(vdd) at=4.9u
 
 * Baseline just before each step, after the 18 us wait
 meas tran base1_v find v(xchannel.xdut.shaper_out) at=4.9u

@@ -7,12 +7,17 @@ import argparse
 import re
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
 from . import measure
 
-FORMAT_LINE = "sopulse tester log,1"
+FORMAT_TITLE = "sopulse tester log"
+FORMAT_LINE = f"{FORMAT_TITLE},2"
+FORMATS = {f"{FORMAT_TITLE},1": 1, FORMAT_LINE: 2}
+SHAPING = "shaping"
+SHAPING_MODES = ("standard", "short")
 STEP_HEADER = "step,inj_step_v,code"
 RAMP_HEADER = "code"
 END_LINE = "end"
@@ -23,6 +28,12 @@ FULL_SCALE_FC = 80.0
 # Python's int() and float() also take underscores and other scripts' digits, which a tester never writes
 _WHOLE = re.compile(r"[-+]?[0-9]+")
 _NUMBER = re.compile(r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?")
+
+
+class Log(NamedTuple):
+    steps: list
+    ramp: list
+    shaping: str
 
 
 class LogError(measure.MeasurementError):
@@ -40,17 +51,20 @@ def charge_fc(step_v):
 
 # Writing
 
-def format_log(steps, ramp_codes, notes=()):
+def format_log(steps, ramp_codes, notes=(), shaping="standard"):
     """Text of a tester log from (INJ step in volts, code) pairs and the ramp's codes in the order taken."""
-    lines = [FORMAT_LINE, *(f"# {note}" for note in notes), f"injection,{len(steps)}", STEP_HEADER]
+    if shaping not in SHAPING_MODES:
+        raise ValueError(f"shaping is one of {', '.join(SHAPING_MODES)}, not '{shaping}'")
+    lines = [FORMAT_LINE, f"{SHAPING},{shaping}", *(f"# {note}" for note in notes)]
+    lines += [f"injection,{len(steps)}", STEP_HEADER]
     lines += [f"{index},{float(step):.6f},{int(code)}" for index, (step, code) in enumerate(steps, 1)]
     ramp_codes = [int(code) for code in ramp_codes]
     lines += [f"ramp,{len(ramp_codes)}", RAMP_HEADER, *map(str, ramp_codes), END_LINE]
     return "\n".join(lines) + "\n"
 
 
-def write_log(path, steps, ramp_codes, notes=()):
-    Path(path).write_text(format_log(steps, ramp_codes, notes))
+def write_log(path, steps, ramp_codes, notes=(), shaping="standard"):
+    Path(path).write_text(format_log(steps, ramp_codes, notes, shaping))
 
 
 # Reading
@@ -94,17 +108,31 @@ def code_field(path, number, word):
     return code
 
 
+def is_shaping(line):
+    return line.partition(",")[0] == SHAPING
+
+
 class _Reader:
     def __init__(self, path, text):
         self.path = path
         self.lines = numbered_lines(text)
         self.number = 0
+        self.shaping_at = None
 
-    def next(self, expecting):
+    def take(self, expecting):
         for self.number, line in self.lines:
             return line
         where = max(self.number, 1)
         raise LogError(self.path, where, f"the log ends here, before {expecting}, so it is not whole")
+
+    def next(self, expecting):
+        line = self.take(expecting)
+        if is_shaping(line):
+            if self.shaping_at is None:
+                raise LogError(self.path, self.number, f"a shaping line needs the format line '{FORMAT_LINE}'")
+            message = f"a second shaping line, after the one on line {self.shaping_at} (a log holds one mode's codes)"
+            raise LogError(self.path, self.number, message)
+        return line
 
     def count(self, section):
         line = self.next(f"the {section} section")
@@ -145,16 +173,39 @@ def _step(reader, index, count):
     return step, code, number
 
 
+def _shaping(reader, text):
+    line = reader.take("the shaping line")
+    path, number = reader.path, reader.number
+    if not is_shaping(line):
+        # A shaping line further down is named, since that is where the log must be mended
+        for later, other in numbered_lines(text):
+            if later > number and is_shaping(other):
+                raise LogError(path, later, "the shaping line must come right after the format line")
+        modes = " or ".join(f"'{SHAPING},{mode}'" for mode in SHAPING_MODES)
+        raise LogError(path, number, f"expected the shaping line {modes} after the format line, found '{line}'")
+    mode = line.partition(",")[2]
+    if mode not in SHAPING_MODES:
+        known = " nor ".join(f"'{choice}'" for choice in SHAPING_MODES)
+        raise LogError(path, number, f"shaping '{mode}' is neither {known}")
+    reader.shaping_at = number
+    return mode
+
+
 def read_log(path, text=None):
-    """Injection steps [(INJ step in volts, code, line)] and ramp codes of a whole tester log."""
+    """Injection steps [(INJ step in volts, code, line)], ramp codes and shaping mode of a whole tester log.
+
+    A format-1 log has no shaping line, and its codes are taken in the standard mode.
+    """
     path = Path(path)
     if text is None:
         text = log_text(path)
     reader = _Reader(path, text)
 
-    line = reader.next("the format line")
-    if line != FORMAT_LINE or reader.number != 1:
-        raise LogError(path, reader.number, f"expected the format line '{FORMAT_LINE}', found '{line}'")
+    line = reader.take("the format line")
+    if line not in FORMATS or reader.number != 1:
+        known = " or ".join(f"'{format_line}'" for format_line in FORMATS)
+        raise LogError(path, reader.number, f"expected the format line {known}, found '{line}'")
+    shaping = _shaping(reader, text) if FORMATS[line] >= 2 else "standard"
 
     count = reader.count("injection")
     reader.header(STEP_HEADER)
@@ -173,7 +224,7 @@ def read_log(path, text=None):
     for number, line in reader.lines:
         if line:
             raise LogError(path, number, f"'{line}' follows the end line")
-    return steps, ramp
+    return Log(steps, ramp, shaping)
 
 
 # Figures
@@ -219,9 +270,9 @@ def code_density(codes):
 
 
 def figures(path):
-    steps, ramp = read_log(path)
+    log = read_log(path)
     try:
-        return injection_figures(steps) | code_density(ramp)
+        return {"shaping": log.shaping} | injection_figures(log.steps) | code_density(log.ramp)
     except measure.MeasurementError as error:
         raise measure.MeasurementError(f"{path}: {error}") from None
 

@@ -82,6 +82,67 @@ def test_ramp_without_inner_codes_fails(codes):
         tester.code_density(codes)
 
 
+# Shaping mode
+
+@pytest.mark.parametrize("name, shaping, offset", [
+    ("tester_standard.csv", "standard", 70),
+    ("tester_short.csv", "short", 67),
+    ("tester_linear.csv", "standard", 70),
+])
+def test_log_gives_its_shaping_mode_with_the_figures(capsys, name, shaping, offset):
+    status, out, _ = run(capsys, CASES / name)
+    assert status == 0
+    figures = printed(out)
+    assert figures["shaping"] == shaping
+    assert float(figures["gain_codes_per_fc"]) == pytest.approx(10, rel=1e-9)
+    assert float(figures["offset_codes"]) == pytest.approx(offset, abs=1e-6)
+
+
+def test_format_one_log_has_no_shaping_line_and_reads_as_standard():
+    text = (CASES / "tester_linear.csv").read_text()
+    assert text.startswith("sopulse tester log,1\n") and "shaping" not in text
+    assert tester.read_log(CASES / "tester_linear.csv").shaping == "standard"
+
+
+def test_modes_differ_only_in_their_pedestal():
+    standard = tester.figures(CASES / "tester_standard.csv")
+    short = tester.figures(CASES / "tester_short.csv")
+    assert short["gain_codes_per_fc"] == pytest.approx(standard["gain_codes_per_fc"], rel=1e-9)
+    assert standard["offset_codes"] - short["offset_codes"] == pytest.approx(3, abs=1e-6)
+
+
+HEAD = "shaping,short\n# written by tests/cases/make_tester_cases.py\ninjection,5\n"
+
+
+@pytest.mark.parametrize("name, old, new, line, words", [
+    ("tester_short.csv", "shaping,short", "shaping,fast", 2, "shaping 'fast' is neither 'standard' nor 'short'"),
+    ("tester_short.csv", "shaping,short", "shaping,Short", 2, "neither"),
+    ("tester_short.csv", "shaping,short", "shaping,", 2, "neither"),
+    ("tester_short.csv", "shaping,short", "shaping,short\nshaping,short", 3,
+     "second shaping line, after the one on line 2"),
+    ("tester_short.csv", "ramp,79", "shaping,standard\nramp,79", 11, "after the one on line 2"),
+    ("tester_short.csv", "\n110\n", "\nshaping,short\n", 50, "second shaping line"),
+    ("tester_short.csv", HEAD, HEAD.replace("shaping,short\n", "") + "shaping,short\n", 4, "right after the format"),
+    ("tester_short.csv", "shaping,short\n", "", 3, "expected the shaping line 'shaping,standard' or 'shaping,short'"),
+    ("tester_short.csv", "sopulse tester log,2\nshaping,short", "shaping,short\nsopulse tester log,2", 1,
+     "expected the format line"),
+    ("tester_linear.csv", "sopulse tester log,1", "sopulse tester log,2", 3, "expected the shaping line"),
+    ("tester_linear.csv", "sopulse tester log,1", "sopulse tester log,1\nshaping,standard", 2,
+     "a shaping line needs the format line 'sopulse tester log,2'"),
+])
+def test_bad_shaping_line_is_refused_at_its_line(capsys, tmp_path, name, old, new, line, words):
+    path = _variant(tmp_path, old, new, name)
+    status, out, err = run(capsys, path)
+    assert status != 0
+    assert out == ""
+    assert f"{path}:{line}:" in err and words in err
+
+
+def test_comment_may_stand_before_the_shaping_line(tmp_path):
+    path = _variant(tmp_path, "shaping,short", "# 25 C\nshaping,short", "tester_short.csv")
+    assert tester.read_log(path).shaping == "short"
+
+
 # Refused logs
 
 @pytest.mark.parametrize("name, line, words", [
@@ -126,8 +187,8 @@ def test_bench_log_refuses_a_binary_ramp_file(tmp_path):
         tester_log.bench_log(folder, CASES / "tester_random_bytes.csv")
 
 
-def _variant(tmp_path, old, new):
-    text = (CASES / "tester_linear.csv").read_text()
+def _variant(tmp_path, old, new, name="tester_linear.csv"):
+    text = (CASES / name).read_text()
     assert old in text
     path = tmp_path / "variant.csv"
     path.write_text(text.replace(old, new, 1))
@@ -135,7 +196,7 @@ def _variant(tmp_path, old, new):
 
 
 @pytest.mark.parametrize("old, new, line", [
-    ("sopulse tester log,1", "sopulse tester log,2", 1),
+    ("sopulse tester log,1", "sopulse tester log,3", 1),
     ("sopulse tester log,1", "# comment\nsopulse tester log,1", 2),
     ("injection,5", "injection,five", 3),
     ("injection,5", "injection,6", 10),
@@ -179,13 +240,25 @@ def test_log_whose_codes_fall_with_charge_is_refused(capsys, tmp_path):
 
 # Writing
 
-def test_written_log_reads_back(tmp_path):
+@pytest.mark.parametrize("shaping", ["standard", "short"])
+def test_written_log_reads_back(tmp_path, shaping):
     path = tmp_path / "log.csv"
     steps = [(-0.08, 147), (-0.8, 829), (-0.016, 87)]
-    tester.write_log(path, steps, [3, 4, 4, 5], ["a note"])
-    read, ramp = tester.read_log(path)
+    tester.write_log(path, steps, [3, 4, 4, 5], ["a note"], shaping)
+    assert path.read_text().startswith(f"sopulse tester log,2\nshaping,{shaping}\n# a note\n")
+    read, ramp, mode = tester.read_log(path)
     assert [(step, code) for step, code, _ in read] == steps
     assert ramp == [3, 4, 4, 5]
+    assert mode == shaping
+
+
+def test_written_log_is_standard_unless_told():
+    assert tester.format_log([(-0.08, 147), (-0.8, 829)], [3, 4, 5]).splitlines()[1] == "shaping,standard"
+
+
+def test_log_of_an_unknown_mode_is_not_written():
+    with pytest.raises(ValueError, match="long"):
+        tester.format_log([(-0.08, 147), (-0.8, 829)], [3, 4, 5], shaping="long")
 
 
 def _eprint(codes):
@@ -197,11 +270,15 @@ def _eprint(codes):
     return f"Time or Step\n{names}\n\n0.000000e+00 0s {' '.join(['0s'] * 10)}\n" + "\n".join(rows) + "\n"
 
 
-def _bench_folder(tmp_path, steps, codes):
+def _bench_folder(tmp_path, steps, codes, shaping=(0, 0)):
     folder = tmp_path / "run"
     folder.mkdir()
     (folder / "codes.txt").write_text(_eprint(codes))
-    (folder / "run.log").write_text("".join(f"step{index}_v = {step:e}\n" for index, step in enumerate(steps, 1)))
+    lines = [f"step{index}_v = {step:e}" for index, step in enumerate(steps, 1)]
+    low, high = shaping
+    lines += [f"shaping_low_v       =  {low:e} at=  1.0e-05", f"shaping_high_v      =  {high:e} at=  2.0e-05",
+              "supply_v            =  1.799100e+00"]
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
     return folder
 
 
@@ -211,15 +288,61 @@ def test_bench_log_joins_steps_codes_and_ramp(tmp_path):
     ramp.write_text("# model\n3\n4\n4\n5\n")
     log = tmp_path / "tester.csv"
     assert tester_log.main([str(folder), str(ramp), str(log)]) == 0
-    steps, codes = tester.read_log(log)
+    steps, codes, shaping = tester.read_log(log)
     assert [(step, code) for step, code, _ in steps] == [(-0.08, 147), (-0.8, 829), (-0.016, 87)]
     assert codes == [3, 4, 4, 5]
+    assert shaping == "standard"
+
+
+@pytest.mark.parametrize("levels, shaping", [((0, 0), "standard"), ((0, 0.05), "standard"), ((1.8, 1.8), "short")])
+def test_bench_log_says_the_mode_held_on_the_pin(tmp_path, levels, shaping):
+    folder = _bench_folder(tmp_path, [-0.08, -0.8], [147, 829], levels)
+    text = tester_log.bench_log(folder, CASES / "tester_linear.csv")
+    assert text.splitlines()[1] == f"shaping,{shaping}"
+    assert tester.read_log(tmp_path / "x.csv", text).shaping == shaping
+
+
+@pytest.mark.parametrize("levels", [(0, 1.8), (0.9, 0.9), (1.5, 1.8)])
+def test_bench_log_refuses_a_pin_between_modes(tmp_path, levels):
+    folder = _bench_folder(tmp_path, [-0.08], [147], levels)
+    with pytest.raises(MeasurementError, match="no single shaping mode"):
+        tester_log.bench_log(folder, CASES / "tester_linear.csv")
+
+
+@pytest.mark.parametrize("name", ["shaping_low_v", "shaping_high_v", "supply_v"])
+def test_bench_log_needs_every_level_of_the_pin(tmp_path, name):
+    folder = _bench_folder(tmp_path, [-0.08], [147])
+    log = folder / "run.log"
+    log.write_text("".join(line for line in log.read_text().splitlines(keepends=True) if not line.startswith(name)))
+    with pytest.raises(MeasurementError, match=name):
+        tester_log.bench_log(folder, CASES / "tester_linear.csv")
+
+
+def test_deck_measures_what_the_log_reads():
+    deck = (Path(__file__).parents[1] / "benches" / "tester_log.sp").read_text()
+    saved = re.search(r"(?m)^save (.*)$", deck)[1].split()
+    for name in ("shaping_low_v", "shaping_high_v", "supply_v"):
+        measure = re.search(rf"(?m)^meas tran {name} .*$", deck)[0]
+        assert set(re.findall(r"v\(\w+\)", measure)) <= set(saved)
+    assert "v(short_shaping)" in saved
+    assert re.search(r"(?m)^\.param short_mode=0$", deck)
+    assert re.search(r"(?m)^VSHORT SHORT_SRC 0 \{short_mode\*vdd\}$", deck)
+    printed_steps = re.search(r"(?m)^print (step.*)$", deck)[1].split()
+    assert printed_steps == [f"step{index}_v" for index in range(1, len(printed_steps) + 1)]
+
+
+def test_first_step_leaves_time_for_the_mode_reset():
+    deck = (Path(__file__).parents[1] / "benches" / "tester_log.sp").read_text()
+    trigger = re.search(r"(?m)^VTRIG TRIG_SRC 0 PWL\(0 0\n\+ (\S+)u 0 (\S+)u \{vdd\}", deck)
+    assert float(trigger[2]) >= 5
+    injection = re.search(r"(?m)^VINJ INJ_SRC 0 PWL\(0 1\.0\n\+ (\S+)u 1\.0 (\S+)u", deck)
+    assert float(injection[1]) >= 5
 
 
 def test_bench_log_takes_the_ramp_section_of_a_log(tmp_path):
     folder = _bench_folder(tmp_path, [-0.08, -0.8], [147, 829])
     text = tester_log.bench_log(folder, CASES / "tester_dnl_wide.csv")
-    assert tester.read_log(tmp_path / "x.csv", text)[1] == tester.read_log(CASES / "tester_dnl_wide.csv")[1]
+    assert tester.read_log(tmp_path / "x.csv", text).ramp == tester.read_log(CASES / "tester_dnl_wide.csv").ramp
 
 
 @pytest.mark.parametrize("steps, codes, ramp", [

@@ -15,9 +15,16 @@ NOTE = "written by tests/cases/make_tester_cases.py"
 CHARGES_FC = (8, 80, 1.6, 24, 48)
 
 
-def linear_steps(errors=None):
+def linear_steps(errors=None, offset=70):
     errors = errors or {}
-    return [(round(-charge / 100, 6), round(70 + 10 * charge) + errors.get(charge, 0)) for charge in CHARGES_FC]
+    return [(round(-charge / 100, 6), round(offset + 10 * charge) + errors.get(charge, 0)) for charge in CHARGES_FC]
+
+
+def format_one(text):
+    """The same log in format 1, which has no shaping line and is read as the standard mode."""
+    head = f"{tester.FORMAT_LINE}\nshaping,standard\n"
+    assert text.startswith(head)
+    return f"{tester.FORMAT_TITLE},1\n" + text[len(head):]
 
 
 def ramp(first, counts):
@@ -36,8 +43,9 @@ def counts_with(size, ends, changes):
 def main(folder=HERE):
     folder = Path(folder)
 
+    # The cases written before the shaping line stay in format 1, so that they check that format is still read
     def write(name, steps, codes):
-        text = tester.format_log(steps, codes, [NOTE])
+        text = format_one(tester.format_log(steps, codes, [NOTE]))
         (folder / name).write_text(text)
         return text
 
@@ -73,6 +81,11 @@ def main(folder=HERE):
     # Codes 200 to 230; the end codes come 9 times and the inner codes 4 times, except as changed
     write("tester_dnl_wide.csv", linear_steps(), ramp(200, counts_with(31, 9, {10: 10, 20: 0, 25: 2})))
     write("tester_dnl_missing.csv", linear_steps(), ramp(200, counts_with(31, 9, {10: 0, 20: 6, 25: 6})))
+
+    # Format 2 in both modes on the same gain, with the short mode's pedestal 3 codes lower
+    for shaping, offset in (("standard", 70), ("short", 67)):
+        text = tester.format_log(linear_steps(offset=offset), flat, [NOTE], shaping)
+        (folder / f"tester_{shaping}.csv").write_text(text)
 
 
 if __name__ == "__main__":
