@@ -28,7 +28,8 @@ RINJ INJ_SRC INJ 50
 
 * Front end
 Xcsa IN INJ CSA_OUT VCM_FE VG_F IB_CSA VDD VSS csa
-Xshaper CSA_OUT SHAPER_OUT VCM_FE VREF2 VG_F IB_OTA1 IB_OTA2 VDD VSS shaper
+XbufShort SHORT_SRC SHORT VDD VSS ctrl_buffer
+Xshaper CSA_OUT SHAPER_OUT VCM_FE VREF2 VG_F IB_OTA1 IB_OTA2 SHORT VDD VSS shaper
 
 * Detector with its controls through control buffers from EN_SRC, BLEED_SRC and RST_SRC
 * DAC plates in their sampling state (MSB at VSS, the others at VREF) through their drivers, from PLATES_SRC and LOW_SRC
@@ -53,4 +54,5 @@ CW_VG_F VG_F VSS 30f
 CW_VREF2 VREF2 VSS 20f
 CW_VCM_REPLICA VCM_REPLICA VSS 20f
 CW_BYPASS BYPASS VSS 30f
+CW_SHORT SHORT VSS 30f
 

@@ -13,6 +13,7 @@ RVREF VREF_SRC VREF 50
 * They follow VDD while the host holds RST_N low. The logic releases BYPASS two clocks after RST_N rises,
 * and the hold reset ends 8 clocks later with the bleed on.
 VLOW LOW_SRC 0 0
+VSHORT SHORT_SRC 0 0
 VPLATES PLATES_SRC 0 DC {vdd} PWL(0 0 10u {vdd})
 VEN EN_SRC 0 DC {vdd} PWL(0 0 10u {vdd})
 VBYPASS BYPASS_SRC 0 DC 0 PWL(0 0 10u {vdd} {release+0.2u} {vdd} {release+0.202u} 0)

@@ -30,6 +30,10 @@ VBYPASS BYPASS_SRC 0 0
 XbufBypass BYPASS_SRC BYPASS VDD VSS ctrl_buffer
 XPRE_LOAD IB_PRE IB_PRE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* Standard shaping time
+VSHORT SHORT_SRC 0 0
+XbufShort SHORT_SRC SHORT VDD VSS ctrl_buffer
+
 * Sensor and CSA
 CSENSOR SENSOR VSS 2p
 ILEAK SENSOR VSS 1n
@@ -39,14 +43,14 @@ RINJ INJ_SRC INJ 50
 Xcsa IN INJ CSA_OUT VCM_FE VG_F IB_CSA VDD VSS csa
 
 * Shaper as in its cell, with both OTA inputs brought out
-Xdifferentiator CSA_OUT SUM1 OUT1 VG_F VSS shaper_differentiator
+Xdifferentiator CSA_OUT SUM1 OUT1 VG_F SHORT VDD VSS shaper_differentiator
 VPROBE1 GATE1 SUM1 DC 0 AC 0
 IPROBE1 0 SUM1 DC 0 AC 0
 XOTA1 VCM_FE GATE1 OUT1 IB_OTA1 VDD VSS miller_ota
-Xlowpass OUT1 SUM2 OUT2 VSS shaper_lowpass
+Xlowpass OUT1 SUM2 OUT2 SHORT VDD VSS shaper_lowpass
 VPROBE2 GATE2 SUM2 DC 0 AC 0
 IPROBE2 0 SUM2 DC 0 AC 0
-XOTA2 VREF2 GATE2 OUT2 IB_OTA2 VDD VSS miller_ota
+XOTA2 VREF2 GATE2 OUT2 IB_OTA2 VDD VSS miller_ota output_scale=1.4
 XROUT OUT2 SHAPER_OUT VSS sky130_fd_pr__res_high_po w=0.69 l=5.25
 XCFILT SHAPER_OUT VSS sky130_fd_pr__cap_mim_m3_1 w=80 l=80
 CW_OUT1 OUT1 VSS 30f
@@ -78,6 +82,7 @@ CW_VG_F VG_F VSS 30f
 CW_VREF2 VREF2 VSS 20f
 CW_VCM_REPLICA VCM_REPLICA VSS 20f
 CW_BYPASS BYPASS VSS 30f
+CW_SHORT SHORT VSS 30f
 
 * CSA loop, on copies with their own supply so that their AC sources reach no other loop
 * Loop broken by node-voltage drive: copy 2 has IN driven (forward gain A), copy 3 has OUT driven
@@ -134,9 +139,9 @@ Vc_AC3 c_ac3 0 DC 0 AC 1
 Xc_CSA3 c_in3 c_inj3 c_out3 c_vcm3 c_vgf3 c_ib_csa3 c_vdd 0 csa
 
 * Each copy drives its own shaper, so C_d and the PZ copies end on a real OTA 1
-Xc_SH1 c_out1 c_shout1 c_vcm1 c_vref2_1 c_vgf1 c_ib_ota1_1 c_ib_ota2_1 c_vdd 0 shaper
-Xc_SH2 c_out2 c_shout2 c_vcm2 c_vref2_2 c_vgf2 c_ib_ota1_2 c_ib_ota2_2 c_vdd 0 shaper
-Xc_SH3 c_out3 c_shout3 c_vcm3 c_vref2_3 c_vgf3 c_ib_ota1_3 c_ib_ota2_3 c_vdd 0 shaper
+Xc_SH1 c_out1 c_shout1 c_vcm1 c_vref2_1 c_vgf1 c_ib_ota1_1 c_ib_ota2_1 0 c_vdd 0 shaper
+Xc_SH2 c_out2 c_shout2 c_vcm2 c_vref2_2 c_vgf2 c_ib_ota1_2 c_ib_ota2_2 0 c_vdd 0 shaper
+Xc_SH3 c_out3 c_shout3 c_vcm3 c_vref2_3 c_vgf3 c_ib_ota1_3 c_ib_ota2_3 0 c_vdd 0 shaper
 Cc_SHOUT1 c_shout1 0 30f
 Cc_SHOUT2 c_shout2 0 30f
 Cc_SHOUT3 c_shout3 0 30f
@@ -154,8 +159,8 @@ Xp_LD2 p_IB_OTA1 p_IB_OTA1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 p
 * (OUT = 7.5 VREF2 - 6.5 IN)
 Vp_IN p_IN_SRC 0 0.8
 Rp_IN p_IN_SRC p_LP_IN 50
-Xp_LOWPASS p_LP_IN p_SUM2 p_OUT2 0 shaper_lowpass
-Xp_OTA2 p_VREF2 p_SUM2 p_OUT2 p_IB_OTA2 p_VDD 0 miller_ota
+Xp_LOWPASS p_LP_IN p_SUM2 p_OUT2 0 p_VDD 0 shaper_lowpass
+Xp_OTA2 p_VREF2 p_SUM2 p_OUT2 p_IB_OTA2 p_VDD 0 miller_ota output_scale=1.4
 Xp_ROUT p_OUT2 p_IN 0 sky130_fd_pr__res_high_po w=0.69 l=5.25
 Xp_CFILT p_IN 0 sky130_fd_pr__cap_mim_m3_1 w=80 l=80
 Cp_OUT2_WIRE p_OUT2 0 10f

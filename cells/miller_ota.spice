@@ -1,5 +1,5 @@
 * Two-stage Miller OTA
-.subckt miller_ota INP INN OUT IBIAS VDD VSS
+.subckt miller_ota INP INN OUT IBIAS VDD VSS output_scale=1
 
 * bias
 XMB0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA reference diode
@@ -20,11 +20,11 @@ XM2 D2 INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=320 l=2 ad=92.8 as=92.8 pd=64
 XM3 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=10 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ gm about half the pair's, 240 um2 against flicker noise
 XM4 D2 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=10 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ gm about half the pair's, 240 um2 against flicker noise
 
-* second stage
+* second stage, M6 and M7 scaled together by output_scale to keep D2's level
 * M6 runs near weak inversion, far denser than the mirror. It then stays saturated with the
 * output at V_BL, where a mirror-matched device would sit at the triode edge and lose its gain.
-XM6 OUT D2 VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ Vdsat 0.075 V at 50 uA (tt), gm for the 5 pF load
-XM7 OUT PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 50 uA, so OTA 2 does not slew at 80 fC with fast passives
+XM6 OUT D2 VSS VSS sky130_fd_pr__nfet_01v8 w={48*output_scale} l=0.5 ad={13.92*output_scale} as={13.92*output_scale} pd={96*output_scale+0.58} ps={96*output_scale+0.58} $ Vdsat 0.075 V at 50 uA (tt), gm for the 5 pF load
+XM7 OUT PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w={80*output_scale} l=2 ad={23.2*output_scale} as={23.2*output_scale} pd={160*output_scale+0.58} ps={160*output_scale+0.58} $ 50 uA times output_scale
 
 * compensation
 XRZ D2 CZ VSS sky130_fd_pr__res_high_po w=0.69 l=24.5 $ 12.1 kohm at tt, zero in the left half plane; a characterised width
