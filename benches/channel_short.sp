@@ -51,8 +51,12 @@ VTRIG TRIG_SRC 0 PWL(0 0
 
 .control
 set num_threads=1
-save v(xchannel.xdut.hold) v(xchannel.xdut.shaper_out)
+save v(xchannel.xdut.hold) v(xchannel.xdut.shaper_out) i(vdd)
 tran 2n 123u
+* Analog supply over the ten charges, events at 143 kHz in the short mode
+meas tran idd_avg avg i(vdd) from=12u to=82u
+let analog_idd_ma = -idd_avg * 1e3
+print analog_idd_ma
 * shaper pulses for the datasheet
 wrdata shaper_pulses.txt v(xchannel.xdut.shaper_out)
 eprint xchannel.valid_d xchannel.code9_d xchannel.code8_d xchannel.code7_d xchannel.code6_d xchannel.code5_d xchannel.code4_d xchannel.code3_d xchannel.code2_d xchannel.code1_d xchannel.code0_d > codes.txt

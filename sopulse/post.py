@@ -107,6 +107,7 @@ def channel_short(folder):
     later_short = charges[CHANNEL_CHARGES_FC.index(48)]
     figures["mode_change_error_lsb"] = max(abs(first_short - later_short), abs(first_standard - later_standard))
     figures["pileup_flags"] = sum(flag for _, flag in _pileup_flags(folder))
+    figures["analog_idd_ma"] = _printed(folder, "analog_idd_ma")
     return figures
 
 

@@ -142,12 +142,14 @@ SHORT_CODES = [551, 931, 85, 748, 152, 656, 256, 548, 318, 443, 381, 740, 739, 7
 def test_short_channel_figures(tmp_path):
     times = [8e-6 + 7e-6 * index for index in range(14)] + [108.5e-6, 120.5e-6]
     write_sequence_run(tmp_path, list(zip(times, SHORT_CODES)), [0] * 16)
+    (tmp_path / "run.log").write_text("analog_idd_ma = 6.41e-01\n")
     figures = post.channel_short(tmp_path)
     assert figures["code_48fc"] == 548
     assert figures["codes_ordered"] == 10
     assert figures["spread_lsb"] == 2
     assert figures["mode_change_error_lsb"] == 3
     assert figures["pileup_flags"] == 0
+    assert figures["analog_idd_ma"] == pytest.approx(0.641)
 
 
 def test_short_channel_needs_every_conversion(tmp_path):
