@@ -20,6 +20,7 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 COLOURS = {"tt": "#1f77b4", "ss_cold": "#2ca02c", "ss_hot": "#d62728", "ff_hot": "#ff7f0e"}
 DOC = Path(__file__).resolve().parent
 SHAPE_WINDOWS_US = {"1/4 ns triangle": 5, "10/40 ns triangle": 17, "50 ns square": 29}
+SHORT_SHAPE_WINDOWS_US = {"1/4 ns triangle": 83, "10/40 ns triangle": 90, "50 ns square": 97}
 LSB_V = 1.12e-3
 ENC_PARTS = ("feedback", "csa", "shot", "ota1", "r1", "pz_copy", "ota2", "t_network", "r2", "output_filter", "bias", "references")
 
@@ -77,18 +78,23 @@ def plot_inl(table):
 
 
 def plot_shapes(run):
-    path = run / "spec" / "shapes" / "tt" / "shaper_pulses.txt"
-    if not path.is_file():
-        raise SystemExit(f"{path} is missing")
-    time, volts = np.loadtxt(path, usecols=(0, 1), unpack=True)
-    figure, axes = plt.subplots(figsize=(5.5, 3.2), dpi=100)
-    for name, start in SHAPE_WINDOWS_US.items():
-        inside = (time >= (start - 0.2) * 1e-6) & (time <= (start + 4) * 1e-6)
-        axes.plot((time[inside] - start * 1e-6) * 1e6, volts[inside], linewidth=0.9, label=name)
-    axes.set_xlabel("time after the pulse (us)")
-    axes.set_ylabel("shaper output (V)")
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=7)
+    """64 fC in three shapes at tt, the standard mode from the shapes bench and the short one from channel_short."""
+    sources = (("standard, 0.38 us", run / "spec" / "shapes" / "tt" / "shaper_pulses.txt", SHAPE_WINDOWS_US),
+               ("short, 0.25 us", run / "spec" / "channel_short" / "tt" / "channel" / "shaper_pulses.txt",
+                SHORT_SHAPE_WINDOWS_US))
+    figure, panes = plt.subplots(1, 2, figsize=(7.5, 3.2), dpi=100, sharey=True)
+    for axes, (mode, path, windows) in zip(panes, sources):
+        if not path.is_file():
+            raise SystemExit(f"{path} is missing")
+        time, volts = np.loadtxt(path, usecols=(0, 1), unpack=True)
+        for name, start in windows.items():
+            inside = (time >= (start - 0.2) * 1e-6) & (time <= (start + 4) * 1e-6)
+            axes.plot((time[inside] - start * 1e-6) * 1e6, volts[inside], linewidth=0.9, label=name)
+        axes.set_title(mode, fontsize=8)
+        axes.set_xlabel("time after the pulse (us)")
+        axes.grid(True, linewidth=0.3)
+    panes[0].set_ylabel("shaper output (V)")
+    panes[0].legend(fontsize=7)
     save(figure, "datasheet_shapes.png")
 
 

@@ -205,6 +205,43 @@ Noise from 1 Hz
    1 kHz. At ss_hot the ENC is 273.6 e- with the larger feedback device, against 262 e- before both changes
    (noise bench at ss_hot on commit f8de7df, and the CI run of commit 3505d97).
 
+Short shaping mode
+------------------
+
+Resistors, not capacitors, scale the second stage
+   The plan took a third of C_T and of C2 out in the short mode, with each switched-out plate tied to a fixed
+   voltage. A plate comes back carrying the tie's voltage, and the stage sees the difference from TEE's rest
+   level (about 0.785 V at tt) as a step. Tied to VSS it would kick TEE by about 260 mV, and tied to the
+   filtered VCM_FE or VREF2 it would dump its charge into filters of 3.7 Mohm and move V_BL by tens of mV for
+   hundreds of microseconds. We scale the three resistors of stage 2 instead: 2 RA, 2 RB and 2 R2 (2, 6 and 52
+   of the 8.1 kohm units) are switched in beside RA, RB and R2. Nothing stores charge, so nothing can drift or
+   kick, and because every resistor is the same unit the gain R2 / (RA + RB) and every DC level of the stage
+   hold exactly in both modes. The cost is 60 unit resistors and one wide transmission gate at TEE, which moves
+   only a fraction of OUT1's swing. The switches of RB and R2 sit at SUM2 and that of 2 R1 at SUM1, both virtual
+   grounds. At ss_cold their on-resistances are 80 to 940 ohm, 0.2 to 0.5% of the resistor each is in series
+   with (switch decks at the real node voltages, outside CI).
+
+OTA 2 slewed in the short mode
+   At ss, 1.7 V, -40 C with fast passives, 80 fC in the short mode took OTA 2's output device M6 down to 1.8 pA
+   and its rise was held to 3.79 V/us (front-end run in the short mode). OTA 2's output stage is now 1.4 times
+   wider (``output_scale`` of the Miller OTA sizes M6 and M7 together, so D2's level and the offset stay), about
+   75 uA. The lowest M6 current on that rise is then 12.3 uA, the output rises at up to 4.38 V/us, and 80 fC
+   peaks 0.35% under ten times 8 fC, as in the standard mode. OTA 1 is unchanged. The front end draws 21 uA
+   more in both modes, and the short mode adds nothing to it, because no bias moves with the mode.
+
+Baseline 5 mV lower in the short mode
+   The PZ copy carries about 20 times the sensor's 1 nA leakage through R1, so OUT1 sits 2.4 mV under SUM1
+   in the standard mode and 1.6 mV under it with R1 || 2 R1. Stage 2's gain of 6.5 makes that 5 mV at V_BL
+   (0.327 V against 0.322 V at tt, front-end run). The pedestal is therefore about 4 codes lower in the short
+   mode. We leave it, because it follows the leakage, and the model and the tester take each mode's codes
+   from runs in that mode.
+
+A short count over a long one
+   A trigger in the cycle that serves a change stretches the reset by the standard mode's 60 cycles, since
+   its pulse began in the old mode. A later ignored trigger in the short mode would load its 40 cycles over the
+   60 still counting and cut the reset short, so a new count never shortens one that is running. The logic
+   bench checks it with a change and a trigger in one cycle and a second trigger 10 cycles later.
+
 Shaper
 ------
 

@@ -7,8 +7,8 @@ the bench or run that covers it. A later reading of the plan added the cases S1 
 simulation that shows it and listed the same way. A reading of the revised plan after the first landing added
 T1 to T5, each then checked against the landed design, by simulation where one could settle it. A reading of the
 landed design for faults that no bench showed added U1 to U4, each confirmed or settled by a run, and a reading of
-the plan for the work after the specification added V1. The figures in
-the failing cases of R1 to R12, S1 to S3, T1 to T5 and V1 are hand arithmetic on the plan, not simulations, except
+the plan for the work after the specification added V1 to V5. The figures in
+the failing cases of R1 to R12, S1 to S3, T1 to T5 and V1 to V5 are hand arithmetic on the plan, not simulations, except
 where a case says it was measured; the figures in the other columns name their runs.
 
 .. list-table::
@@ -221,3 +221,42 @@ where a case says it was measured; the figures in the other columns name their r
        channels, so only their junctions leak to VSS, and every bench's operating point carries that. Their opening steps V_BL by 0.18 to 0.41 mV, under half an LSB, for a few
        microseconds (``power_up`` bench in the CI run of commit 4f3d448).
      - ``ready_time`` row at every corner, and the ``noise`` and offset rows with the switches off.
+   * - V2
+     - An 80 fC pulse 0.25 us before the isolation of an 8 fC event, with its trigger 0.1 us after the pulse,
+       reaches the control two to three clocks after the isolation. A flag that looked only up to the isolation
+       let the hold read about code 270 for 147 with no warning.
+     - Serious
+     - PILEUP rises with VALID when a second trigger edge comes after the event's trigger and up to 4 cycles
+       after the isolation. The datasheet states the pulse-pair limit of one trigger edge (about 0.3 us).
+     - Logic bench (second edges in the wait, at isolation plus 4 and plus 5 cycles, after the conversion) and the
+       ``pileup_missed`` and ``pileup_false`` rows of the ``sequence`` bench at every corner.
+   * - V3
+     - The short mode's slew budget had been put on the detector, which needs no more current: it lags the rise
+       by about 70 mV at ff_hot and catches up before the peak, while 2.7 times its current would take its margin
+       under 60 deg. OTA 2's class-A output (50 uA) was left out, and at ss, 1.7 V, -40 C with fast passives the
+       short mode needs about 54 uA into 12.7 pF.
+     - Serious
+     - The detector is unchanged. OTA 2's output stage is 1.4 times wider, about 75 uA in both modes (design
+       notes, "OTA 2 slewed in the short mode").
+     - ``short_front_end_inl`` at the four crossings (``sopulse_crossings``), the short mode's whole-channel
+       rows, and ``supply_current``.
+   * - V4
+     - A mode pin handled as TEST_RAMP is handled drops a trigger that comes in the cycle of the change with no
+       stretched reset (8 fC 2 us later would read about code 670), never serves a change that comes while busy,
+       and resets for 8 cycles, 2.1 tau, too short for a switched-out plate that drifted 20 mV.
+     - Serious
+     - A change waits until the channel is idle and runs a 30-cycle hold reset, and a trigger in the cycle that
+       serves it is treated as a trigger seen while busy. Stage 2 scales its resistors instead of switching its
+       capacitors out, so no plate is switched out at all (design notes). The TEST_RAMP change takes the same
+       treatment of a trigger in its cycle.
+     - Logic bench (change while busy, change and trigger in one cycle, each mode's wait and stretched reset),
+       the planted fault ``mode_served_in_reset.patch``, and the ``mode_change`` row of the ``channel_short``
+       bench, which starts from the standard mode's operating point and changes back after 100 us in the short
+       mode.
+   * - V5
+     - Short-mode copies of the whole-channel benches would take CI to about 220 core-minutes.
+     - Moderate
+     - One whole-channel deck per corner carries the short mode's rows (mode changes, ten charges, three
+       shapes), its block benches are the short ones (baseline, noise, shaper stability), the detector's loop is
+       not rerun, and no bias moves with the mode, so the power bench runs the standard mode only.
+     - The bench-time table of the README.
