@@ -9,13 +9,12 @@
 .include $ROOT/cells/sar_dac.spice
 .include $ROOT/cells/dac_switches.spice
 .include $ROOT/cells/ctrl_buffer.spice
-.include $ROOT/cells/preamp.spice
-.include $ROOT/cells/strongarm.spice
 
-* Bias and references
+* Bias, references and the preamp's bias load
 Xbias VDD VSS VCM_REPLICA VG_F IB_CSA IB_OTA1 IB_OTA2 IB_PD IB_PRE bias
 Xreferences VREF VSS VCM_FE VREF2 VCMP VCM_REPLICA BYPASS references
 XbufBypass BYPASS_SRC BYPASS VDD VSS ctrl_buffer
+XPRE_LOAD IB_PRE IB_PRE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Sensor; each bench adds its pulse on SENSOR
 CSENSOR SENSOR VSS 2p
@@ -46,21 +45,10 @@ RRAMP RAMP_SRC RAMP 50
 Xswitches D_LOW D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH D_HIGH RAMP_SEL HOLD B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 RAMP VREF VDD VSS dac_switches
 Xdac HOLD B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 VSS VSS sar_dac
 
-* Comparator on the hold node, its clock low from LOW_SRC, so that the detector drives the preamp's gate as in the channel
-Xpreamp HOLD VCMP PRE_P PRE_N IB_PRE VDD VSS preamp
-XbufClock LOW_SRC CMP_CLK VDD VSS ctrl_buffer
-Xcomparator PRE_P PRE_N CMP_CLK CMP VDD VSS strongarm
-.nodeset v(xcomparator.q)=0 v(xcomparator.qb)={vdd}
-
 * Wire estimates
 CW_CSA_OUT CSA_OUT VSS 20f
 CW_SHAPER_OUT SHAPER_OUT VSS 30f
 CW_HOLD HOLD VSS 60f
-CW_VCMP VCMP VSS 20f
-CW_PRE_P PRE_P VSS 5f
-CW_PRE_N PRE_N VSS 5f
-CW_CMP CMP VSS 10f
-CW_CMP_CLK CMP_CLK VSS 30f
 CW_VCM_FE VCM_FE VSS 40f
 CW_VG_F VG_F VSS 30f
 CW_VREF2 VREF2 VSS 20f
