@@ -526,7 +526,25 @@ Model steeper than the transistors at the fast corners (open)
    75 (``make crossings`` on commit f8de7df), over the ``model_agreement`` row's 2 LSB. The transistors give
    75 at both supplies and the model one code less at 1.7 V. The cause is not found: no run has yet set the
    model's held level beside the channel's hold node at the first decision at these corners. It stays in
-   ``signoff/pending`` as ``crossing_model_agreement``, with no attempt at a fix recorded yet.
+   ``signoff/pending`` as ``crossing_model_agreement``.
+
+   The short mode shows the same bend at ff_hot, 3 LSB (80 fC: model 905 against 902; 1.6 fC: 81 against
+   84; channel_short bench at ff_hot, schematic DAC array, outside CI), so ``short_model_agreement`` stands in
+   ``signoff/pending`` too. Two attempts are recorded, both at ff_hot outside CI:
+
+   1. The held-level runs got the preamp and the StrongARM (clock low) on the hold node, as the channel has
+      them. No model code moved (905 and 81 again), so the comparator's load is not the cause. The change was
+      taken out again.
+   2. Each half of the model was set against the channel. The channel's hold node at the first decision
+      (a copy of the channel bench in the standard mode with the hold read at 7.44, 19.44 and 43.44 us) is
+      1.290088, 0.344181 and 0.420673 V, within 0.14 mV of the held-level run's 1.290223, 0.344218 and
+      0.420668 V. The converter model gives codes 91, 529 and 924 for 0.35, 0.85 and 1.30 V, the same as the
+      transistors' ramp conversions in the test_paths bench at ff_hot. So each half agrees on its own, and
+      the 2 LSB come from converting a level that the detector left on the hold node rather than one set by
+      the ramp gate. Our reading is that the top-plate sweep takes the isolated detector's internal nodes as
+      the ramp mode leaves them, not as they stand after the detector held a peak, so the hold node's
+      capacitance around the threshold differs a little. A third attempt, a top-plate sweep with the detector
+      in its post-peak state, is not made yet.
 
 Logic in the whole-channel runs
 -------------------------------
