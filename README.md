@@ -20,8 +20,8 @@ except the DAC array and its switches, whose netlists `scripts/gen_dac.py` write
                                                                                                         |  (DAC top plate)
  VREF --> references (VCM_FE, VREF2, VCMP,   bias (constant-gm,                          DAC plates <---+-- preamp --> StrongARM --+
           filters bypassed in reset)         5 replicas set VG_F)                            ^                                  | CMP
- CLK, RST_N, TRIG, TEST_RAMP ---------------------------------------> sar_ctrl -------------+----------------------------------+
-                                                                          |--> CODE[9:0], VALID, BUSY, bypass
+ CLK, RST_N, TRIG, TEST_RAMP, SHORT_SHAPING ------------------------> sar_ctrl -------------+----------------------------------+
+                                                                          |--> CODE[9:0], VALID, PILEUP, BUSY, bypass
 ```
 
 The feedback device's gate VG_F comes from diode-connected replicas of it, so the device stays in strong
@@ -246,6 +246,29 @@ longest single whole-channel deck, took 6.1 minutes at its longest corner (bench
 array was first drawn, the channel bench at tt took 10.2 minutes with the extraction against 8.5 minutes with the
 array's schematic, run one after the other on a shared machine, on the circuit of that time.
 
+## Short shaping mode
+
+SHORT_SHAPING selects time constants of 0.25 us in both shaper stages in place of 0.38 us, with the gains
+unchanged: 2 R1 is switched in beside R1, and 2 RA, 2 RB and 2 R2 beside the T network's and the feedback's
+resistors, all through transmission gates at virtual grounds or at TEE (design notes). OTA 2's output stage
+is 1.4 times wider, about 75 uA in both modes, so that it does not slew on the faster rise. The peak comes
+at 0.59 us in place of 0.84 us at tt, the tail is within 0.08% FS 4 us after 80 fC, and V_BL sits 5 mV lower
+(block runs of the front end at tt). The control serves a change of the pin only while the channel is idle,
+runs the hold reset for 30 cycles, waits 13 cycles after the trigger in place of 20 and stretches the reset
+after an ignored trigger to 4 us in place of 6 us. PILEUP comes with the code when a second trigger edge
+came before, or within 4 cycles after, the detector's isolation.
+
+The short mode has rows of its own in `signoff/sopulse.toml` with the specification's limits: `short_inl`,
+`short_codes_ordered`, `short_shape_spread`, `mode_change` and `short_model_agreement` from one whole-channel
+deck per corner (`channel_short`), `short_baseline` (4 us after 80 fC), `short_enc` and `short_enc_stretch`,
+and the two shaper stability rows; `pileup_missed` and `pileup_false` come from the sequence bench, and
+`sopulse_crossings` runs the front_end bench in both modes. Runs of the channel_short bench outside CI, on
+the schematic DAC array, gave an INL of 0.12, 0.16 and 0.09% FS at tt, ss_cold and ff_hot, no spread between
+the shapes, no code moved by the mode changes, and a model within 0 and 1 LSB at tt and ss_cold but 3 LSB at
+ff_hot, which stands in `signoff/pending`. The planted fault `tests/faults/short_r2_chain_open.patch` (the
+2 R2 chain left open) fails `short_baseline` (0.85% FS at ss_hot in a run outside CI), and
+`tests/faults/mode_served_in_reset.patch` fails the logic bench.
+
 ## Pins
 
 The datasheet gives the pins with their timing. In short:
@@ -261,7 +284,9 @@ The datasheet gives the pins with their timing. In short:
 | RST_N | in | asynchronous, active low; held low from power-up until 100 us after VDD reaches 90%, and its release runs the hold reset |
 | TRIG | in | asynchronous. Only a rising edge, synchronised and seen while BUSY is low, starts a conversion. It must stay high for at least two clock periods and come within 100 ns of the sensor pulse |
 | TEST_RAMP | in | sampled at the trigger; a change runs the hold reset |
+| SHORT_SHAPING | in | high for a shaping time constant of 0.25 us in place of 0.38 us; a change is served once the channel is idle and runs a 30-cycle hold reset |
 | CODE[9:0], VALID, BUSY | out | result, a one-cycle strobe, and high from the trigger to the end of the hold reset |
+| PILEUP | out | held with CODE, high when a second trigger edge came after the event's trigger and up to 4 cycles after the detector's isolation |
 
 ## Tools
 
