@@ -250,9 +250,14 @@ def main(argv=None):
     except measure.MeasurementError as error:
         print(f"Error: {error}", file=sys.stdout)
         return 1
+    print_figures(figures)
+    return 0
+
+
+def print_figures(figures):
+    """One 'name = value' line a figure, as signoff reads them."""
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
 
 
 if __name__ == "__main__":

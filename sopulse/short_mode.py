@@ -28,8 +28,7 @@ def main(argv=None):
     except (measure.MeasurementError, blocks.SimulationError) as error:
         print(f"Error: {error}")
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    post.print_figures(figures)
     return 0
 
 
