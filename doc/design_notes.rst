@@ -152,6 +152,14 @@ Larger copies cost the CSA its margin
    which gives 60.2 deg at 16 MHz at ff_hot (stability bench on commit 21f0538), against 54.9 deg at 14.8 MHz
    before, and 60.9 deg with the final VG_F network below (commit f8de7df). It costs 30 uA of supply.
 
+Baseline over mismatch back over its limit
+   With the short mode's switches, resistors and wider OTA 2 output stage in the netlist, the baseline row at
+   ss_hot over 30 samples gave 0.515% FS at mean plus 3 sigma against 0.5 (CI run of commit be93a1d), where
+   it had given 0.438%. The nominal figure at ss_hot is unchanged (0.080% FS), and the short mode's devices
+   are off in this bench, but every device added to the netlist moves the draw that each later device takes
+   at a given seed. We have not yet told a new draw of the same PZ-copy mismatch apart from mismatch of the new
+   switches, and no fix has been tried, so the row stands in ``signoff/pending``.
+
 Channel not ready after power-up
    From all-zero supplies V_BL was still 231 LSB off its settled level 1 ms after power-up at tt and 0.14 LSB
    off after 6 ms (a front-end transient with ``uic`` on the design of commit b7d295c). The replica that sets VG_F hung from the filtered VCM_FE, so the current that charged VG_F
