@@ -70,15 +70,39 @@ Pins
    * - TEST_RAMP
      - in
      - sampled at the trigger. A change runs the hold reset
+   * - SHORT_SHAPING
+     - in
+     - asynchronous. High selects shaping time constants of 0.25 us in place of 0.38 us. A change is served once
+       the channel is idle and runs a hold reset of 30 cycles (3 us)
    * - CODE[9:0]
      - out
      - result, valid with VALID
    * - VALID
      - out
      - one-cycle strobe with each new code
+   * - PILEUP
+     - out
+     - held with CODE. High when a second trigger edge came after the event's trigger and up to 4 cycles after
+       the detector's isolation, so that a second pulse may sit in the held peak
    * - BUSY
      - out
      - high from the trigger to the end of the hold reset
+
+Two pulses closer than about 0.3 us share one trigger edge, so the control cannot tell them apart and PILEUP
+stays low for them. This is the channel's pulse-pair limit.
+
+Short shaping mode
+------------------
+
+With SHORT_SHAPING high both shaper stages run at 0.25 us with the same gains, for higher event rates. The
+peak comes at about 0.59 us in place of 0.84 us at tt, and the tail is within 0.5% FS 4 us after 80 fC in
+place of 6 us. The control waits 13 cycles after the trigger in place of 20, and the reset after an ignored
+trigger lasts 4 us in place of 6 us, so BUSY falls about 3.6 us after the trigger. V_BL sits about 5 mV lower,
+so the pedestal is about 4 codes lower, and the gain per fC is 0.7% lower at tt. Codes of the two modes must
+therefore not be mixed. In channel_short bench runs on the schematic DAC array (outside CI) the short mode gave
+80 fC at codes 803, 717 and 902 and 1.6 fC at 87, 87 and 84 (tt, ss_cold and ff_hot), an INL of 0.12, 0.16 and
+0.09% FS, and the same code for the three pulse shapes. The rows of both modes with their CI figures are in the
+README and ``signoff/sopulse.toml``; the side-by-side table of this datasheet does not carry the short mode yet.
 
 Timing
 ------
