@@ -95,15 +95,81 @@ Short shaping mode
 ------------------
 
 With SHORT_SHAPING high both shaper stages run at 0.25 us with the same gains, for higher event rates. The
-peak comes at about 0.59 us in place of 0.84 us at tt, and the tail is within 0.5% FS 4 us after 80 fC in
-place of 6 us. The control waits 13 cycles after the trigger in place of 20, and the reset after an ignored
-trigger lasts 4 us in place of 6 us, so BUSY falls about 3.6 us after the trigger. V_BL sits about 5 mV lower,
-so the pedestal is about 4 codes lower, and the gain per fC is 0.7% lower at tt. Codes of the two modes must
-therefore not be mixed. In channel_short bench runs on the schematic DAC array (outside CI) the short mode gave
-80 fC at codes 803, 717 and 902 and 1.6 fC at 87, 87 and 84 (tt, ss_cold and ff_hot), an INL of 0.12, 0.16 and
-0.09% FS, and the same code for the three pulse shapes. The rows of both modes with their CI figures are in the
-README and ``signoff/sopulse.toml``; the side-by-side table of this datasheet does not carry the short mode yet.
+peak comes at about 0.59 us in place of 0.84 us at tt (front-end block runs on the shaper of commit 28b7ebc),
+and the tail is within 0.5% FS 4 us after 80 fC in place of 6 us. The control waits 13 cycles after the
+trigger in place of 20, and the reset after an ignored trigger lasts 4 us in place of 6 us. V_BL sits about
+5 mV lower, so the pedestal is 4 to 5 codes lower, and codes of the two modes must not be mixed.
 
+The CI run of commit 675add0 (transistors with the DAC array extracted, ENC an estimate from ``.noise``) gives,
+over the four corners:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter
+     - Standard
+     - Short
+     - Unit
+     - Limit
+   * - 80 fC code, min / tt / max
+     - 731 / 820 / 925
+     - 721 / 810 / 914
+     - code
+     -
+   * - 1.6 fC code, min / tt / max
+     - 75 / 81 / 84
+     - 71 / 76 / 79
+     - code
+     -
+   * - Gain, endpoint line, min / tt / max
+     - 8.27 / 9.43 / 10.84
+     - 8.20 / 9.36 / 10.75
+     - codes/fC
+     -
+   * - INL, worst corner
+     - 0.21
+     - 0.22
+     - % FS
+     - 0.5
+   * - Shape spread, worst corner
+     - 1
+     - 1
+     - LSB
+     - 2
+   * - Baseline after 80 fC (6 us standard, 4 us short), worst corner
+     - 0.080
+     - 0.079
+     - % FS
+     - 0.5
+   * - ENC, min / tt / max
+     - 237 / 250 / 274
+     - 236 / 251 / 275
+     - e- rms
+     - 500
+   * - Shaper stage 1 and 2 phase margins, worst corner
+     - 77 and 88
+     - 75 and 90
+     - deg
+     - 45
+   * - First conversion after a mode change, worst corner
+     -
+     - 1
+     - LSB
+     - 2
+   * - BUSY after TRIG, about (the control's sequence)
+     - 4.3
+     - 3.6
+     - us
+     -
+   * - Pulse spacing run in CI, each small charge right after a large one (channel, channel_short)
+     - 12
+     - 7
+     - us
+     -
+
+The spacing is the shortest that the benches show, so the short mode takes events at up to about 140 kHz
+where the standard mode takes about 80 kHz.
 Timing
 ------
 
@@ -158,8 +224,14 @@ schematic with the DAC array extracted, outside CI).
 Key parameters
 --------------
 
-Every figure comes from the CI run of commit f8de7df, except the ready time, from the CI run of commit d70f92f,
-whose front-end benches carry wire estimates on VCM_REPLICA and BYPASS (its other figures are the same), over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V,
+The tables below give the standard mode. Every figure in them comes from the CI run of commit f8de7df, except
+the ready time, from the CI run of commit d70f92f, whose front-end benches carry wire estimates on VCM_REPLICA
+and BYPASS (its other figures are the same). Both runs predate the short mode, whose switches and 1.4 times
+wider OTA 2 output stage are also in the standard mode's circuit. The CI run of commit 675add0, on the
+present circuit, moved the supply current to 0.669 mA, the INL to 0.15 to 0.21% FS, the ENC to 237 to 274 e-,
+the offset rows to 55.1 (1.6 fC) and 943.9 (80 fC), and the baseline over mismatch to 0.515% FS, which
+misses its 0.5% FS and stands open. The README's key-parameter table gives both modes from that run. The
+corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V,
 -40 C, slow passives), ss_hot (ss, 1.7 V, 85 C, slow passives) and ff_hot (ff, 1.9 V, 85 C, fast passives).
 "Schematic" means the blocks' SPICE netlists with the DAC array extracted from its layout, "model" the Python
 model built from block runs at the same corner, and "estimate" a ``.noise`` analysis. Min and max are over the
@@ -430,5 +502,5 @@ of dummies (``make layout-png``):
 .. image:: sar_dac.png
 
 ``doc/datasheet_png.py`` makes the five plots from the run folders of a ``signoff run`` on
-``signoff/sopulse.toml`` (``make datasheet-png``), here those of the CI run of commit d70f92f. The power-up plot is the
-only one that differs from the run of commit f8de7df.
+``signoff/sopulse.toml`` (``make datasheet-png``), here those of the CI run of commit 675add0. The shapes plot
+shows both modes, the short one from the channel_short bench.

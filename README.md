@@ -34,25 +34,27 @@ baseline's tail in its row over mismatch.
 ## Key parameters
 
 Min and max are over the four corners (tt; ss at 1.7 V and -40 C or 85 C with slow passives; ff at 1.9 V and
-85 C with fast passives) and typ is tt, all from the CI run of commit f8de7df except the ready time, which comes
-from the CI run of commit d70f92f, where the front-end benches carry wire estimates on VCM_REPLICA and BYPASS
-(every other figure here is the same in both runs). Gain, INL and the supply current
+85 C with fast passives) and typ is tt, all from the CI run of commit 675add0. Gain, INL and the supply current
 come from the transistors with the DAC array extracted, ENC from `.noise`, DNL from the model over 20 mismatch
 samples at tt. The datasheet (`doc/datasheet.rst`) gives the conditions, every other figure and the curves.
 
-| parameter | min | typ | max | unit |
-|---|---|---|---|---|
-| VDD | 1.7 | 1.8 | 1.9 | V |
-| temperature | -40 | 27 | 85 | C |
-| VREF | | 1.2 | | V |
-| CLK | | 10 | | MHz |
-| full scale | | 80 | | fC |
-| gain, endpoint line | 8.27 | 9.43 | 10.84 | codes/fC |
-| INL, 1.6 to 80 fC | | 0.15 | 0.25 | % FS |
-| ENC, 2 pF and 1 nA | 237 | 249 | 274 | e- rms |
-| DNL | 0.04 | 0.07 | 0.16 | LSB |
-| supply current, one event in 100 us | | 0.647 | | mA |
-| ready time after power-up | 48 | 57 | 78 | us |
+| parameter | mode | min | typ | max | unit |
+|---|---|---|---|---|---|
+| VDD | | 1.7 | 1.8 | 1.9 | V |
+| temperature | | -40 | 27 | 85 | C |
+| VREF | | | 1.2 | | V |
+| CLK | | | 10 | | MHz |
+| full scale | | | 80 | | fC |
+| shaping time constant | standard / short | | 0.38 / 0.25 | | us |
+| gain, endpoint line | standard | 8.27 | 9.43 | 10.84 | codes/fC |
+| gain, endpoint line | short | 8.20 | 9.36 | 10.75 | codes/fC |
+| INL, 1.6 to 80 fC | standard | | 0.15 | 0.21 | % FS |
+| INL, 1.6 to 80 fC | short | | 0.10 | 0.22 | % FS |
+| ENC, 2 pF and 1 nA | standard | 237 | 250 | 274 | e- rms |
+| ENC, 2 pF and 1 nA | short | 236 | 251 | 275 | e- rms |
+| DNL | both | 0.04 | 0.07 | 0.16 | LSB |
+| supply current, one event in 100 us | both | | 0.669 | | mA |
+| ready time after power-up | both | 48 | 57 | 78 | us |
 
 The host must hold RST_N low from power-up until at least 100 us after VDD reaches 90% of its value. While it is
 low, the control shorts the two reference filters, so that the front end settles within the ready time above
@@ -76,45 +78,51 @@ instead of milliseconds. The filters open two clocks after RST_N rises.
 (`.ci/run` on a clean clone) runs `make test`, which runs pytest on the measurement package, then `signoff run`
 on `signoff/sar_dac.toml` (the drawn DAC array), `signoff/sopulse_crossings.toml` (the front end and converter
 blocks at the crossings of `benches/crossing_corners.toml`) and `signoff/sopulse.toml` (the channel at the four
-locked corners), and prints the open items. In the CI run of commit f8de7df all three end in SIGNOFF PASS. The
+locked corners), and prints the open items. In the CI run of commit 675add0 (exit 0) the first two end in SIGNOFF
+PASS and the channel's in SIGNOFF OPEN, because `baseline_mismatch` and `short_model_agreement` miss their limits
+and stand in `signoff/pending`; every other row is met. The
 datasheet lists every row with its limit and worst figure. Each block is simulated from its SPICE file, with
 junction areas and estimated wire loads, except the DAC array, which every bench simulates as its extraction
 from the drawn layout. The rows marked as model come from `sopulse/model.py`, whose parameters come from block
 runs in the same bench at the same corner and seed.
 
-Five planted faults, each a patch that `signoff` applies to a copy, are caught in the same run:
+Seven planted faults, each a patch that `signoff` applies to a copy, are caught in the same run:
 
 | patch | slip | caught by |
 |---|---|---|
-| `tests/faults/pz_copy_on_vcm_fe.patch` | the pole-zero copy's gate on VCM_FE instead of VG_F | `baseline`, 1.1 to 13.6% FS at all four corners |
+| `tests/faults/pz_copy_on_vcm_fe.patch` | the pole-zero copy's gate on VCM_FE instead of VG_F | `baseline`, 1.1 to 13.5% FS at all four corners |
+| `tests/faults/short_r2_chain_open.patch` | the last unit of the 2 R2 chain ends on a node of its own, so the short mode keeps R2 | `short_baseline`, 0.85% FS at ss_hot |
 | `tests/faults/dac_unit_on_neighbour_line.patch` | one unit's bottom plate on the neighbouring bit line in the layout script | the array's `unit_ratio` row in `signoff/sar_dac.toml` |
 | `tests/faults/dac_drivers_4_5_crossed.patch` | the plate drivers of B4 and B5 take each other's control | `dnl` (16.0 LSB) and `missing_codes` (256) of the model, in all 20 samples |
-| `tests/faults/wait_count_off_by_one.patch` | the wait after the trigger one cycle short | `logic_bench`, 94 errors |
-| `tests/faults/plates_return_late.patch` | the plates return to their sampling state one cycle late, as the detector reconnects | `logic_bench`, 48 errors |
+| `tests/faults/wait_count_off_by_one.patch` | the wait after the trigger one cycle short | `logic_bench`, 156 errors |
+| `tests/faults/plates_return_late.patch` | the plates return to their sampling state one cycle late, as the detector reconnects | `logic_bench`, 71 errors |
+| `tests/faults/mode_served_in_reset.patch` | a change of SHORT_SHAPING also served in the hold reset, inside an event | `logic_bench`, 4 errors |
 
 ### Bench times
 
-Measured in the same CI run, one ngspice thread per run, on 8 cores: the time of each run from its deck to its
-last file. `.ci/run` took 27.0 minutes from start to end and 178 core-minutes of CPU in all (the `time` of the
-whole run), the planted faults 4.4 minutes of it.
+Measured in the CI run of commit 675add0, one ngspice thread per run, on 8 cores: the time of each run from its
+deck to its last file. `.ci/run` took 27.6 minutes from start to end and 190 core-minutes of CPU in all (the
+`time` of the whole run), the planted faults 3.6 minutes of it.
 
 | bench | runs | longest run | sum of runs |
 |---|---|---|---|
-| channel (the whole channel and the model's block runs) | 4 corners | 9.0 min | 35.7 min |
-| linearity | 8 mismatch samples at tt | 3.4 min | 24.6 min |
-| test_paths | 4 corners | 6.1 min | 23.0 min |
-| offsets | 16 mismatch samples at ff_hot | 1.0 min | 14.6 min |
-| sequence | 4 corners | 2.7 min | 10.4 min |
-| convert | 5 mismatch samples at tt | 2.1 min | 9.4 min |
-| stability | 4 corners | 4.1 min | 9.3 min |
-| shapes | 4 corners | 2.3 min | 8.1 min |
-| adc_model | 20 mismatch samples at tt and 4 corners | 0.3 min | 5.2 min |
-| power | tt | 5.0 min | 5.0 min |
-| baseline | 4 corners and 30 mismatch samples at ss_hot | 0.1 min | 2.6 min |
-| flow | once | 2.6 min | 2.6 min |
-| ramp_gate, dac_settle | 4 corners each | 0.4 min | 2.4 min |
-| power_up, noise, startup, hold_leakage, comparator_noise, dac_weights | 4 corners each | 0.1 min | 1.2 min |
-| `sopulse_crossings`: front_end, stability, dac_settle, ramp_gate, baseline | 4 crossings each | 2.9 min | 14.8 min |
+| channel (the whole channel and the model's block runs) | 4 corners | 7.6 min | 30.4 min |
+| channel_short (the short mode's whole channel and the model's block runs) | 4 corners | 7.6 min | 29.6 min |
+| test_paths | 4 corners | 5.0 min | 19.4 min |
+| linearity | 8 mismatch samples at tt | 2.6 min | 19.4 min |
+| offsets | 16 mismatch samples at ff_hot | 0.7 min | 11.2 min |
+| sequence | 4 corners | 2.9 min | 11.2 min |
+| convert | 5 mismatch samples at tt | 1.6 min | 7.5 min |
+| shapes | 4 corners | 1.8 min | 6.9 min |
+| stability | 4 corners | 2.2 min | 6.4 min |
+| power | tt | 4.1 min | 4.1 min |
+| adc_model | 20 mismatch samples at tt and 4 corners | 0.2 min | 3.8 min |
+| flow | once | 2.5 min | 2.5 min |
+| baseline | 4 corners and 30 mismatch samples at ss_hot | 0.1 min | 2.2 min |
+| ramp_gate, dac_settle | 4 corners each | 0.3 min | 2.0 min |
+| power_up, noise, startup, hold_leakage, comparator_noise, dac_weights | 4 corners each | 0.1 min | 1.0 min |
+| baseline_short, noise_short, stability_short | 4 corners each | 0.1 min | 0.9 min |
+| `sopulse_crossings`: front_end, front_end_short, stability, dac_settle, ramp_gate, baseline | 4 crossings each | 2.1 min | 23.3 min |
 | `sar_dac`: DRC, LVS, extraction, dac_units, fault | | under 0.5 min | under 0.5 min |
 | logic | once, in Icarus | under 1 s | |
 
@@ -252,22 +260,23 @@ SHORT_SHAPING selects time constants of 0.25 us in both shaper stages in place o
 unchanged: 2 R1 is switched in beside R1, and 2 RA, 2 RB and 2 R2 beside the T network's and the feedback's
 resistors, all through transmission gates at virtual grounds or at TEE (design notes). OTA 2's output stage
 is 1.4 times wider, about 75 uA in both modes, so that it does not slew on the faster rise. The peak comes
-at 0.59 us in place of 0.84 us at tt, the tail is within 0.08% FS 4 us after 80 fC, and V_BL sits 5 mV lower
-(block runs of the front end at tt). The control serves a change of the pin only while the channel is idle,
-runs the hold reset for 30 cycles, waits 13 cycles after the trigger in place of 20 and stretches the reset
-after an ignored trigger to 4 us in place of 6 us. PILEUP comes with the code when a second trigger edge
-came before, or within 4 cycles after, the detector's isolation.
+at 0.59 us in place of 0.84 us at tt, and V_BL sits 5 mV lower (front-end block runs at tt on the shaper of
+commit 28b7ebc, outside CI). The control serves a change of the pin only while the channel is idle, runs the
+hold reset for 30 cycles, waits 13 cycles after the trigger in place of 20 and stretches the reset after an
+ignored trigger to 4 us in place of 6 us. PILEUP comes with the code when a second trigger edge came before,
+or within 4 cycles after, the detector's isolation.
 
 The short mode has rows of its own in `signoff/sopulse.toml` with the specification's limits: `short_inl`,
 `short_codes_ordered`, `short_shape_spread`, `mode_change` and `short_model_agreement` from one whole-channel
 deck per corner (`channel_short`), `short_baseline` (4 us after 80 fC), `short_enc` and `short_enc_stretch`,
 and the two shaper stability rows; `pileup_missed` and `pileup_false` come from the sequence bench, and
-`sopulse_crossings` runs the front_end bench in both modes. Runs of the channel_short bench outside CI, on
-the schematic DAC array, gave an INL of 0.12, 0.16 and 0.09% FS at tt, ss_cold and ff_hot, no spread between
-the shapes, no code moved by the mode changes, and a model within 0 and 1 LSB at tt and ss_cold but 3 LSB at
-ff_hot, which stands in `signoff/pending`. The planted fault `tests/faults/short_r2_chain_open.patch` (the
-2 R2 chain left open) fails `short_baseline` (0.85% FS at ss_hot in a run outside CI), and
-`tests/faults/mode_served_in_reset.patch` fails the logic bench.
+`sopulse_crossings` runs the front_end bench in both modes. In the CI run of commit 675add0 (DAC array
+extracted) the short mode gives an INL of 0.10 to 0.22% FS, a shape spread of at most 1 LSB, a mode change
+of at most 1 LSB, a baseline 4 us after 80 fC of at most 0.079% FS, an ENC of 236 to 275 e-, and shaper
+margins of 75 and 90 deg at worst. The model agrees within 1 to 2 LSB at tt, ss_cold and ss_hot but by 3 LSB
+at ff_hot (1.6 fC: model 68 against 71), which stands in `signoff/pending`. No bias moves with the mode, so
+the power bench runs the standard mode only (0.669 mA at tt); the channel_short bench prints the analog
+supply over its short-mode events, 0.650 mA at tt with events at 143 kHz.
 
 ## Pins
 
