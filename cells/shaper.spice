@@ -158,12 +158,12 @@ XC2_11 SUM OUT sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 * Scaling the resistors by 2/3 keeps the gain and every DC level exactly and stores no charge, so
 * changing mode kicks nothing. RA's switch is at TEE, which moves only a fraction of IN's swing.
 * The other two are at SUM.
-XRAS0 IN RAS_1 VSS sky130_fd_pr__res_high_po w=0.69 l=16.13
+XRAS0 IN RAS_1 VSS sky130_fd_pr__res_high_po w=0.69 l=16.13 $ 8.1 kohm unit, two for 2 RA
 XRAS1 RAS_1 RAS_SWITCH VSS sky130_fd_pr__res_high_po w=0.69 l=16.13
 XSAN RAS_SWITCH SHORT TEE VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 80 ohm with its PMOS at ss_cold, 0.5% of 2 RA, nearly flat over TEE's swing
 XSAP RAS_SWITCH SHORT_B TEE VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ takes over from the NMOS above about 0.85 V at ss_cold
 
-XRBS0 TEE RBS_1 VSS sky130_fd_pr__res_high_po w=0.69 l=16.13
+XRBS0 TEE RBS_1 VSS sky130_fd_pr__res_high_po w=0.69 l=16.13 $ 8.1 kohm unit, six for 2 RB
 XRBS1 RBS_1 RBS_2 VSS sky130_fd_pr__res_high_po w=0.69 l=16.13
 XRBS2 RBS_2 RBS_3 VSS sky130_fd_pr__res_high_po w=0.69 l=16.13
 XRBS3 RBS_3 RBS_4 VSS sky130_fd_pr__res_high_po w=0.69 l=16.13
@@ -172,7 +172,7 @@ XRBS5 RBS_5 RBS_SWITCH VSS sky130_fd_pr__res_high_po w=0.69 l=16.13
 XSBN RBS_SWITCH SHORT SUM VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 170 ohm with its PMOS at ss_cold, 0.3% of 2 RB
 XSBP RBS_SWITCH SHORT_B SUM VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ takes over from the NMOS above about 0.85 V at ss_cold
 
-XR2S0 OUT R2S_1 VSS sky130_fd_pr__res_high_po w=0.69 l=16.13
+XR2S0 OUT R2S_1 VSS sky130_fd_pr__res_high_po w=0.69 l=16.13 $ 8.1 kohm unit, 52 for 2 R2
 XR2S1 R2S_1 R2S_2 VSS sky130_fd_pr__res_high_po w=0.69 l=16.13
 XR2S2 R2S_2 R2S_3 VSS sky130_fd_pr__res_high_po w=0.69 l=16.13
 XR2S3 R2S_3 R2S_4 VSS sky130_fd_pr__res_high_po w=0.69 l=16.13
@@ -244,7 +244,7 @@ XOTA1 VCM_FE SUM1 OUT1 IB_OTA1 VDD VSS miller_ota
 Xlowpass OUT1 SUM2 OUT2 SHORT VDD VSS shaper_lowpass
 * OTA 2's output stage runs at 1.4 times OTA 1's, about 75 uA. The short mode's rise at ss_cold with fast
 * passives takes about 55 uA into the output filter, C2 and Cc, and at 50 uA M6 was cut off.
-XOTA2 VREF2 SUM2 OUT2 IB_OTA2 VDD VSS miller_ota output_scale=1.4
+XOTA2 VREF2 SUM2 OUT2 IB_OTA2 VDD VSS miller_ota output_scale=1.4 $ about 70 uA of output source, so the short mode's rise never starves M6
 
 * output filter, pole near 4 MHz
 * Above its loop bandwidth OTA 2 passes its own noise times the noise gain, up to tens of MHz. A passive

@@ -227,20 +227,22 @@ Resistors, not capacitors, scale the second stage
    hold exactly in both modes. The cost is 60 unit resistors and one wide transmission gate at TEE, which moves
    only a fraction of OUT1's swing. The switches of RB and R2 sit at SUM2 and that of 2 R1 at SUM1, both virtual
    grounds. At ss_cold their on-resistances are 80 to 940 ohm, 0.2 to 0.5% of the resistor each is in series
-   with (switch decks at the real node voltages, outside CI).
+   with (switch decks at the real node voltages on the shaper of commit 28b7ebc, outside CI).
 
 OTA 2 slewed in the short mode
    At ss, 1.7 V, -40 C with fast passives, 80 fC in the short mode took OTA 2's output device M6 down to 1.8 pA
-   and its rise was held to 3.79 V/us (front-end run in the short mode). OTA 2's output stage is now 1.4 times
+   and its rise was held to 3.79 V/us (front-end run in the short mode with ``output_scale`` at 1, outside CI,
+   on the way to commit 28b7ebc). OTA 2's output stage is now 1.4 times
    wider (``output_scale`` of the Miller OTA sizes M6 and M7 together, so D2's level and the offset stay), about
    75 uA. The lowest M6 current on that rise is then 12.3 uA, the output rises at up to 4.38 V/us, and 80 fC
-   peaks 0.35% under ten times 8 fC, as in the standard mode. OTA 1 is unchanged. The front end draws 21 uA
-   more in both modes, and the short mode adds nothing to it, because no bias moves with the mode.
+   peaks 0.35% under ten times 8 fC, as in the standard mode (the same run on commit 28b7ebc). OTA 1 is unchanged. The front end draws 21 uA
+   more in both modes, and the short mode adds nothing to it, because no bias moves with the mode (front-end
+   runs on commit 28b7ebc).
 
 Baseline 5 mV lower in the short mode
    The PZ copy carries about 20 times the sensor's 1 nA leakage through R1, so OUT1 sits 2.4 mV under SUM1
    in the standard mode and 1.6 mV under it with R1 || 2 R1. Stage 2's gain of 6.5 makes that 5 mV at V_BL
-   (0.327 V against 0.322 V at tt, front-end run). The pedestal is therefore about 4 codes lower in the short
+   (0.327 V against 0.322 V at tt, front-end run on commit 28b7ebc, outside CI). The pedestal is therefore about 4 codes lower in the short
    mode. We leave it, because it follows the leakage, and the model and the tester take each mode's codes
    from runs in that mode.
 
@@ -536,9 +538,9 @@ Model steeper than the transistors at the fast corners (open)
    model's held level beside the channel's hold node at the first decision at these corners. It stays in
    ``signoff/pending`` as ``crossing_model_agreement``.
 
-   The short mode shows the same bend at ff_hot, 3 LSB (80 fC: model 905 against 902; 1.6 fC: 81 against
-   84; channel_short bench at ff_hot, schematic DAC array, outside CI), so ``short_model_agreement`` stands in
-   ``signoff/pending`` too. Two attempts are recorded, both at ff_hot outside CI:
+   The short mode shows the same bend at ff_hot, 3 LSB (1.6 fC: model 68 against 71; 80 fC: 916 against 914;
+   channel_short bench in the CI run of commit 675add0; 905 against 902 and 81 against 84 on the schematic DAC
+   array outside CI), so ``short_model_agreement`` stands in ``signoff/pending`` too. Two attempts are recorded, both at ff_hot outside CI:
 
    1. The held-level runs got the preamp and the StrongARM (clock low) on the hold node, as the channel has
       them. No model code moved (905 and 81 again), so the comparator's load is not the cause. The change was

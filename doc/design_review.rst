@@ -229,7 +229,8 @@ where a case says it was measured; the figures in the other columns name their r
      - PILEUP rises with VALID when a second trigger edge comes after the event's trigger and up to 4 cycles
        after the isolation. The datasheet states the pulse-pair limit of one trigger edge (about 0.3 us).
      - Logic bench (second edges in the wait, at isolation plus 4 and plus 5 cycles, after the conversion) and the
-       ``pileup_missed`` and ``pileup_false`` rows of the ``sequence`` bench at every corner.
+       ``pileup_missed`` and ``pileup_false`` rows of the ``sequence`` bench at every corner, both 0 in the CI
+       run of commit 675add0.
    * - V3
      - The short mode's slew budget had been put on the detector, which needs no more current: it lags the rise
        by about 70 mV at ff_hot and catches up before the peak, while 2.7 times its current would take its margin
@@ -238,8 +239,9 @@ where a case says it was measured; the figures in the other columns name their r
      - Serious
      - The detector is unchanged. OTA 2's output stage is 1.4 times wider, about 75 uA in both modes (design
        notes, "OTA 2 slewed in the short mode").
-     - ``short_front_end_inl`` at the four crossings (``sopulse_crossings``), the short mode's whole-channel
-       rows, and ``supply_current``.
+     - ``short_front_end_inl`` at the four crossings (``sopulse_crossings``), 0.05 to 0.12% FS against 0.25,
+       the short mode's whole-channel rows, and ``supply_current``, 0.669 mA, all in the CI run of commit
+       675add0.
    * - V4
      - A mode pin handled as TEST_RAMP is handled drops a trigger that comes in the cycle of the change with no
        stretched reset (8 fC 2 us later would read about code 670), never serves a change that comes while busy,
@@ -252,11 +254,11 @@ where a case says it was measured; the figures in the other columns name their r
      - Logic bench (change while busy, change and trigger in one cycle, each mode's wait and stretched reset),
        the planted fault ``mode_served_in_reset.patch``, and the ``mode_change`` row of the ``channel_short``
        bench, which starts from the standard mode's operating point and changes back after 100 us in the short
-       mode.
+       mode (at most 1 LSB in the CI run of commit 675add0).
    * - V5
      - Short-mode copies of the whole-channel benches would take CI to about 220 core-minutes.
      - Moderate
      - One whole-channel deck per corner carries the short mode's rows (mode changes, ten charges, three
        shapes), its block benches are the short ones (baseline, noise, shaper stability), the detector's loop is
        not rerun, and no bias moves with the mode, so the power bench runs the standard mode only.
-     - The bench-time table of the README.
+     - The bench-time table of the README: the CI run of commit 675add0 took 190 core-minutes.
