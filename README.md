@@ -331,5 +331,8 @@ The datasheet gives the pins with their timing. In short:
 
 `signoff/pending` lists every row that is not met yet, with its measured figure, and every part of the
 specification that is not built yet. `make test` prints it after the sign-off. Every row and part of the
-specification is built and met at the locked corners. One figure of the crossings, which CI does not run, is open:
-the model's agreement with the transistors at `ff_hot_1v7` (3 LSB against 2, `doc/corners.rst`).
+specification is built. Three figures are open. At the locked corners, `baseline_mismatch` gives 0.515% FS at
+ss_hot against 0.5 since the short mode's devices joined the netlist (no fix tried yet), and the short mode's
+`short_model_agreement` gives 3 LSB at ff_hot against 2 (two attempts recorded in the design notes), both in
+the CI run of commit 675add0. At the crossing `ff_hot_1v7`, which CI does not run, the standard mode's model
+agreement is 3 LSB against 2 (`doc/corners.rst`).
