@@ -76,12 +76,17 @@ def spread_lsb(codes):
     return float(np.max(codes) - np.min(codes))
 
 
-def baseline_error_pct(before_v, after_v, peak_v):
-    """Distance of the output from its rest level, in percent of the pulse's own amplitude."""
+def baseline_tail_pct(before_v, after_v, peak_v):
+    """Signed level of the output above its rest level, in percent of the pulse's own amplitude."""
     amplitude = peak_v - before_v
     if not all(map(math.isfinite, (before_v, after_v, peak_v))) or amplitude <= 0:
         raise MeasurementError("the pulse has no positive amplitude")
-    return abs(after_v - before_v) / amplitude * 100
+    return (after_v - before_v) / amplitude * 100
+
+
+def baseline_error_pct(before_v, after_v, peak_v):
+    """Distance of the output from its rest level, in percent of the pulse's own amplitude."""
+    return abs(baseline_tail_pct(before_v, after_v, peak_v))
 
 
 def enc_electrons(frequency_hz, density_v_per_rthz, gain_v_per_fc):

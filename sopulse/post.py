@@ -127,8 +127,12 @@ def _printed(folder, name):
 
 def baseline(folder):
     before, peak, after, early = (_printed(folder, name) for name in ("base_v", "top_v", "late_v", "early_v"))
+    offset_mv = (_printed(folder, "sum1_v") - _printed(folder, "csa_in_v")) * 1e3
     return {"error_pct_fs": measure.baseline_error_pct(before, after, peak),
-            "error_4us_pct_fs": measure.baseline_error_pct(before, early, peak)}
+            "error_4us_pct_fs": measure.baseline_error_pct(before, early, peak),
+            "tail_pct_fs": measure.baseline_tail_pct(before, after, peak),
+            "tail_4us_pct_fs": measure.baseline_tail_pct(before, early, peak),
+            "sum1_offset_mv": offset_mv}
 
 
 def noise(folder):

@@ -161,15 +161,25 @@ def test_short_channel_needs_every_conversion(tmp_path):
 
 def test_baseline_from_printed_levels(tmp_path):
     (tmp_path / "run.log").write_text("base_v              =  3.000000e-01\ntop_v               =  1.150000e+00 at=  2.08e-05\n"
-                                      "early_v             =  3.034000e-01\nlate_v              =  3.017000e-01\n")
+                                      "early_v             =  3.034000e-01\nlate_v              =  2.983000e-01\n"
+                                      "csa_in_v            =  8.012000e-01\nsum1_v              =  7.999000e-01\n")
     figures = post.baseline(tmp_path)
     assert figures["error_pct_fs"] == pytest.approx(0.2)
     assert figures["error_4us_pct_fs"] == pytest.approx(0.4)
+    assert figures["tail_pct_fs"] == pytest.approx(-0.2)
+    assert figures["tail_4us_pct_fs"] == pytest.approx(0.4)
+    assert figures["sum1_offset_mv"] == pytest.approx(-1.3)
 
 
 def test_baseline_with_a_failed_measure_fails(tmp_path):
     (tmp_path / "run.log").write_text("base_v              =  3.000000e-01\ntop_v               =  1.150000e+00\nearly_v = 3.1e-01\n"
-                                      "late_v = failed\n")
+                                      "late_v = failed\ncsa_in_v = 0.8\nsum1_v = 0.8\n")
+    with pytest.raises(MeasurementError):
+        post.baseline(tmp_path)
+
+
+def test_baseline_without_the_sum_node_fails(tmp_path):
+    (tmp_path / "run.log").write_text("base_v = 0.3\ntop_v = 1.15\nearly_v = 0.3034\nlate_v = 0.3017\ncsa_in_v = 0.8012\n")
     with pytest.raises(MeasurementError):
         post.baseline(tmp_path)
 

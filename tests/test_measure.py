@@ -80,6 +80,13 @@ def test_baseline_error_is_signless_and_per_pulse_amplitude():
         measure.baseline_error_pct(0.30, 0.30, 0.29)
 
 
+def test_baseline_tail_keeps_its_sign():
+    assert measure.baseline_tail_pct(0.30, 0.302, 1.10) == pytest.approx(0.25)
+    assert measure.baseline_tail_pct(0.30, 0.298, 1.10) == pytest.approx(-0.25)
+    with pytest.raises(MeasurementError):
+        measure.baseline_tail_pct(0.30, float("nan"), 1.10)
+
+
 def test_enc_of_white_noise():
     # 100 nV/rtHz over 1 MHz is 100 uV rms; at 10 mV/fC that is 0.01 fC, about 62 electrons
     frequency = np.linspace(0, 1e6, 1001)
