@@ -63,7 +63,9 @@ def inl_pct_fs(charges, codes, full_scale_charge):
     The span is the fitted gain times the full-scale charge, so an offset does not count as range.
     """
     slope, intercept = endpoint_fit(charges, codes)
-    if slope <= 0:
+    if slope == 0:
+        raise MeasurementError("the codes do not change with charge, so there is no gain to refer INL to")
+    if slope < 0:
         raise MeasurementError("the codes fall with charge, so there is no gain to refer INL to")
     charges = np.asarray(charges, dtype=float)
     error = np.asarray(codes, dtype=float) - (slope * charges + intercept)

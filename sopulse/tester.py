@@ -80,6 +80,8 @@ def numbered_lines(text):
 def log_text(path):
     """Text of a log file, refused unless it is UTF-8."""
     path = Path(path)
+    if path.is_dir():
+        raise LogError(path, None, "is a folder, not a log file")
     if not path.is_file():
         raise LogError(path, None, "no such file")
     try:

@@ -58,8 +58,10 @@ def test_inl_picks_the_worst_in_both_orders():
 
 
 def test_inl_needs_gain():
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasurementError, match="fall with charge"):
         measure.inl_pct_fs([1.6, 80], [800, 100], 80)
+    with pytest.raises(MeasurementError, match="do not change with charge"):
+        measure.inl_pct_fs([1.6, 80], [400, 400], 80)
     with pytest.raises(MeasurementError):
         measure.inl_pct_fs([1.6], [100], 80)
     with pytest.raises(MeasurementError):

@@ -231,11 +231,24 @@ def test_missing_log_fails(capsys, tmp_path):
     assert status != 0 and out == "" and "none.csv" in err
 
 
+def test_folder_given_as_log_is_called_a_folder(capsys):
+    status, out, err = run(capsys, CASES)
+    assert status != 0 and out == ""
+    assert "is a folder, not a log file" in err and "no such file" not in err
+
+
 def test_log_whose_codes_fall_with_charge_is_refused(capsys, tmp_path):
     path = tmp_path / "falling.csv"
     tester.write_log(path, [(-0.016, 800), (-0.4, 500), (-0.8, 100)], [1, 2, 3])
     status, out, err = run(capsys, path)
     assert status != 0 and out == "" and str(path) in err
+    assert "fall with charge" in err
+
+
+def test_log_whose_codes_do_not_change_is_not_said_to_fall(capsys):
+    status, out, err = run(capsys, CASES / "tester_flat_codes.csv")
+    assert status != 0 and out == ""
+    assert "do not change with charge" in err and "fall" not in err
 
 
 # Writing

@@ -82,6 +82,9 @@ def main(folder=HERE):
     write("tester_dnl_wide.csv", linear_steps(), ramp(200, counts_with(31, 9, {10: 10, 20: 0, 25: 2})))
     write("tester_dnl_missing.csv", linear_steps(), ramp(200, counts_with(31, 9, {10: 0, 20: 6, 25: 6})))
 
+    # Every step converted to code 400, as from a channel whose front end gives no signal
+    write("tester_flat_codes.csv", [(step, 400) for step, _ in linear_steps()], flat)
+
     # Format 2 in both modes on the same gain, with the short mode's pedestal 3 codes lower
     for shaping, offset in (("standard", 70), ("short", 67)):
         text = tester.format_log(linear_steps(offset=offset), flat, [NOTE], shaping)
