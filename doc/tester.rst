@@ -145,8 +145,9 @@ the 1.0 V rest, a code off scale (0 or 1023) in the injection section, a log tha
 its end line, and a garbled line (a field that is not a number, a missing or extra field, a step out of order, a
 code outside 0 to 1023, or text after the end line). A shaping line is refused when it is missing from a format-2
 log, stands elsewhere than right after the format line, comes twice, names a mode other than ``standard`` or
-``short``, or appears in a format-1 log. Codes that fall with charge are refused as well, because they give no gain
-to refer INL to.
+``short``, or appears in a format-1 log. Codes that fall with charge, or that do not change with it, are refused as
+well, because they give no gain to refer INL to, and each is named as what it is. A folder given as the log is
+refused as a folder, and a path that names nothing as no such file.
 
 Bench
 -----
