@@ -3,8 +3,9 @@
 // detector is isolated while the DAC bottom plates walk the search, MSB first, and return to their sampling state.
 // The detector then reconnects with its reset sink on, a hold reset that also runs after RST_N, when a change of
 // TEST_RAMP or SHORT_SHAPING is served in idle, and for longer after a trigger seen while busy. Such a trigger before
-// the isolation is 4 cycles old marks the result with PILEUP, and the reference filters are bypassed from RST_N
-// until the reset synchroniser releases.
+// the isolation is 4 cycles old marks the result with PILEUP, as does an event accepted within the settling count
+// of the previous accepted trigger, whose pulse may still be on the shaper output. The reference filters are
+// bypassed from RST_N until the reset synchroniser releases.
 
 `timescale 1ns / 1ps
 
@@ -59,6 +60,7 @@ module sar_ctrl #(
     logic        ramp_last;
     logic [1:0]  short_sync;
     logic        piled_up;
+    logic [5:0]  since_accepted;
     logic [6:0]  stretch;
     logic [5:0]  count;
     logic [6:0]  settle;
@@ -76,6 +78,7 @@ module sar_ctrl #(
     wire       pileup_window  = state == S_WAIT ||
                                 ((state == S_ISOLATE || state == S_CONVERT) && count < 6'(PILEUP_CYCLES));
     wire [5:0] wait_end       = short_mode ? 6'(SHORT_WAIT_CYCLES - 1) : 6'(WAIT_CYCLES - 1);
+    wire       on_tail        = since_accepted < (short_mode ? 6'(SHORT_SETTLE_CYCLES) : 6'(SETTLE_CYCLES));
 
     // Reset release
     always_ff @(posedge CLK or negedge RST_N) begin
@@ -133,6 +136,7 @@ module sar_ctrl #(
             ramp_mode  <= 1'b0;
             short_mode <= 1'b0;
             piled_up   <= 1'b0;
+            since_accepted <= '1;
             dac        <= SAMPLE_PLATES;
             CODE       <= 10'd0;
             VALID      <= 1'b0;
@@ -146,6 +150,10 @@ module sar_ctrl #(
             else if (settle != 0)                  settle <= settle - 7'd1;
 
             if (trig_edge && pileup_window) piled_up <= 1'b1;
+
+            // Cycles since the last accepted trigger, held at the top. It is loaded with 1 as the trigger is
+            // accepted, so at the next trigger's edge it holds the spacing of the two edges in cycles.
+            if (~&since_accepted) since_accepted <= since_accepted + 6'd1;
 
             case (state)
                 S_RESET: begin
@@ -169,7 +177,8 @@ module sar_ctrl #(
                         state <= S_WAIT;
                         controls <= controls_of(S_WAIT, ramp_sync[1]);
                         ramp_mode <= ramp_sync[1];
-                        piled_up  <= 1'b0;
+                        piled_up  <= on_tail;
+                        since_accepted <= 6'd1;
                         count     <= 6'd0;
                     end
                 end

@@ -43,7 +43,7 @@ module sar_ctrl_tb;
     end
 
     // Scoreboard
-    int failures = 0, unknown_outputs = 0, strobes = 0, compares = 0;
+    int failures = 0, unknown_outputs = 0, strobes = 0, compares = 0, pileup_events = 0, clean_events = 0;
     int busy_cycles = 0, longest_busy = 0, isolated_cycles = 0, ramp_cycles = 0, waiting_cycles = 0, reset_cycles = 0;
     logic last_busy = 1'b0, last_pd_en = 1'b1, last_released = 1'b0;
     logic [9:0] last_dac = 10'b01_1111_1111;
@@ -116,6 +116,25 @@ module sar_ctrl_tb;
         return cycles_from(busy_rise_time, busy_fall_time);
     endfunction
 
+    // Last trigger that started an event, as the bench drove it. A reset forgets it.
+    realtime accepted_time = 0;
+    bit accepted_any = 1'b0;
+
+    // A trigger accepted now: is it within the settling count of the last accepted one?
+    function automatic bit accept_trigger();
+        bit on_tail;
+        on_tail = accepted_any && cycles_from(accepted_time, $realtime) < settle_of(shaping_short);
+        accepted_time = $realtime;
+        accepted_any = 1'b1;
+        return on_tail;
+    endfunction
+
+    task automatic score_pileup(input bit expected, input string what);
+        if (strobe_pileup !== expected) fail($sformatf("PILEUP %b for %s", strobe_pileup, what));
+        if (expected) pileup_events++;
+        else          clean_events++;
+    endtask
+
     // Reference filter bypass: on under RST_N, off once the reset synchroniser has taken two clock edges
     localparam int RELEASE_EDGES = 2;
     int released_edges = 0;
@@ -147,21 +166,30 @@ module sar_ctrl_tb;
         TRIG = 1'b0;
     endtask
 
-    // One event from idle: the code must be the level, BUSY must last the sequence, and one strobe must come
+    // One event: the code must be the level, BUSY must last the sequence, and one strobe must come. The trigger
+    // may come in the last event's hold reset, up to three cycles before BUSY falls, and the event's own counts
+    // then start as it does.
     task automatic convert(input real target, input int width, input bit ramp);
-        int before_strobes, before_compares, before_isolated, before_ramp, before_waiting, before_reset;
+        int before_strobes, before_compares, before_isolated, before_ramp, before_waiting, before_reset, spacing;
+        bit on_tail;
+        string what;
         before_strobes = strobes;
         before_compares = compares;
+        if (short_mode !== shaping_short) fail($sformatf("short_mode %b in an event", short_mode));
+        spacing = cycles_from(accepted_time, $realtime);
+        what = $sformatf("a trigger %0d cycles after the last accepted one", spacing);
+        if (!accepted_any) what = "the first trigger after a reset";
+        on_tail = accept_trigger();
+        level = target;
+        fork
+            pulse_trigger(width);
+        join_none
+        if (BUSY) until_busy(1'b0);
         before_isolated = isolated_cycles;
         before_ramp = ramp_cycles;
         before_waiting = waiting_cycles;
         before_reset = reset_cycles;
-        if (short_mode !== shaping_short) fail($sformatf("short_mode %b in an event", short_mode));
-        level = target;
         longest_busy = 0;
-        fork
-            pulse_trigger(width);
-        join_none
         until_busy(1'b1);
         until_busy(1'b0);
         wait (!TRIG);
@@ -169,7 +197,7 @@ module sar_ctrl_tb;
         if (strobes != before_strobes + 1) fail($sformatf("%0d strobes for one trigger", strobes - before_strobes));
         if (compares != before_compares + 10) fail($sformatf("%0d comparator clocks", compares - before_compares));
         if (CODE != 10'($rtoi(target + 0.5))) fail($sformatf("code %0d for level %0.1f", CODE, target));
-        if (strobe_pileup !== 1'b0) fail("PILEUP on a clean event");
+        score_pileup(on_tail, what);
         if (longest_busy != event_of(shaping_short)) fail($sformatf("BUSY for %0d cycles", longest_busy));
         if (measured_wait() != wait_of(shaping_short))
             fail($sformatf("%0d cycles from the trigger's edge to the isolation", measured_wait()));
@@ -182,22 +210,23 @@ module sar_ctrl_tb;
         if (reset_cycles - before_reset != RESET) fail($sformatf("hold reset of %0d cycles", reset_cycles - before_reset));
     endtask
 
-    // One event with a second trigger `delay` cycles after the first. Both edges are taken SYNC_LAG edges after
-    // TRIG rises, so the second comes delay - wait cycles after the isolation. An edge past the conversion leaves
-    // PILEUP low but still holds the reset for the settling count after it.
-    task automatic pileup_event(input real target, input int delay);
+    // One event with a second trigger `delay` cycles after the first, which is `width` cycles wide. Both edges are
+    // taken SYNC_LAG edges after TRIG rises, so the second comes delay - wait cycles after the isolation. An edge
+    // past the conversion leaves PILEUP to the tail rule but still holds the reset for the settling count after it.
+    task automatic pileup_event(input real target, input int delay, input int width = 2);
         int before_strobes, before_compares, busy_expected;
         bit piled_up;
         realtime second;
         before_strobes = strobes;
         before_compares = compares;
-        piled_up = delay - wait_of(shaping_short) <= PILEUP_WINDOW;
+        piled_up = accept_trigger();
+        piled_up |= delay - wait_of(shaping_short) <= PILEUP_WINDOW;
         busy_expected = delay + settle_of(shaping_short) > event_of(shaping_short) ?
                         delay + settle_of(shaping_short) : event_of(shaping_short);
         level = target;
         longest_busy = 0;
         fork
-            pulse_trigger(2);
+            pulse_trigger(width);
         join_none
         cycles(delay);
         second = $realtime;
@@ -208,8 +237,7 @@ module sar_ctrl_tb;
             fail($sformatf("%0d strobes for a piled-up event", strobes - before_strobes));
         if (compares != before_compares + 10) fail($sformatf("%0d comparator clocks", compares - before_compares));
         if (CODE != 10'($rtoi(target + 0.5))) fail($sformatf("code %0d for level %0.1f", CODE, target));
-        if (strobe_pileup !== piled_up)
-            fail($sformatf("PILEUP %b for a second trigger %0d cycles after the first", strobe_pileup, delay));
+        score_pileup(piled_up, $sformatf("a second trigger %0d cycles after the first", delay));
         if (measured_wait() != wait_of(shaping_short))
             fail($sformatf("%0d cycles from the trigger's edge to the isolation", measured_wait()));
         if (longest_busy != busy_expected)
@@ -217,6 +245,32 @@ module sar_ctrl_tb;
         if (delay + settle_of(shaping_short) > event_of(shaping_short) &&
             cycles_from(second, busy_fall_time) != SYNC_LAG + settle_of(shaping_short))
             fail($sformatf("hold reset ended %0d cycles after a second trigger", cycles_from(second, busy_fall_time)));
+    endtask
+
+    // Two events, the second triggered `spacing` cycles after the first, which may be in the first's hold reset
+    task automatic event_pair(input real first, input real second, input int spacing);
+        int before_strobes;
+        bit on_tail;
+        before_strobes = strobes;
+        on_tail = accept_trigger();
+        level = first;
+        fork
+            pulse_trigger(2);
+        join_none
+        cycles(spacing);
+        if (strobes != before_strobes + 1) fail($sformatf("%0d strobes for the first of a pair", strobes - before_strobes));
+        if (CODE != 10'($rtoi(first + 0.5))) fail($sformatf("code %0d for level %0.1f", CODE, first));
+        score_pileup(on_tail, "the first of a pair");
+        convert(second, 2, 1'b0);
+    endtask
+
+    // One event triggered `spacing` cycles after the last accepted trigger
+    task automatic convert_after(input real target, input int spacing);
+        int elapsed;
+        elapsed = cycles_from(accepted_time, $realtime);
+        if (elapsed > spacing) fail($sformatf("bench: %0d cycles already past the last trigger", elapsed));
+        else cycles(spacing - elapsed);
+        convert(target, 2, 1'b0);
     endtask
 
     // A change of an input and a trigger in the same cycle: the change is served, the trigger is not converted,
@@ -264,6 +318,7 @@ module sar_ctrl_tb;
     realtime ignored_time;
     int seed = 7;
     real value;
+    bit on_tail;
 
     initial begin
 
@@ -285,7 +340,7 @@ module sar_ctrl_tb;
         for (int index = 0; index < 40; index++) begin
             value = $urandom(seed) % 1024;
             convert(value, 2, 1'b0);
-            cycles(1 + $urandom(seed) % 7);
+            cycles(1 + $urandom(seed) % 20);
         end
         convert(0.0, 2, 1'b0);
         convert(1023.0, 2, 1'b0);
@@ -295,6 +350,7 @@ module sar_ctrl_tb;
 
         // A trigger while busy is ignored and holds the reset for the settling count after it
         level = 500.0;
+        on_tail = accept_trigger();
         pulse_trigger(2);
         cycles(30);
         fork
@@ -305,7 +361,7 @@ module sar_ctrl_tb;
         if (!BUSY || !pd_rst || !pd_en) fail("hold reset ended within the settling count of an ignored trigger");
         until_busy(1'b0);
         if (strobes == 0) fail("no strobe");
-        if (strobe_pileup !== 1'b0) fail("PILEUP for a trigger after the conversion");
+        score_pileup(on_tail, "an event with a trigger after its conversion");
         if (cycles_from(ignored_time, busy_fall_time) != SYNC_LAG + SETTLE)
             fail($sformatf("hold reset ended %0d cycles after an ignored trigger",
                            cycles_from(ignored_time, busy_fall_time)));
@@ -313,6 +369,7 @@ module sar_ctrl_tb;
 
         // A trigger that spans the end of BUSY starts nothing
         strobes_before = strobes;
+        void'(accept_trigger());
         pulse_trigger(2);
         cycles(EVENT_CYCLES - 2);
         pulse_trigger(15);
@@ -341,6 +398,15 @@ module sar_ctrl_tb;
         pileup_event(650.0, WAIT + PILEUP_WINDOW + 1);
         pileup_event(90.0, WAIT + 14);
 
+        // A trigger of the longest allowed width, low for the shortest allowed time, then a second one
+        pileup_event(450.0, 5, 3);
+
+        // Triggers on the last event's tail: the first cycle in which the channel accepts one, the last cycle of
+        // the settling count and the first cycle after it
+        event_pair(300.0, 600.0, EVENT_CYCLES + 1);
+        convert_after(610.0, SETTLE - 1);
+        convert_after(620.0, SETTLE);
+
         // A change of TEST_RAMP with a trigger, then back alone
         change_with_trigger(1'b1, 1'b0);
         TEST_RAMP = 1'b0;
@@ -351,6 +417,7 @@ module sar_ctrl_tb;
         // Shaping time changed while busy: served once idle, then the longer hold reset
         strobes_before = strobes;
         level = 420.0;
+        void'(accept_trigger());
         fork
             pulse_trigger(2);
         join_none
@@ -395,6 +462,11 @@ module sar_ctrl_tb;
         pileup_event(555.0, SHORT_WAIT + PILEUP_WINDOW + 1);
         pileup_event(37.0, SHORT_WAIT + 14);
         convert(777.0, 2, 1'b0);
+        pileup_event(460.0, 5, 3);
+
+        // The short settling count: the first cycle after an event, its last cycle and the first after it
+        event_pair(310.0, 590.0, event_of(1'b1) + 1);
+        event_pair(611.0, 622.0, SHORT_SETTLE - 1);
 
         // Changes of shaping time with a trigger each way, then a change alone
         change_with_trigger(1'b0, 1'b0);
@@ -411,10 +483,12 @@ module sar_ctrl_tb;
         cycles(2);
         convert(270.0, 2, 1'b0);
 
-        // Reset in the middle of a conversion
+        // Reset in the middle of a conversion, which forgets the trigger
+        void'(accept_trigger());
         pulse_trigger(2);
         cycles(25);
         RST_N = 1'b0;
+        accepted_any = 1'b0;
         #1;
         check_bypass_under_reset("within 1 ns of its fall");
         cycles(2);
@@ -424,6 +498,8 @@ module sar_ctrl_tb;
         cycles(RESET + 4);
         convert(123.0, 2, 1'b0);
 
+        $display("pileup_events = %0d", pileup_events);
+        $display("clean_events = %0d", clean_events);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
