@@ -160,8 +160,12 @@ def front_end(folder):
 
 
 # Conversions the sequence bench expects, by the window in which each one is strobed (us); the first in a window counts
-SEQUENCE = {"reference": (4, 12), "first": (12, 22), "after_ignored": (22, 30), "long_trigger": (30, 38), "over_busy": (38, 50),
-            "piled_up": (50, 60)}
+SEQUENCE = {"reference": (4, 12), "first": (12, 22), "after_ignored": (22, 26.5), "long_trigger": (26.5, 34.5),
+            "over_busy": (34.5, 46.5), "piled_up": (46.5, 58), "short_pair": (58, 63), "short_first": (63, 66.6),
+            "short_on_tail": (66.6, 69.5)}
+# Events that must carry PILEUP: a second trigger in the wait or just after the isolation, or a trigger within the
+# mode's settling time (6 us, 4 us short) of the last accepted one
+SEQUENCE_PILED_UP = ("long_trigger", "piled_up", "short_pair", "short_on_tail")
 
 
 def sequence(folder):
@@ -170,9 +174,9 @@ def sequence(folder):
     figures |= {f"code_{name}": code for name, code in _windowed(found, SEQUENCE).items()}
     figures["pileup_error_lsb"] = abs(figures["code_after_ignored"] - figures["code_reference"])
     flags = _pileup_flags(folder)
-    start, stop = SEQUENCE["piled_up"]
-    figures["pileup_missed"] = 1 - _windowed(flags, {"piled_up": (start, stop)})["piled_up"]
-    figures["pileup_false"] = sum(flag for time, flag in flags if not start <= time * 1e6 < stop)
+    expected = _windowed(flags, {name: SEQUENCE[name] for name in SEQUENCE_PILED_UP})
+    figures["pileup_missed"] = sum(1 - flag for flag in expected.values())
+    figures["pileup_false"] = sum(flag for _, flag in flags) - sum(expected.values())
     return figures
 
 

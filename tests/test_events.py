@@ -96,7 +96,9 @@ def flag_listing(times_and_flags):
     return "Time or Step\nvalid\npileup\n\n" + "\n".join(rows) + "\n"
 
 
-SEQUENCE_STROBES = [(8.3e-6, 156), (16.3e-6, 448), (26.3e-6, 170), (34.3e-6, 301), (42.3e-6, 301), (53.6e-6, 270)]
+SEQUENCE_STROBES = [(7.4e-6, 156), (15.4e-6, 448), (25.4e-6, 170), (29.9e-6, 301), (37.9e-6, 301), (49.9e-6, 270),
+                    (60.8e-6, 402), (65.7e-6, 801), (69.3e-6, 140)]
+SEQUENCE_FLAGS = [0, 0, 0, 1, 0, 1, 1, 0, 1]
 
 
 def write_sequence_run(folder, strobes, flags):
@@ -105,8 +107,8 @@ def write_sequence_run(folder, strobes, flags):
 
 
 def test_sequence_finds_an_extra_conversion_and_the_pileup_error(tmp_path):
-    strobes = [*SEQUENCE_STROBES[:4], (35.5e-6, 72), *SEQUENCE_STROBES[4:]]
-    write_sequence_run(tmp_path, strobes, [0, 0, 0, 0, 0, 0, 1])
+    strobes = [*SEQUENCE_STROBES[:4], (33.5e-6, 72), *SEQUENCE_STROBES[4:]]
+    write_sequence_run(tmp_path, strobes, [*SEQUENCE_FLAGS[:4], 0, *SEQUENCE_FLAGS[4:]])
     figures = post.sequence(tmp_path)
     assert figures["extra_conversions"] == 1
     assert figures["pileup_error_lsb"] == 14
@@ -116,10 +118,18 @@ def test_sequence_finds_an_extra_conversion_and_the_pileup_error(tmp_path):
 
 
 def test_sequence_counts_a_missed_and_a_false_pileup(tmp_path):
-    write_sequence_run(tmp_path, SEQUENCE_STROBES, [0, 1, 0, 0, 1, 0])
+    write_sequence_run(tmp_path, SEQUENCE_STROBES, [0, 1, 0, 0, 1, 0, 1, 1, 1])
     figures = post.sequence(tmp_path)
-    assert figures["pileup_missed"] == 1
-    assert figures["pileup_false"] == 2
+    assert figures["pileup_missed"] == 2
+    assert figures["pileup_false"] == 3
+
+
+def test_sequence_takes_the_expected_flags(tmp_path):
+    write_sequence_run(tmp_path, SEQUENCE_STROBES, SEQUENCE_FLAGS)
+    figures = post.sequence(tmp_path)
+    assert figures["extra_conversions"] == 0
+    assert figures["pileup_missed"] == 0
+    assert figures["pileup_false"] == 0
 
 
 def test_sequence_needs_the_pileup_listing(tmp_path):
@@ -129,8 +139,8 @@ def test_sequence_needs_the_pileup_listing(tmp_path):
 
 
 def test_sequence_with_a_missed_conversion_fails(tmp_path):
-    strobes = [(8.3e-6, 156), (16.3e-6, 448), (34.3e-6, 301), (42.3e-6, 301), (53.6e-6, 270)]
-    write_sequence_run(tmp_path, strobes, [0] * 5)
+    strobes = [*SEQUENCE_STROBES[:2], *SEQUENCE_STROBES[3:]]
+    write_sequence_run(tmp_path, strobes, [0] * 8)
     with pytest.raises(MeasurementError):
         post.sequence(tmp_path)
 
