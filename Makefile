@@ -11,7 +11,7 @@ DAC_CONFIG := signoff/sar_dac.toml
 CROSSING_CONFIG := signoff/sopulse_crossings.toml
 
 .PHONY: all rtl gds layout-png datasheet-png cells test pytest signoff convert crossings offsets-100 pending tester-proc tester-sim tester-log \
-	tester-mode routed-power clean
+	tester-mode routed-power baseline-draws clean
 
 all: rtl gds
 
@@ -123,6 +123,21 @@ offsets-100: all
 	mkdir -p build/offsets-100
 	$(SIGNOFF) sim $(CONFIG) offsets --corner ff_hot --samples 100 -j $(JOBS) --out build/offsets-100/run \
 		| tee build/offsets-100/offsets.txt
+
+# Both baseline rows over mismatch at ss_hot on four draws of 30 samples: CI's seed and seeds 11, 12 and 13. Not
+# part of CI, which keeps its own seed; the figures are kept in doc/corners.rst. A missed row is printed like a
+# met one, and a draw that did not run leaves fewer than eight rows, which fails the target.
+BASELINE_SEEDS := 11 12 13
+baseline-draws: all
+	rm -rf build/baseline-draws
+	mkdir -p build/baseline-draws
+	-$(SIGNOFF) sim $(CONFIG) baseline baseline_short --corner ss_hot --samples 30 -j $(JOBS) \
+		--out build/baseline-draws/ci | tee build/baseline-draws/ci.txt
+	-for seed in $(BASELINE_SEEDS); do \
+		$(SIGNOFF) sim $(CONFIG) baseline baseline_short --corner ss_hot --samples 30 --seed $$seed -j $(JOBS) \
+			--out build/baseline-draws/seed_$$seed | tee build/baseline-draws/seed_$$seed.txt; \
+	done
+	test $$(grep -h '^row .*baseline_mismatch' build/baseline-draws/*.txt | tee /dev/stderr | wc -l) -eq 8
 
 # Production test: tester-proc prints the figures of a tester log (LOG=path). tester-log writes one from the
 # tester_log bench at tt, not part of CI, with the ramp section from RAMP=path (one code a line, or another

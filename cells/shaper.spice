@@ -3,7 +3,7 @@
 * CR network around OTA 1
 .subckt shaper_differentiator IN SUM OUT VG_F SHORT VDD VSS
 
-* C_d, 20 units of Cf
+* C_d, 20 units of Cf and a trim
 XCD0 SUM IN sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 XCD1 SUM IN sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 XCD2 SUM IN sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
@@ -24,6 +24,7 @@ XCD16 SUM IN sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 XCD17 SUM IN sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 XCD18 SUM IN sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 XCD19 SUM IN sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+XCDT SUM IN sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3 $ 23 fF, 1.1% of C_d: centres the tail at ss_hot over mismatch, where the copies' ratio acts most
 
 * pole-zero copy
 XPZ0 IN SUM VG_F feedback_device
