@@ -65,10 +65,11 @@ XFR2 VCM_REPLICA VG_F VG_F feedback_device
 XFR3 VCM_REPLICA VG_F VG_F feedback_device
 XFR4 VCM_REPLICA VG_F VG_F feedback_device
 
-* The PZ copies couple about a fifth of the CSA output step into VG_F through their gate capacitance. We keep
-* that coupling. It lifts VG_F with the step and holds the devices' conduction down while IN is away from VCM_FE,
-* which halves the front end's bow at ss, 1.7 V, -40 C with fast passives against 20 pF on VG_F.
-XCG1 VG_F VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, besides about 12 pF of device gates
+* The PZ copies couple part of the CSA output step into VG_F through their gate capacitance. The lift holds the
+* devices' conduction down while IN is away from VCM_FE, which cuts the front end's bow at ss, 1.7 V, -40 C with
+* fast passives, but it also makes the tail after a pulse more sensitive to the feedback device's mismatch
+* against its copies. 10 pF is the balance: the bow stays under its bar and the tail's spread falls by a fifth.
+XCG1 VG_F VSS sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7 $ 10 pF, besides about 12 pF of device gates
 
 * Wire estimates
 CW1 pb VSS 20f
