@@ -157,8 +157,46 @@ Baseline over mismatch back over its limit
    ss_hot over 30 samples gave 0.515% FS at mean plus 3 sigma against 0.5 (CI run of commit be93a1d), where
    it had given 0.438%. The nominal figure at ss_hot is unchanged (0.080% FS), and the short mode's devices
    are off in this bench, but every device added to the netlist moves the draw that each later device takes
-   at a given seed. We have not yet told a new draw of the same PZ-copy mismatch apart from mismatch of the new
-   switches, and no fix has been tried, so the row stands in ``signoff/pending``.
+   at a given seed. The next entry tells the causes apart and mends it.
+
+Baseline over mismatch with margin
+   The baseline bench now prints the signed tail and the DC difference D between OTA 1's sum node and the CSA's
+   input. On the CI seed at ss_hot (30 samples, ``signoff sim`` of the baseline bench on commit e91b57b) the
+   signed tail at 6 us had a mean of 0.97 mV against 0.60 mV without mismatch and a sigma of 1.06 mV, with 7
+   samples of 30 negative, and 0.26 of its variance followed D (sigma 1.77 mV, 0.30 mV of tail per mV). The
+   short mode at 4 us gave a mean of 0.90 mV and a sigma of 1.18 mV, 0.514% FS. Over the eight draws run since,
+   the share that follows D ranged from 0 to 0.18, so most of the spread is the devices' own ratio.
+
+   We split it with development copies of the 30 sample decks of seed 11 at ss_hot in which the kit's mismatch
+   switch was set to zero in every subcircuit but one. The CSA's feedback device alone gave a tail sigma of
+   1.0 mV, its 20 copies 0.22 mV, the five replicas nothing, and every other block together 0.34 mV. A 1 mV
+   shift on the feedback device's gate moves the tail by 0.78 mV, and in one operating point of 400 devices
+   its conductance has a sigma of 1.01%, or 1.2 mV of gate. Four attempts followed, each judged on the same
+   seeds.
+
+   1. A trim MIM beside C_d centres the signed tail. 27 fF took the two rows to 0.305 and 0.383% FS on the CI
+      seed, with the short mode's mean at -0.33 mV, and 23 fF to 0.298 and 0.350% FS. Over the four draws
+      (CI seed, seeds 11, 12 and 13) 23 fF gave 0.261 to 0.385% FS in the standard mode and 0.334 to 0.444% FS
+      in the short one, so the short mode still missed the aim of 0.40% FS on one draw. We keep the trim.
+   2. Four segments of 1.12/20 um in each feedback device (1.78 times the area at the same W/L) cut the
+      conductance's sigma from 1.01 to 0.80%, but the tail per mV of gate rose from 0.78 to 0.93 mV, and the
+      tail's sigma stayed at 0.99 to 1.03 mV over two draws. Not taken.
+   3. Six segments of 1.68/20 um (four times the area) cut the conductance's sigma to 0.57%, but the tail per
+      mV of gate rose to 1.20 mV in the standard mode, the CSA's phase margin at ff_hot fell from 61.0 to
+      49.5 deg and the detector's loop at its lowest level from 70.3 to 54.2 deg, under its row's 60 deg
+      (stability bench at ff_hot), and the netlist grew by 78 segments. Not taken.
+   4. The tail's sensitivity grows with the lift that the copies couple into VG_F with the CSA step. With 10,
+      15 and 20 pF on VG_F in place of 5 pF, the tail per mV of gate is 0.59, 0.52 and 0.48 mV in the standard
+      mode and 0.69, 0.62 and 0.58 mV in the short one, against 0.78 and 0.83 mV (development copies of the
+      baseline deck at ss_hot). More capacitance gives back the front end's bow, so we take 10 pF. The four
+      draws then give 0.212 to 0.300% FS in the standard mode and 0.250 to 0.377% FS in the short one, the
+      nominal tail at 6 us is -0.055 to +0.005% FS over the four corners, ``front_end_inl`` at the crossing
+      ss_cold_fast_rc is 0.194% FS against 0.136% with 5 pF (bar 0.25), and the ready time at ss_hot is 82.8 us
+      against 78 us (``signoff sim`` on commit 2eb9fd6).
+
+   We did not change the circuit for D. The CSA's input pair (400/0.5 um) carries most of it, about 1.1 mV, and
+   doubling its area would add about 1.1 pF on IN, some 40% more of the series white noise, for a few percent of
+   the tail's sigma at most.
 
 Channel not ready after power-up
    From all-zero supplies V_BL was still 231 LSB off its settled level 1 ms after power-up at tt and 0.14 LSB
