@@ -24,7 +24,7 @@ XCD16 SUM IN sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 XCD17 SUM IN sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 XCD18 SUM IN sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 XCD19 SUM IN sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XCDT SUM IN sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3 $ 23 fF, 1.1% of C_d: centres the tail at ss_hot over mismatch, where the copies' ratio acts most
+XCDT SUM IN sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3 $ 22 fF, 0.75% of C_d: centres the tail at ss_hot over mismatch, where the copies' ratio acts most
 
 * pole-zero copy
 XPZ0 IN SUM VG_F feedback_device

@@ -174,9 +174,9 @@ Baseline over mismatch with margin
    its conductance has a sigma of 1.01%, or 1.2 mV of gate. Four attempts followed, each judged on the same
    seeds.
 
-   1. A trim MIM beside C_d centres the signed tail. 27 fF took the two rows to 0.305 and 0.383% FS on the CI
-      seed, with the short mode's mean at -0.33 mV, and 23 fF to 0.298 and 0.350% FS. Over the four draws
-      (CI seed, seeds 11, 12 and 13) 23 fF gave 0.261 to 0.385% FS in the standard mode and 0.334 to 0.444% FS
+   1. A trim MIM beside C_d centres the signed tail. 26 fF (3.6 um square) took the two rows to 0.305 and 0.383% FS on the CI
+      seed, with the short mode's mean at -0.33 mV, and 22 fF to 0.298 and 0.350% FS. Over the four draws
+      (CI seed, seeds 11, 12 and 13) 22 fF (3.3 um square, 0.75% of C_d) gave 0.261 to 0.385% FS in the standard mode and 0.334 to 0.444% FS
       in the short one, so the short mode still missed the aim of 0.40% FS on one draw. We keep the trim.
    2. Four segments of 1.12/20 um in each feedback device (1.78 times the area at the same W/L) cut the
       conductance's sigma from 1.01 to 0.80%, but the tail per mV of gate rose from 0.78 to 0.93 mV, and the
