@@ -15,8 +15,8 @@ Using the channel
 -----------------
 
 While the channel is idle the detector follows the shaper output, held down by a 1 uA bleed, so the hold node
-sits at the shaper's baseline. The host raises TRIG within 100 ns of the sensor pulse and keeps it high for at
-least two clock periods. The control synchronises TRIG in two stages, turns the bleed off so that the detector
+sits at the shaper's baseline. The host raises TRIG within 100 ns of the sensor pulse, keeps it high for 0.2 to
+0.3 us (two to three clock periods) and leaves it low for at least 0.2 us before the next rise. The control synchronises TRIG in two stages, turns the bleed off so that the detector
 keeps the peak, waits 20 cycles (2.0 us, past the slowest peak), isolates the detector and converts. CODE is
 valid with the one-cycle VALID strobe about 3.4 us after the trigger. The detector is then reconnected with a
 20 uA reset sink for 8 cycles, which lands the hold node back on the shaper output, and BUSY falls about 4.3 us
@@ -65,8 +65,8 @@ Pins
        value. Its release runs the hold reset
    * - TRIG
      - in
-     - asynchronous. A rising edge seen while BUSY is low starts a conversion. High for at least two clock periods,
-       within 100 ns of the sensor pulse
+     - asynchronous. A rising edge seen while BUSY is low starts a conversion. Raised within 100 ns of the sensor
+       pulse, high for 0.2 to 0.3 us, low for at least 0.2 us before it rises again
    * - TEST_RAMP
      - in
      - sampled at the trigger. A change runs the hold reset
@@ -83,13 +83,25 @@ Pins
    * - PILEUP
      - out
      - held with CODE. High when a second trigger edge came after the event's trigger and up to 4 cycles after
-       the detector's isolation, so that a second pulse may sit in the held peak
+       the detector's isolation, or when the event's trigger came within 6 us (4 us in the short mode) of the
+       previous accepted trigger, while that pulse's tail had not yet decayed
    * - BUSY
      - out
      - high from the trigger to the end of the hold reset
 
-Two pulses closer than about 0.3 us share one trigger edge, so the control cannot tell them apart and PILEUP
-stays low for them. This is the channel's pulse-pair limit.
+The two-period minimum for each level makes sure that the two-stage synchroniser takes at least one sample clear
+of both edges, and the 0.3 us maximum gives the falling edge the same 100 ns of slack as the rising one. Two
+pulses at least 0.6 us apart therefore always get trigger edges of their own (0.1 us of latency spread, 0.3 us
+high, 0.2 us low), or 0.5 us apart with a host of constant latency. This is the channel's pulse-pair limit.
+Closer pulses may share one edge, so the control cannot tell them apart and PILEUP stays low for them. A second
+edge of a host that keeps these times always reaches the control inside the pile-up window, which lasts at least
+1.3 us after the first edge.
+
+BUSY falls about 4.3 us after a trigger (3.6 us in the short mode), before the last pulse's tail is back within
+0.5% FS of rest (6 us and 4 us). An event accepted in that gap converts on the tail and carries PILEUP, and so
+does one whose TRIG rose up to two clock periods before BUSY fell, which the control sees only once BUSY is low.
+The dead time is not lengthened, so a host that can use such events keeps the rate. For example, 8 fC
+triggered 3.6 us after 80 fC in the short mode converts with PILEUP high (sequence bench).
 
 Short shaping mode
 ------------------
