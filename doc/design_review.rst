@@ -7,7 +7,9 @@ the bench or run that covers it. A later reading of the plan added the cases S1 
 simulation that shows it and listed the same way. A reading of the revised plan after the first landing added
 T1 to T5, each then checked against the landed design, by simulation where one could settle it. A reading of the
 landed design for faults that no bench showed added U1 to U4, each confirmed or settled by a run, and a reading of
-the plan for the work after the specification added V1 to V5. The figures in
+the plan for the work after the specification added V1 to V5. A reading of the design with the short mode added W1
+to W5, each settled by a run, and a reading of the plan for the work after it added X1, X2, X4 and X5 (X3 belongs
+to the drawn pole-zero network). The figures in
 the failing cases of R1 to R12, S1 to S3, T1 to T5 and V1 to V5 are hand arithmetic on the plan, not simulations, except
 where a case says it was measured; the figures in the other columns name their runs.
 
@@ -262,3 +264,62 @@ where a case says it was measured; the figures in the other columns name their r
        shapes), its block benches are the short ones (baseline, noise, shaper stability), the detector's loop is
        not rerun, and no bias moves with the mode, so the power bench runs the standard mode only.
      - The bench-time table of the README: the CI run of commit 675add0 took 190 core-minutes.
+   * - W1
+     - The baseline held its row over mismatch only by the draw. Four draws of 30 samples at ss_hot gave 0.515,
+       0.480, 0.410 and 0.443% FS against 0.5, and the row went from 0.438 to 0.515% FS when the short mode's
+       devices, off in the bench, moved every later device's draw.
+     - Serious
+     - A 22 fF trim MIM beside C_d centres the signed tail, and 10 pF on VG_F in place of 5 pF cuts the tail's
+       sensitivity to the feedback device's mismatch by a fifth (design notes, "Baseline over mismatch with
+       margin", with the two area attempts that were not taken).
+     - ``baseline_mismatch`` in CI, and ``make baseline-draws`` over four draws: 0.212 to 0.300% FS (``signoff
+       sim`` on commit 2eb9fd6, ``doc/corners.rst``).
+   * - W2
+     - The short mode's baseline at 4 us missed over mismatch, 0.514% FS on the CI seed, and no row showed it.
+     - Serious
+     - The new row ``short_baseline_mismatch`` (ss_hot, 30 samples, 3 sigma, 0.5% FS) and the fix of W1.
+     - ``short_baseline_mismatch`` in CI, and 0.250 to 0.377% FS over the four draws (as W1).
+   * - W3
+     - TRIG had no maximum high time, so a second pulse that came while TRIG was still high (0.6 us after 8 fC)
+       made no edge, PILEUP stayed low, and the held peak took part of the second pulse.
+     - Moderate
+     - TRIG is high for 0.2 to 0.3 us and low for at least 0.2 us, so pulses 0.6 us apart get edges of their own
+       (datasheet, pins and pulse-pair limit).
+     - The ``sequence`` bench's trigger of 0.3 us with 40 fC 0.1 us after its fall and a second trigger after
+       0.2 us low, counted by ``pileup_missed``, and the logic bench's 3-cycle trigger, 2 cycles low and a second
+       trigger in both modes.
+   * - W4
+     - At ff_hot the model put 1.6 fC two or three codes under the transistors and 80 fC two over, in both modes,
+       a gain error of about 0.5% whose cause was not told apart.
+     - Moderate
+     - See X5.
+     - See X5.
+   * - W5
+     - BUSY falls about 4.3 us after a trigger (3.6 us short) while the tail needs 6 us (4 us), so an event
+       accepted in between converts on the tail with no flag (up to 2 codes high at ss_hot).
+     - Moderate
+     - PILEUP also marks an event whose trigger comes within 60 cycles (40 short) of the previous accepted
+       trigger. The dead time is unchanged.
+     - Logic bench (the first cycle a trigger is accepted, the last cycle in the window and the first after it,
+       in both modes), and the ``sequence`` bench's 24 fC 4.5 us after its predecessor and short-mode 8 fC
+       3.6 us after 80 fC, counted by ``pileup_missed``, with clean events counted by ``pileup_false``.
+   * - X1
+     - The split of the tail's spread was thought to be fitted on the tail's magnitude, which would understate
+       the share of D.
+     - Serious
+     - The fit is on the signed tail, which the baseline bench now prints with D. The share that follows D is 0
+       to 0.26 of the variance over nine draws, and the devices' own ratio the rest. The signed tail is centred
+       first, as the cheapest lever.
+     - The baseline bench's ``tail_pct_fs``, ``tail_4us_pct_fs`` and ``sum1_offset_mv`` in every run.
+   * - X2
+     - The area lever's costs fall on CI time, the ready time, the bow and the CSA's margin.
+     - Serious
+     - Both area steps were run and their costs recorded, and neither is taken: 1.78 times the area raised the
+       tail's sensitivity as much as it cut the mismatch, and four times cost the CSA 11.5 deg and the detector's
+       row (design notes).
+     - The design notes' attempts 2 and 3, with their stability runs at ff_hot.
+   * - X4
+     - A higher overdrive needs VG_F below the 0.1 V it has at ss_cold, and one copy more or less is 5% of ratio.
+     - Moderate
+     - Neither lever is used. The mean is set by the trim MIM (2 fF/um2, 0.75% of C_d for 22 fF).
+     - As W1.
