@@ -308,7 +308,7 @@ where a case says it was measured; the figures in the other columns name their r
        the share of D.
      - Serious
      - The fit is on the signed tail, which the baseline bench now prints with D. The share that follows D is 0
-       to 0.26 of the variance over nine draws, and the devices' own ratio the rest. The signed tail is centred
+       to 0.26 of the variance in the draws run for this work, and the devices' own ratio the rest. The signed tail is centred
        first, as the cheapest lever.
      - The baseline bench's ``tail_pct_fs``, ``tail_4us_pct_fs`` and ``sum1_offset_mv`` in every run.
    * - X2
