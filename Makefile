@@ -60,11 +60,19 @@ routed-power: $(ROUTED_POWER)/logic.vcd
 	$(PYTHON) -m sopulse.logic_power $< --scope sar_ctrl_tb/dut --netlist $(FLOW_RESULTS)/6_final.v \
 		--spef $(FLOW_RESULTS)/6_final.spef --sdc flow/sar_ctrl.sdc | tee $(ROUTED_POWER)/power.txt
 
-# DAC array layout, drawn with KLayout's Python module
-gds: build/gds/sar_dac.gds
+# Layouts: the DAC array drawn with KLayout's Python module, the comparator's cells with Magic's device generators
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+gds: build/gds/sar_dac.gds build/gds/preamp.gds
 
 build/gds/sar_dac.gds: scripts/draw_dac.py scripts/dac_plan.py
 	$(LAYOUT_PYTHON) scripts/draw_dac.py $@
+
+# Magic exits with 0 after a failed Tcl command, so the GDS it should have written decides
+build/gds/%.gds: scripts/draw_%.tcl
+	mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > $(@D)/$*.log 2>&1
+	test -s $@
 
 layout-png: build/gds/sar_dac.gds
 	klayout -zz -r doc/sar_dac_png.py

@@ -19,9 +19,4 @@ XMK2 OUTN OUTN OUTP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 
 * band limit for noise
 XCL OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 35 MHz with the loads, trims the white noise
-
-* wire estimates
-CW_TAIL TAIL VSS 3f
-CW_OUTP OUTP VSS 3f
-CW_OUTN OUTN VSS 3f
 .ends preamp
