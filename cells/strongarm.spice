@@ -38,14 +38,4 @@ XM20 OUT QB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XM21 DUMMY Q VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balances Q and QB
 XM22 DUMMY Q VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ balances Q and QB
 
-* wire estimates
-CW_XP XP VSS 2f
-CW_XN XN VSS 2f
-CW_DP DP VSS 1f
-CW_DN DN VSS 1f
-CW_SP SP VSS 1f
-CW_SN SN VSS 1f
-CW_Q Q VSS 1f
-CW_QB QB VSS 1f
-CW_TAIL TAIL VSS 1f
 .ends strongarm

@@ -39,11 +39,11 @@ proc via3 {x y} {
 
 # Horizontal and vertical wires by their centre line
 proc hwire {layer width x1 x2 y} {
-    rect $layer [expr {min($x1, $x2)}] [expr {$y - $width / 2}] [expr {max($x1, $x2)}] [expr {$y + $width / 2}]
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - $width / 2.0}] [expr {max($x1, $x2)}] [expr {$y + $width / 2.0}]
 }
 
 proc vwire {layer width x y1 y2} {
-    rect $layer [expr {$x - $width / 2}] [expr {min($y1, $y2)}] [expr {$x + $width / 2}] [expr {max($y1, $y2)}]
+    rect $layer [expr {$x - $width / 2.0}] [expr {min($y1, $y2)}] [expr {$x + $width / 2.0}] [expr {max($y1, $y2)}]
 }
 
 proc pin {name layer x1 y1 x2 y2} {
