@@ -62,7 +62,7 @@ routed-power: $(ROUTED_POWER)/logic.vcd
 
 # Layouts: the DAC array drawn with KLayout's Python module, the comparator's cells with Magic's device generators
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-gds: build/gds/sar_dac.gds build/gds/preamp.gds
+gds: build/gds/sar_dac.gds build/gds/preamp.gds build/gds/strongarm.gds
 
 build/gds/sar_dac.gds: scripts/draw_dac.py scripts/dac_plan.py
 	$(LAYOUT_PYTHON) scripts/draw_dac.py $@

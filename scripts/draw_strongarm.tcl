@@ -288,6 +288,12 @@ foreach side {-1 1} suffix {left right} link [list $qb_link_y $q_link_y] {
     strip_via output_n_$suffix $outer 0
     vwire m2 0.26 [sx output_p_$suffix $outer] $buffer_p_y $buffer_n_y
 }
+# The latch's outputs are named, so that benches can start the latch from a known state
+foreach name {QB Q} suffix {left right} {
+    set x [sx feedback_p_$suffix [expr {$suffix eq "left" ? 0 : 1}]]
+    box [um [expr {$x - 0.13}]] [um [expr {$buffer_p_y + 1.0}]] [um [expr {$x + 0.13}]] [um [expr {$buffer_p_y + 1.4}]]
+    label $name c m2
+}
 pin OUT m2 [expr {[sx output_p_left 0] - 0.13}] [expr {$gap_y - 0.5}] [expr {[sx output_p_left 0] + 0.13}] \
     [expr {$gap_y + 0.5}]
 
