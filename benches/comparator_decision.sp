@@ -52,11 +52,16 @@ meas tran out_2 FIND v(cmp) AT=249n
 meas tran out_3 FIND v(cmp) AT=349n
 meas tran out_4 FIND v(cmp) AT=449n
 let wrong_decisions = (out_1 lt half) + (out_2 gt half) + (out_3 lt half) + (out_4 gt half)
-meas tran delay_1 TRIG v(clk) VAL=$&half RISE=1 TARG v(cmp) VAL=$&half RISE=1
-meas tran delay_2 TRIG v(clk) VAL=$&half RISE=2 TARG v(cmp) VAL=$&half FALL=1
-meas tran delay_3 TRIG v(clk) VAL=$&half RISE=3 TARG v(cmp) VAL=$&half RISE=2
-meas tran delay_4 TRIG v(clk) VAL=$&half RISE=4 TARG v(cmp) VAL=$&half FALL=2
-let decision_ns = max(max(delay_1, delay_2), max(delay_3, delay_4)) * 1e9
-print wrong_decisions decision_ns
+print wrong_decisions
+
+* A wrong decision leaves the output without its edge, so the delays are only measured after four right ones
+if wrong_decisions eq 0
+  meas tran delay_1 TRIG v(clk) VAL=$&half RISE=1 TARG v(cmp) VAL=$&half RISE=1
+  meas tran delay_2 TRIG v(clk) VAL=$&half RISE=2 TARG v(cmp) VAL=$&half FALL=1
+  meas tran delay_3 TRIG v(clk) VAL=$&half RISE=3 TARG v(cmp) VAL=$&half RISE=2
+  meas tran delay_4 TRIG v(clk) VAL=$&half RISE=4 TARG v(cmp) VAL=$&half FALL=2
+  let decision_ns = max(max(delay_1, delay_2), max(delay_3, delay_4)) * 1e9
+  print decision_ns
+end
 .endc
 .end
