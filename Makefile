@@ -74,8 +74,9 @@ build/gds/%.gds: scripts/draw_%.tcl
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > $(@D)/$*.log 2>&1
 	test -s $@
 
-layout-png: build/gds/sar_dac.gds
+layout-png: build/gds/sar_dac.gds build/gds/preamp.gds build/gds/strongarm.gds
 	klayout -zz -r doc/sar_dac_png.py
+	klayout -zz -r doc/comparator_png.py
 
 # The datasheet's plots, from the run folders of the last `signoff run signoff/sopulse.toml` (RUN=folder)
 RUN ?= build/signoff/sopulse
