@@ -1,4 +1,4 @@
-# Sopulse: build the logic for the whole-channel runs and the DAC array's layout, then test and sign off
+# Sopulse: build the logic for the whole-channel runs and the drawn cells' layouts, then test and sign off
 
 SHELL := bash
 .SHELLFLAGS := -o pipefail -c
@@ -8,6 +8,8 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIG := signoff/sopulse.toml
 DAC_CONFIG := signoff/sar_dac.toml
+PREAMP_CONFIG := signoff/preamp.toml
+STRONGARM_CONFIG := signoff/strongarm.toml
 CROSSING_CONFIG := signoff/sopulse_crossings.toml
 
 .PHONY: all rtl gds layout-png datasheet-png cells test pytest signoff convert crossings offsets-100 pending tester-proc tester-sim tester-log \
@@ -91,15 +93,18 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	$(SIGNOFF) run $(DAC_CONFIG) && $(SIGNOFF) run $(CROSSING_CONFIG) && $(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(DAC_CONFIG) && $(SIGNOFF) run $(PREAMP_CONFIG) && $(SIGNOFF) run $(STRONGARM_CONFIG) && \
+		$(SIGNOFF) run $(CROSSING_CONFIG) && $(SIGNOFF) run $(CONFIG)
 
 # Every sign-off runs whole; the open items are printed whatever the verdicts.
 test: all pytest
 	$(SIGNOFF) run $(DAC_CONFIG); dac=$$?; \
+	$(SIGNOFF) run $(PREAMP_CONFIG); preamp=$$?; \
+	$(SIGNOFF) run $(STRONGARM_CONFIG); strongarm=$$?; \
 	$(SIGNOFF) run $(CROSSING_CONFIG); crossings=$$?; \
 	$(SIGNOFF) run $(CONFIG); status=$$?; \
 	$(MAKE) --no-print-directory pending; \
-	for result in $$dac $$crossings $$status; do [ $$result -eq 0 ] || exit $$result; done
+	for result in $$dac $$preamp $$strongarm $$crossings $$status; do [ $$result -eq 0 ] || exit $$result; done
 
 pending:
 	@echo "Open items (signoff/pending):"
