@@ -8,7 +8,7 @@ both low-pass poles. The shaper's peak is held on the top plate of the DAC, and 
 
 The entries below are the failures we met on the way, each with its cause and the fix that the design now
 carries. Figures name the run that showed them. All of them come from schematic simulations in ngspice, except
-those of the DAC array, which come from its extraction. A "block run" is a development deck of that block alone,
+those of the DAC array and the comparator's layouts, which come from their extractions. A "block run" is a development deck of that block alone,
 run outside CI with ideal supplies and bias currents in place of the other blocks; where a run also put an ideal
 amplifier in place of a block, the entry says so.
 
@@ -511,6 +511,59 @@ Edge units short of top-plate wiring
    units on the edge, and B5 is 0.11 fF short of 32 with 12 (extraction of the array). B5 sets the dac_weights
    figure, 0.035% at tt and 0.042% at ff_hot, where the MIM is smallest (dac_weights bench, extracted array),
    under its bar of 0.05%.
+
+Comparator layout
+-----------------
+
+The preamp and the StrongARM are drawn by two Tcl scripts (``scripts/draw_preamp.tcl`` and
+``scripts/draw_strongarm.tcl``) that place the kit's devices through Magic's generators and wire them with
+rectangles. Each cell is signed off on its own (``signoff/preamp.toml``, ``signoff/strongarm.toml``), and the
+failures below come from those runs.
+
+Load rings too close to the bends
+   Each load was first a snake of eight 13.5 um segments in the generator's own n-well ring. With an even count
+   both ends sit at the bottom, and the generator puts the ring's top side 0.2 um from the precision-resistor
+   marker over the upper bends, where Magic asks for 0.525 um (rpm.3 + rpm.6 + nsd.5a). With an odd count each
+   side holds an end contact, and the generator spaces the ring for it there. The loads are now seven segments of
+   15.43 um, which extract at 107.95 um against the schematic's 108 um.
+
+Loads sharing a ring side
+   The two load cells first overlapped by their ring's width, so that one ring side served both, and Magic
+   reported the same rule along that side. The cells now stand 9.94 um apart with a ring each, and a rectangle of
+   n-well joins their wells.
+
+Top plate dropped beside the bottom plate
+   The MIM's top plate first came down to metal 3 0.37 um beside the bottom plate. KLayout's deck wants 1.2 um
+   between the bottom plate and other metal 3 (capm.2b_a), and Magic 1.34 um from capm to other metal 3
+   (capm.11) and 0.4 um from wide metal 3 (met3.3d). The top plate now leaves upwards on metal 4 and drops to metal
+   3 1.2 um above the bottom plate and 1.4 um above capm.
+
+Gate pads under metal 1's minimum area
+   The generator gives each gate contact 0.29 x 0.23 um of metal 1, or 0.067 um2 against the 0.083 um2 of
+   met1.6, and both decks flagged every pad that no wire extends: the preamp's dummy gates and the StrongARM's
+   second contact on each device. The dummy pads now join their strips (next entry), and the StrongARM's script
+   grows every pad outwards to 0.29 x 0.30 um.
+
+Dummies that LVS kept
+   The pair's dummies first had their gates on the ring (VSS) and their strips on TAIL. signoff drops a dummy only
+   when its drain, gate and source share one net, so it compared two devices that the schematic lacks. Each
+   dummy's gate now joins its outer strip on TAIL.
+
+Gate track cut short
+   One A finger's gate was left on its own net, because the script ended each gate track at the last finger it
+   wired rather than the farthest, and the lower row's fingers, wired after the upper row's, end nearer the bus.
+   The tracks now run to the farthest finger.
+
+Pads drawn onto the strips of 1 um devices
+   The StrongARM's first LVS found CLK shorted to VDD and OUT to VSS. The script took each gate pad's height as
+   w / 2, which Tcl evaluates as an integer division when w is written 1, so the pads of the 1 um precharge and
+   output devices and their clock and gate wires were drawn on the devices' strips. Every half is now a
+   division by 2.0.
+
+Notches where a via meets a narrower wire
+   Vias with 0.32 um pads on 0.26 um jogs, close beside another wire of the same net, left notches under 0.14 um
+   that both decks count as spacing errors (m1.2 and m2.2: the cross-coupled jogs, the DP jog at the pair and
+   the jog to the output inverter's gate). Those jogs are now as wide as the pads.
 
 Model
 -----
