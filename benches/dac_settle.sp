@@ -1,6 +1,5 @@
 Sopulse DAC settling: the hold node 45 ns after each of the upper plates switches, against its settled level
 .param vdd=1.8 vref=1.2
-.include $ROOT/cells/feedback_device.spice
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/references.spice
 .include $ROOT/cells/peak_detector.spice
@@ -15,7 +14,7 @@ RVDD VDD_SRC VDD 0.5
 VSS VSS 0 0
 VREF VREF_SRC 0 {vref}
 RVREF VREF_SRC VREF 50
-Xbias VDD VSS VCM_REPLICA VG_F IB_CSA IB_OTA1 IB_OTA2 IB_PD IB_PRE bias
+Xbias VDD VSS VG_F IB_CSA IB_OTA1 IB_OTA2 IB_PD IB_PRE bias
 Xreferences VREF VSS VCM_FE VREF2 VCMP VCM_REPLICA BYPASS references
 * Filter bypass off, as the logic leaves it once out of reset
 VBYPASS BYPASS_SRC 0 0

@@ -1,8 +1,8 @@
 * Front end with its real bias, references and detector load; the including deck adds supplies and controls
-.include $ROOT/cells/feedback_device.spice
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/references.spice
 .include $ROOT/cells/csa.spice
+.include $ROOT/cells/pz_network.spice
 .include $ROOT/cells/miller_ota.spice
 .include $ROOT/cells/shaper.spice
 .include $ROOT/cells/peak_detector.spice
@@ -11,7 +11,7 @@
 .include $ROOT/cells/ctrl_buffer.spice
 
 * Bias, references and the preamp's bias load
-Xbias VDD VSS VCM_REPLICA VG_F IB_CSA IB_OTA1 IB_OTA2 IB_PD IB_PRE bias
+Xbias VDD VSS VG_F IB_CSA IB_OTA1 IB_OTA2 IB_PD IB_PRE bias
 Xreferences VREF VSS VCM_FE VREF2 VCMP VCM_REPLICA BYPASS references
 XbufBypass BYPASS_SRC BYPASS VDD VSS ctrl_buffer
 XPRE_LOAD IB_PRE IB_PRE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -27,9 +27,10 @@ VINJ INJ_SRC 0 1.0
 RINJ INJ_SRC INJ 50
 
 * Front end
-Xcsa IN INJ CSA_OUT VCM_FE VG_F IB_CSA VDD VSS csa
+Xcsa IN CSA_OUT VCM_FE IB_CSA VDD VSS csa
+Xpz_network IN INJ CSA_OUT SUM1 VG_F VCM_REPLICA VSS pz_network
 XbufShort SHORT_SRC SHORT VDD VSS ctrl_buffer
-Xshaper CSA_OUT SHAPER_OUT VCM_FE VREF2 VG_F IB_OTA1 IB_OTA2 SHORT VDD VSS shaper
+Xshaper SUM1 SHAPER_OUT VCM_FE VREF2 IB_OTA1 IB_OTA2 SHORT VDD VSS shaper
 
 * Detector with its controls through control buffers from EN_SRC, BLEED_SRC and RST_SRC
 * DAC plates in their sampling state (MSB at VSS, the others at VREF) through their drivers, from PLATES_SRC and LOW_SRC

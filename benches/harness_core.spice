@@ -1,8 +1,8 @@
 * Whole-channel harness without its logic model: analog top, SAR logic through d_cosim, pads for the host's signals
-.include $ROOT/cells/feedback_device.spice
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/references.spice
 .include $ROOT/cells/csa.spice
+.include $ROOT/cells/pz_network.spice
 .include $ROOT/cells/miller_ota.spice
 .include $ROOT/cells/shaper.spice
 .include $ROOT/cells/peak_detector.spice

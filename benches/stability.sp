@@ -1,9 +1,9 @@
 Sopulse stability bench: loop gains of the CSA, both shaper stages and the peak detector
 .param vdd=1.8 vref=1.2
-.include $ROOT/cells/feedback_device.spice
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/references.spice
 .include $ROOT/cells/csa.spice
+.include $ROOT/cells/pz_network.spice
 .include $ROOT/cells/miller_ota.spice
 .include $ROOT/cells/shaper.spice
 .include $ROOT/cells/peak_detector.spice
@@ -23,7 +23,7 @@ VREF VREF_SRC 0 {vref}
 RVREF VREF_SRC VREF 50
 
 * Bias, references and the preamp's bias load
-Xbias VDD VSS VCM_REPLICA VG_F IB_CSA IB_OTA1 IB_OTA2 IB_PD IB_PRE bias
+Xbias VDD VSS VG_F IB_CSA IB_OTA1 IB_OTA2 IB_PD IB_PRE bias
 Xreferences VREF VSS VCM_FE VREF2 VCMP VCM_REPLICA BYPASS references
 * Filter bypass off, as the logic leaves it once out of reset
 VBYPASS BYPASS_SRC 0 0
@@ -40,10 +40,11 @@ ILEAK SENSOR VSS 1n
 RSENSOR SENSOR IN 20
 VINJ INJ_SRC 0 1.0
 RINJ INJ_SRC INJ 50
-Xcsa IN INJ CSA_OUT VCM_FE VG_F IB_CSA VDD VSS csa
+Xcsa IN CSA_OUT VCM_FE IB_CSA VDD VSS csa
+Xpz_network IN INJ CSA_OUT SUM1 VG_F VCM_REPLICA VSS pz_network
 
 * Shaper as in its cell, with both OTA inputs brought out
-Xdifferentiator CSA_OUT SUM1 OUT1 VG_F SHORT VDD VSS shaper_differentiator
+Xdifferentiator SUM1 OUT1 SHORT VDD VSS shaper_differentiator
 VPROBE1 GATE1 SUM1 DC 0 AC 0
 IPROBE1 0 SUM1 DC 0 AC 0
 XOTA1 VCM_FE GATE1 OUT1 IB_OTA1 VDD VSS miller_ota
@@ -97,19 +98,19 @@ Vc_REFS c_vref_host 0 {vref}
 * References and bias for each copy, filter bypass off
 Rc_REF1 c_vref_host c_vref1 50
 Xc_REF1 c_vref1 0 c_vcm1 c_vref2_1 c_vcmp1 c_vrep1 0 references
-Xc_BIAS1 c_vdd 0 c_vrep1 c_vgf1 c_ib_csa1 c_ib_ota1_1 c_ib_ota2_1 c_ib_pd1 c_ib_pre1 bias
+Xc_BIAS1 c_vdd 0 c_vgf1 c_ib_csa1 c_ib_ota1_1 c_ib_ota2_1 c_ib_pd1 c_ib_pre1 bias
 Xc_LD1_4 c_ib_pd1 c_ib_pd1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xc_LD1_5 c_ib_pre1 c_ib_pre1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 Rc_REF2 c_vref_host c_vref2 50
 Xc_REF2 c_vref2 0 c_vcm2 c_vref2_2 c_vcmp2 c_vrep2 0 references
-Xc_BIAS2 c_vdd 0 c_vrep2 c_vgf2 c_ib_csa2 c_ib_ota1_2 c_ib_ota2_2 c_ib_pd2 c_ib_pre2 bias
+Xc_BIAS2 c_vdd 0 c_vgf2 c_ib_csa2 c_ib_ota1_2 c_ib_ota2_2 c_ib_pd2 c_ib_pre2 bias
 Xc_LD2_4 c_ib_pd2 c_ib_pd2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xc_LD2_5 c_ib_pre2 c_ib_pre2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 Rc_REF3 c_vref_host c_vref3 50
 Xc_REF3 c_vref3 0 c_vcm3 c_vref2_3 c_vcmp3 c_vrep3 0 references
-Xc_BIAS3 c_vdd 0 c_vrep3 c_vgf3 c_ib_csa3 c_ib_ota1_3 c_ib_ota2_3 c_ib_pd3 c_ib_pre3 bias
+Xc_BIAS3 c_vdd 0 c_vgf3 c_ib_csa3 c_ib_ota1_3 c_ib_ota2_3 c_ib_pd3 c_ib_pre3 bias
 Xc_LD3_4 c_ib_pd3 c_ib_pd3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xc_LD3_5 c_ib_pre3 c_ib_pre3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -118,7 +119,8 @@ Cc_DET1 c_in1 0 2p
 Ic_LEAK1 c_in1 0 1n
 Vc_INJ1 c_inj1s 0 1.0
 Rc_INJ1 c_inj1s c_inj1 50
-Xc_CSA1 c_in1 c_inj1 c_out1 c_vcm1 c_vgf1 c_ib_csa1 c_vdd 0 csa
+Xc_CSA1 c_in1 c_out1 c_vcm1 c_ib_csa1 c_vdd 0 csa
+Xc_PZ1 c_in1 c_inj1 c_out1 c_sum1_1 c_vgf1 c_vrep1 0 pz_network
 
 * Copy 2, IN driven
 Cc_DET2 c_in2 0 2p
@@ -127,7 +129,8 @@ Vc_INJ2 c_inj2s 0 1.0
 Rc_INJ2 c_inj2s c_inj2 50
 Ec_IN2 c_in2 c_ac2 c_in1 0 1
 Vc_AC2 c_ac2 0 DC 0 AC 1
-Xc_CSA2 c_in2 c_inj2 c_out2 c_vcm2 c_vgf2 c_ib_csa2 c_vdd 0 csa
+Xc_CSA2 c_in2 c_out2 c_vcm2 c_ib_csa2 c_vdd 0 csa
+Xc_PZ2 c_in2 c_inj2 c_out2 c_sum1_2 c_vgf2 c_vrep2 0 pz_network
 
 * Copy 3, OUT driven
 Cc_DET3 c_in3 0 2p
@@ -136,12 +139,13 @@ Vc_INJ3 c_inj3s 0 1.0
 Rc_INJ3 c_inj3s c_inj3 50
 Ec_OUT3 c_out3 c_ac3 c_out1 0 1
 Vc_AC3 c_ac3 0 DC 0 AC 1
-Xc_CSA3 c_in3 c_inj3 c_out3 c_vcm3 c_vgf3 c_ib_csa3 c_vdd 0 csa
+Xc_CSA3 c_in3 c_out3 c_vcm3 c_ib_csa3 c_vdd 0 csa
+Xc_PZ3 c_in3 c_inj3 c_out3 c_sum1_3 c_vgf3 c_vrep3 0 pz_network
 
-* Each copy drives its own shaper, so C_d and the PZ copies end on a real OTA 1
-Xc_SH1 c_out1 c_shout1 c_vcm1 c_vref2_1 c_vgf1 c_ib_ota1_1 c_ib_ota2_1 0 c_vdd 0 shaper
-Xc_SH2 c_out2 c_shout2 c_vcm2 c_vref2_2 c_vgf2 c_ib_ota1_2 c_ib_ota2_2 0 c_vdd 0 shaper
-Xc_SH3 c_out3 c_shout3 c_vcm3 c_vref2_3 c_vgf3 c_ib_ota1_3 c_ib_ota2_3 0 c_vdd 0 shaper
+* Each copy drives its own network and shaper, so C_d and the PZ copies end on a real OTA 1
+Xc_SH1 c_sum1_1 c_shout1 c_vcm1 c_vref2_1 c_ib_ota1_1 c_ib_ota2_1 0 c_vdd 0 shaper
+Xc_SH2 c_sum1_2 c_shout2 c_vcm2 c_vref2_2 c_ib_ota1_2 c_ib_ota2_2 0 c_vdd 0 shaper
+Xc_SH3 c_sum1_3 c_shout3 c_vcm3 c_vref2_3 c_ib_ota1_3 c_ib_ota2_3 0 c_vdd 0 shaper
 Cc_SHOUT1 c_shout1 0 30f
 Cc_SHOUT2 c_shout2 0 30f
 Cc_SHOUT3 c_shout3 0 30f
@@ -151,7 +155,7 @@ Vp_DD p_VDD 0 {vdd}
 Vp_REFS p_VREF_SRC 0 {vref}
 Rp_REF p_VREF_SRC p_VREF 50
 Xp_REF p_VREF 0 p_VCM_FE p_VREF2 p_VCMP p_VCM_REPLICA 0 references
-Xp_BIAS p_VDD 0 p_VCM_REPLICA p_VG_F p_IB_CSA p_IB_OTA1 p_IB_OTA2 p_IBPD p_IBPRE bias
+Xp_BIAS p_VDD 0 p_VG_F p_IB_CSA p_IB_OTA1 p_IB_OTA2 p_IBPD p_IBPRE bias
 Xp_LD1 p_IB_CSA p_IB_CSA 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xp_LD2 p_IB_OTA1 p_IB_OTA1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -1,9 +1,9 @@
 Sopulse stability bench: loop gains of both shaper stages in the short mode
 .param vdd=1.8 vref=1.2
-.include $ROOT/cells/feedback_device.spice
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/references.spice
 .include $ROOT/cells/csa.spice
+.include $ROOT/cells/pz_network.spice
 .include $ROOT/cells/miller_ota.spice
 .include $ROOT/cells/shaper.spice
 .include $ROOT/cells/peak_detector.spice
@@ -22,7 +22,7 @@ VREF VREF_SRC 0 {vref}
 RVREF VREF_SRC VREF 50
 
 * Bias, references and the preamp's bias load
-Xbias VDD VSS VCM_REPLICA VG_F IB_CSA IB_OTA1 IB_OTA2 IB_PD IB_PRE bias
+Xbias VDD VSS VG_F IB_CSA IB_OTA1 IB_OTA2 IB_PD IB_PRE bias
 Xreferences VREF VSS VCM_FE VREF2 VCMP VCM_REPLICA BYPASS references
 * Filter bypass off, as the logic leaves it once out of reset
 VBYPASS BYPASS_SRC 0 0
@@ -39,10 +39,11 @@ ILEAK SENSOR VSS 1n
 RSENSOR SENSOR IN 20
 VINJ INJ_SRC 0 1.0
 RINJ INJ_SRC INJ 50
-Xcsa IN INJ CSA_OUT VCM_FE VG_F IB_CSA VDD VSS csa
+Xcsa IN CSA_OUT VCM_FE IB_CSA VDD VSS csa
+Xpz_network IN INJ CSA_OUT SUM1 VG_F VCM_REPLICA VSS pz_network
 
 * Shaper as in its cell, with both OTA inputs brought out
-Xdifferentiator CSA_OUT SUM1 OUT1 VG_F SHORT VDD VSS shaper_differentiator
+Xdifferentiator SUM1 OUT1 SHORT VDD VSS shaper_differentiator
 VPROBE1 GATE1 SUM1 DC 0 AC 0
 IPROBE1 0 SUM1 DC 0 AC 0
 XOTA1 VCM_FE GATE1 OUT1 IB_OTA1 VDD VSS miller_ota

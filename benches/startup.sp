@@ -1,6 +1,5 @@
 Bias start-up from an all-zero state
 .param vdd=1.8 vref=1.2
-.include $ROOT/cells/feedback_device.spice
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/references.spice
 
@@ -11,7 +10,7 @@ RREF vref_host vref 50
 VBYPASS bypass 0 0
 
 XREF vref 0 vcm vref2 vcmp vcm_replica bypass references
-XBIAS vdd 0 vcm_replica vgf ib_csa ib_ota1 ib_ota2 ib_pd ib_pre bias
+XBIAS vdd 0 vgf ib_csa ib_ota1 ib_ota2 ib_pd ib_pre bias
 
 * Consumer input diodes with current sense
 VSCSA ib_csa d_csa 0

@@ -1,5 +1,5 @@
-* Constant-gm bias, cascoded current outputs and VG_F replica
-.subckt bias VDD VSS VCM_REPLICA VG_F IB_CSA IB_OTA1 IB_OTA2 IB_PD IB_PRE
+* Constant-gm bias, cascoded current outputs and the VG_F replicas' sinks
+.subckt bias VDD VSS VG_F IB_CSA IB_OTA1 IB_OTA2 IB_PD IB_PRE
 
 * Constant-gm master, 5 uA a side
 * 5 uA at Vov near 0.2 V, L=2 for output resistance
@@ -40,10 +40,9 @@ XMC4 IB_PD pc o4 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.5
 XMO5 o5 pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit, 5 uA for the preamp
 XMC5 IB_PRE pc o5 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode, L=1 for a low Vgs
 
-* Replica, five feedback devices at 2.4 nA each
-* One device at 2.4 nA would take milliseconds to bring VG_F back after the CSA output knocks it at power-up,
-* and V_BL follows VG_F through the small offset between the CSA's and OTA 1's inputs. Five of them settle VG_F
-* in tens of microseconds at the same current density.
+* Sinks of the five VG_F replicas in the pole-zero network, 2.4 nA each
+* V_BL follows VG_F through the small offset between the CSA's and OTA 1's inputs, so VG_F must settle fast
+* after power-up; five replicas at the same current density do it in tens of microseconds.
 XMPR nr pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L a twentieth of the unit, about 0.3 uA
 XMNRD nr nr VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode for the replica sink, 0.3 uA
 * Five 0.5/40 sinks of 2.4 nA each, repeated rather than widened so that each replica device keeps its current
@@ -59,11 +58,6 @@ XMNRS3A VG_F nr rs3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=
 XMNRS3B rs3 nr VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMNRS4A VG_F nr rs4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMNRS4B rs4 nr VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XFR0 VCM_REPLICA VG_F VG_F feedback_device
-XFR1 VCM_REPLICA VG_F VG_F feedback_device
-XFR2 VCM_REPLICA VG_F VG_F feedback_device
-XFR3 VCM_REPLICA VG_F VG_F feedback_device
-XFR4 VCM_REPLICA VG_F VG_F feedback_device
 
 * The PZ copies couple part of the CSA output step into VG_F through their gate capacitance. The lift holds the
 * devices' conduction down while IN is away from VCM_FE, which cuts the front end's bow at ss, 1.7 V, -40 C with

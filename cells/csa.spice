@@ -1,5 +1,5 @@
 * Charge-sensitive amplifier, folded cascode and a PMOS output stage with Miller compensation
-.subckt csa IN INJ OUT VCM_FE VG_F IBIAS VDD VSS
+.subckt csa IN OUT VCM_FE IBIAS VDD VSS
 
 * Bias from IBIAS
 * Each NMOS mirror device sits on about 0.15 V of poly degeneration (6 units per 10 uA),
@@ -91,11 +91,6 @@ XR9 s9 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=5.53 $ 1.55 kohm, the unit's 1
 * Compensation
 XCC OUT cz sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5 $ 0.85 pF, crossover near 15 MHz
 XRZ cz stage1 VSS sky130_fd_pr__res_high_po w=1.41 l=60 $ 14 kohm, zero above the crossover
-
-* Feedback and injection
-XCF IN OUT sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ Cf, 0.15 pF at tt
-XRF OUT IN VG_F feedback_device $ about 25 Mohm from the replica-set VG_F
-XCINJ IN INJ sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ C_inj, 0.10 pF at tt, so 0.8 V injects 80 fC
 
 * Wire estimates
 CW1 IN VSS 20f

@@ -1,52 +1,7 @@
 * CR-(RC)^2 shaper on two Miller OTAs
 
-* CR network around OTA 1
-.subckt shaper_differentiator IN SUM OUT VG_F SHORT VDD VSS
-
-* C_d, 20 units of Cf and a trim
-XCD0 SUM IN sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XCD1 SUM IN sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XCD2 SUM IN sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XCD3 SUM IN sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XCD4 SUM IN sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XCD5 SUM IN sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XCD6 SUM IN sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XCD7 SUM IN sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XCD8 SUM IN sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XCD9 SUM IN sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XCD10 SUM IN sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XCD11 SUM IN sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XCD12 SUM IN sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XCD13 SUM IN sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XCD14 SUM IN sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XCD15 SUM IN sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XCD16 SUM IN sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XCD17 SUM IN sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XCD18 SUM IN sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XCD19 SUM IN sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XCDT SUM IN sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3 $ 22 fF, 0.75% of C_d: centres the tail at ss_hot over mismatch, where the copies' ratio acts most
-
-* pole-zero copy
-XPZ0 IN SUM VG_F feedback_device
-XPZ1 IN SUM VG_F feedback_device
-XPZ2 IN SUM VG_F feedback_device
-XPZ3 IN SUM VG_F feedback_device
-XPZ4 IN SUM VG_F feedback_device
-XPZ5 IN SUM VG_F feedback_device
-XPZ6 IN SUM VG_F feedback_device
-XPZ7 IN SUM VG_F feedback_device
-XPZ8 IN SUM VG_F feedback_device
-XPZ9 IN SUM VG_F feedback_device
-XPZ10 IN SUM VG_F feedback_device
-XPZ11 IN SUM VG_F feedback_device
-XPZ12 IN SUM VG_F feedback_device
-XPZ13 IN SUM VG_F feedback_device
-XPZ14 IN SUM VG_F feedback_device
-XPZ15 IN SUM VG_F feedback_device
-XPZ16 IN SUM VG_F feedback_device
-XPZ17 IN SUM VG_F feedback_device
-XPZ18 IN SUM VG_F feedback_device
-XPZ19 IN SUM VG_F feedback_device
+* OTA 1's feedback; C_d and the PZ copies that drive SUM are in the pole-zero network
+.subckt shaper_differentiator SUM OUT SHORT VDD VSS
 
 * R1 || C1, C1 of 22 Cf units for a stage gain of 0.91
 XR1 SUM OUT VSS sky130_fd_pr__res_high_po w=0.69 l=244.1 $ 115.5 kohm, tau 0.38 us with C1
@@ -88,7 +43,6 @@ XMINV_N SHORT_B SHORT VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0
 CW_SUM SUM VSS 60f
 CW_SHORT SHORT VSS 10f
 CW_SHORT_B SHORT_B VSS 10f
-CW_IN IN VSS 30f
 .ends shaper_differentiator
 
 * RC-RC network around OTA 2, DC gain R2 / (RA + RB) = 6.5
@@ -239,8 +193,8 @@ CW_SHORT SHORT VSS 10f
 CW_SHORT_B SHORT_B VSS 10f
 .ends shaper_lowpass
 
-.subckt shaper IN OUT VCM_FE VREF2 VG_F IB_OTA1 IB_OTA2 SHORT VDD VSS
-Xdifferentiator IN SUM1 OUT1 VG_F SHORT VDD VSS shaper_differentiator
+.subckt shaper SUM1 OUT VCM_FE VREF2 IB_OTA1 IB_OTA2 SHORT VDD VSS
+Xdifferentiator SUM1 OUT1 SHORT VDD VSS shaper_differentiator
 XOTA1 VCM_FE SUM1 OUT1 IB_OTA1 VDD VSS miller_ota
 Xlowpass OUT1 SUM2 OUT2 SHORT VDD VSS shaper_lowpass
 * OTA 2's output stage runs at 1.4 times OTA 1's, about 75 uA. The short mode's rise at ss_cold with fast

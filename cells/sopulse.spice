@@ -2,12 +2,13 @@
 .subckt sopulse VDD VSS VREF IN INJ RAMP D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 RAMP_SEL PD_EN BLEED PD_RST CMP_CLK BYPASS SHORT CMP
 
 * Bias and references
-Xbias VDD VSS VCM_REPLICA VG_F IB_CSA IB_OTA1 IB_OTA2 IB_PD IB_PRE bias
+Xbias VDD VSS VG_F IB_CSA IB_OTA1 IB_OTA2 IB_PD IB_PRE bias
 Xreferences VREF VSS VCM_FE VREF2 VCMP VCM_REPLICA BYPASS_B references
 
 * Front end
-Xcsa IN INJ CSA_OUT VCM_FE VG_F IB_CSA VDD VSS csa
-Xshaper CSA_OUT SHAPER_OUT VCM_FE VREF2 VG_F IB_OTA1 IB_OTA2 SHORT_B VDD VSS shaper
+Xcsa IN CSA_OUT VCM_FE IB_CSA VDD VSS csa
+Xpz_network IN INJ CSA_OUT SUM1 VG_F VCM_REPLICA VSS pz_network
+Xshaper SUM1 SHAPER_OUT VCM_FE VREF2 IB_OTA1 IB_OTA2 SHORT_B VDD VSS shaper
 Xpd SHAPER_OUT HOLD PD_EN_B BLEED_B PD_RST_B IB_PD VDD VSS peak_detector
 
 * Converter

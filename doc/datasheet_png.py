@@ -22,7 +22,7 @@ DOC = Path(__file__).resolve().parent
 SHAPE_WINDOWS_US = {"1/4 ns triangle": 5, "10/40 ns triangle": 17, "50 ns square": 29}
 SHORT_SHAPE_WINDOWS_US = {"1/4 ns triangle": 83, "10/40 ns triangle": 90, "50 ns square": 97}
 LSB_V = 1.12e-3
-ENC_PARTS = ("feedback", "csa", "shot", "ota1", "r1", "pz_copy", "ota2", "t_network", "r2", "output_filter", "bias", "references")
+ENC_PARTS = ("pz_network", "csa", "shot", "ota1", "r1", "ota2", "t_network", "r2", "output_filter", "bias", "references")
 
 
 def figures(path):

@@ -5,14 +5,15 @@ import re
 
 from .measure import ELECTRONS_PER_FC, MeasurementError
 
-# Blocks by instance path, first match wins. The feedback device sits inside the CSA, so it comes first.
+# Blocks by instance path, first match wins.
+# The pole-zero network is one group, because its extraction numbers the devices afresh: the feedback device,
+# its PZ copies and the VG_F replicas cannot be told apart by name there.
 GROUPS = (
-    ("feedback", ("xcsa.xrf.",)),
+    ("pz_network", ("xpz_network.",)),
     ("csa", ("xcsa.",)),
     ("shot", ("rshot",)),
     ("ota1", ("xshaper.xota1.",)),
     ("r1", ("xshaper.xdifferentiator.xr1.",)),
-    ("pz_copy", ("xshaper.xdifferentiator.xpz",)),
     ("ota2", ("xshaper.xota2.",)),
     ("t_network", ("xshaper.xlowpass.xra.", "xshaper.xlowpass.xrb")),
     ("r2", ("xshaper.xlowpass.xr2",)),
