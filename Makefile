@@ -1,4 +1,4 @@
-# Sopulse: build the logic for the whole-channel runs and the DAC array's layout, then test and sign off
+# Sopulse: build the logic for the whole-channel runs and the drawn blocks' layouts, then test and sign off
 
 SHELL := bash
 .SHELLFLAGS := -o pipefail -c
@@ -8,6 +8,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIG := signoff/sopulse.toml
 DAC_CONFIG := signoff/sar_dac.toml
+PZ_CONFIG := signoff/pz_network.toml
 CROSSING_CONFIG := signoff/sopulse_crossings.toml
 
 .PHONY: all rtl gds layout-png datasheet-png cells test pytest signoff convert crossings offsets-100 pending tester-proc tester-sim tester-log \
@@ -60,14 +61,18 @@ routed-power: $(ROUTED_POWER)/logic.vcd
 	$(PYTHON) -m sopulse.logic_power $< --scope sar_ctrl_tb/dut --netlist $(FLOW_RESULTS)/6_final.v \
 		--spef $(FLOW_RESULTS)/6_final.spef --sdc flow/sar_ctrl.sdc | tee $(ROUTED_POWER)/power.txt
 
-# DAC array layout, drawn with KLayout's Python module
-gds: build/gds/sar_dac.gds
+# Layouts of the DAC array and the pole-zero network, drawn with KLayout's Python module
+gds: build/gds/sar_dac.gds build/gds/pz_network.gds
 
 build/gds/sar_dac.gds: scripts/draw_dac.py scripts/dac_plan.py
 	$(LAYOUT_PYTHON) scripts/draw_dac.py $@
 
-layout-png: build/gds/sar_dac.gds
+build/gds/pz_network.gds: scripts/draw_pz_network.py
+	$(LAYOUT_PYTHON) scripts/draw_pz_network.py $@
+
+layout-png: build/gds/sar_dac.gds build/gds/pz_network.gds
 	klayout -zz -r doc/sar_dac_png.py
+	klayout -zz -r doc/pz_network_png.py
 
 # The datasheet's plots, from the run folders of the last `signoff run signoff/sopulse.toml` (RUN=folder)
 RUN ?= build/signoff/sopulse
@@ -82,15 +87,16 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	$(SIGNOFF) run $(DAC_CONFIG) && $(SIGNOFF) run $(CROSSING_CONFIG) && $(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(DAC_CONFIG) && $(SIGNOFF) run $(PZ_CONFIG) && $(SIGNOFF) run $(CROSSING_CONFIG) && $(SIGNOFF) run $(CONFIG)
 
 # Every sign-off runs whole; the open items are printed whatever the verdicts.
 test: all pytest
 	$(SIGNOFF) run $(DAC_CONFIG); dac=$$?; \
+	$(SIGNOFF) run $(PZ_CONFIG); network=$$?; \
 	$(SIGNOFF) run $(CROSSING_CONFIG); crossings=$$?; \
 	$(SIGNOFF) run $(CONFIG); status=$$?; \
 	$(MAKE) --no-print-directory pending; \
-	for result in $$dac $$crossings $$status; do [ $$result -eq 0 ] || exit $$result; done
+	for result in $$dac $$network $$crossings $$status; do [ $$result -eq 0 ] || exit $$result; done
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -163,7 +169,7 @@ tester-sim: tester-mode $(TESTER_FOLDER)/codes.txt
 
 # signoff sim exits non-zero while rows of the configuration are unbuilt, so the listing decides
 $(TESTER_FOLDER)/codes.txt: benches/tester_log.sp benches/harness.spice benches/host.spice $(wildcard cells/*.spice) \
-		build/rtl/sar_ctrl.vvp build/gds/sar_dac.gds | tester-mode
+		build/rtl/sar_ctrl.vvp build/gds/sar_dac.gds build/gds/pz_network.gds | tester-mode
 	rm -rf $(TESTER_RUN)
 	mkdir -p $(TESTER_RUN)
 	-$(SIGNOFF) sim $(TESTER_CONFIG) tester_log --corner tt --samples 0 $(TESTER_AT) --out $(TESTER_RUN) \

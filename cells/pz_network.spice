@@ -70,7 +70,7 @@ XFR3 VCM_REPLICA VG_F VG_F feedback_device
 XFR4 VCM_REPLICA VG_F VG_F feedback_device
 
 * Injection
-XCINJ IN INJ sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ C_inj, 0.10 pF at tt, so 0.8 V injects 80 fC
+XCINJ INJ IN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ C_inj, 0.10 pF at tt, so 0.8 V injects 80 fC; its bottom plate on IN keeps its substrate load off INJ
 
 * Dummies at the ends of each device row, off with every terminal on their well
 XDC0 CSA_OUT CSA_OUT CSA_OUT feedback_device
