@@ -8,7 +8,7 @@ both low-pass poles. The shaper's peak is held on the top plate of the DAC, and 
 
 The entries below are the failures we met on the way, each with its cause and the fix that the design now
 carries. Figures name the run that showed them. All of them come from schematic simulations in ngspice, except
-those of the DAC array, which come from its extraction. A "block run" is a development deck of that block alone,
+those of the DAC array and the pole-zero network, which come from their extractions. A "block run" is a development deck of that block alone,
 run outside CI with ideal supplies and bias currents in place of the other blocks; where a run also put an ideal
 amplifier in place of a block, the entry says so.
 
@@ -621,6 +621,84 @@ Comparator clock from a gate
    ``cmp_clk`` was CLK gated by the converting state in RTL, which the flow could not time and which could
    glitch. It now comes from the kit's clock-gate cell on the inverted clock. Its latch is open while CLK is
    high, so the enable settles there, and the SDC declares ``cmp_clk`` as a generated clock on the gate.
+
+Pole-zero network layout
+------------------------
+
+The feedback device, its 20 PZ copies, the five VG_F replicas, Cf, C_d with its trim and C_inj are one drawn
+cell, ``pz_network``, written by ``scripts/draw_pz_network.py``. Every string of three 0.84/20 um segments is one
+diffusion stripe under three poly bars 20 um long, and the bars are the common gate line VG_F. The feedback
+string sits in the middle of its 20 copies in the well on CSA_OUT, with a dummy string at each end whose gate is
+cut from the bars and tied to the well. The five replicas are a second row of the same kind above it, in their
+own well on VCM_REPLICA, centred on the feedback string. Substrate taps on VSS ring both wells. The 21 MIM units
+sit in a 7 x 3 block under the devices with a ring of dummies on VSS, Cf in the middle of the top row right
+under the feedback string's drain, and the trim in the bottom ring. IN runs straight down from that drain to
+Cf and leaves to the left on met2 between two VSS shields, past C_inj. SUM1 leaves on the right of Cf and
+CSA_OUT comes round the right side of the array, so neither runs beside IN.
+
+.. list-table:: Ports of ``pz_network``
+   :header-rows: 1
+
+   * - port
+     - layer
+     - connects
+   * - IN
+     - met2, left edge
+     - feedback device's drain, Cf's top plate, C_inj's bottom plate
+   * - INJ
+     - met4, left edge
+     - C_inj's top plate
+   * - CSA_OUT
+     - met1, right well taps
+     - sources of the feedback device and the copies, their well, bottom plates of Cf, C_d and the trim
+   * - SUM1
+     - met2, under the drains
+     - drains of the copies, top plates of C_d and the trim
+   * - VG_F
+     - met2, between the rows
+     - gate bars of both rows, replicas' drains
+   * - VCM_REPLICA
+     - met1, top
+     - replicas' sources and their well
+   * - VSS
+     - met1, left of the main row
+     - substrate taps, dummy MIMs, IN's shields
+
+Gate bars cut off VG_F
+   LVS first found 68 nets in the layout against 67, with the 63 gates of the main row on a net of their own.
+   The via from each bar-end strap up to the VG_F link was placed 1 um inside the top bar, but the strap's
+   poly contacts step by 2 um and the last one sits 2 um lower, so the via landed on metal that the strap
+   never reached. The via now sits on the strap's last contact.
+
+Well-tap contacts too close
+   Magic's DRC found mcon.2 (spacing under 0.19 um) at the top right of the main row. The column of contacts
+   that puts CSA_OUT's met1 on the right-hand well taps ran up into the contacts of the top tap row. The
+   column now stops at the top of the diffusion.
+
+Landing pad wider than its neck
+   With the bottom plates' met3 necks narrowed to 0.4 um along with the met4 links, Magic found eight capm.11
+   errors (a MIM within 1.34 um of unrelated met3). The 0.5 um met3 pad where CSA_OUT lands on a neck stuck
+   out of it, and the part outside counted as unrelated metal. The necks keep 0.8 um and the met4 links 0.4 um.
+
+Met4 over a MIM counts as coupling to its bottom plate
+   Magic puts the part of met4 that lies over a MIM on the bottom plate's side. A lone 8.5 um unit with a
+   1.2 um top-plate pad extracts with 0.43 fF between its plates, and each met4 strap across it adds about
+   0.8 fF (one-unit extractions outside the project). The first draw meshed C_d's top plates through their
+   centres and left Cf with its one strap to IN, which gave 1.19 fF from IN to CSA_OUT against 54 fF from SUM1,
+   2.7 fF for each C_d unit. That is about 1% of C_d / Cf, an estimated 0.1% FS of tail at ss_hot, from the
+   architecture's 0.065% FS per fF on IN. Every unit, Cf included, now
+   carries the same met4 cross to just past its plate, and only the links between units differ. A bus in the
+   gaps between plates would have been cheaper per unit but unbalanced, because a met4 line between two met3
+   plates 1.4 um apart extracts at 78 aF/um. The couplings now read 2.89 fF from IN to CSA_OUT and 59.1 fF from
+   SUM1 to CSA_OUT, so IN has 0.06 fF less than a twentieth of SUM1's (``signoff sim signoff/pz_network.toml
+   couplings``, commit 7db92ac).
+
+C_inj's bottom plate on INJ
+   The test-path bench takes the injected charge from the current of the INJ source. With C_inj's top plate on
+   IN, as in the schematic until then, its bottom plate put 2.1 fF from INJ to the substrate in the extraction.
+   A 0.4 V step would then count 0.84 fC (2%) that never reaches IN, about 8 LSB at 40 fC against the
+   injection_match row's 2 LSB. C_inj now has its bottom plate on IN, where 2 fF beside the sensor's 2 pF does
+   not matter, and INJ keeps 0.49 fF to VSS.
 
 Simulator facts
 ---------------
