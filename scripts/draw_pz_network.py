@@ -30,15 +30,15 @@ TAP_GAP = 0.3
 WELL_MARGIN = 0.18
 RING_GAP = 0.5
 
-# Order of the strings along each row, dummies at both ends
+# Active strings along each row; each row also gets a dummy string at both ends
 MAIN_ROW = ["copy"] * 10 + ["feedback"] + ["copy"] * 10
 REPLICA_ROW = ["replica"] * 5
 
 # MIM array: 9 x 5 places, the 21 units in the middle 7 x 3 and a ring of dummies.
 # Cf sits in the middle of the top row, next to the devices, and the trim in the middle of the bottom ring.
+# A plate that is not a MIM's own keeps 1.34 um from it (Magic's capm.11), which sets the 10.2 um slot.
 CAP = 8.5
 SLOT = 10.2
-CAP_OFFSET = (SLOT - CAP) / 2
 PLATE_MARGIN = 0.14
 COLUMNS, ROWS = 9, 5
 CF_PLACE = (4, 3)
@@ -47,7 +47,6 @@ TRIM = 3.3
 INJ_CAP = 6.92
 LINK = 0.4
 NECK = 0.8
-TOP_LINK_Y = 2.0
 NECK_OFFSET = -2.5
 # Magic counts met4 over a MIM as coupling to its bottom plate, so every unit, Cf too, carries the same met4 cross
 # out to just past its plate. Only the links between units then differ between Cf and C_d.
@@ -104,7 +103,9 @@ class Drawing:
 
 
 def poly_contacts(drawing, x, bars):
-    """A column of poly contacts at x (its left edge) on each bar, joined on li, with its npc; returns the li span."""
+    """A column of poly contacts at x (its left edge) on each bar, joined on li, with its npc.
+
+    Returns the contacts' lower edges."""
     spots = []
     for bottom, top in bars:
         y = bottom + 1.0
@@ -189,6 +190,12 @@ def draw_row(drawing, x0, y0, count, stub_bottom):
             "top": top, "tap_top": tap_top}
 
 
+def around(well):
+    """The inner edge of a guard ring around a well."""
+    x1, y1, x2, y2 = well
+    return x1 - RING_GAP, y1 - RING_GAP, x2 + RING_GAP, y2 + RING_GAP
+
+
 def draw_guard_ring(drawing, x1, y1, x2, y2, bottom=True):
     """Substrate taps on VSS in a ring whose inner edge is the box given; without its bottom side, the ring stands
     on another ring's top side."""
@@ -255,7 +262,8 @@ def draw_capacitors(drawing, x0, y0):
     for place, (cx, cy) in centre.items():
         if place == TRIM_PLACE:
             draw_mim(drawing, cx, cy, TRIM)
-            drawing.box("met3", cx + NECK_OFFSET - NECK / 2, cy - TRIM / 2 - PLATE_MARGIN, cx, cy + TRIM / 2 + PLATE_MARGIN)
+            half = TRIM / 2 + PLATE_MARGIN
+            drawing.box("met3", cx + NECK_OFFSET - NECK / 2, cy - half, cx, cy + half)
         elif active(place):
             draw_mim(drawing, cx, cy, CAP)
             arm = CAP / 2 + PLATE_MARGIN + ARM_BEYOND
@@ -297,15 +305,14 @@ def draw(path):
     main = draw_row(drawing, 0.0, 0.0, len(MAIN_ROW), strap_y - 0.2)
     feedback_x = main["active"][MAIN_ROW.index("feedback")] + WIDTH / 2
     copies_x = [x + WIDTH / 2 for x, kind in zip(main["active"], MAIN_ROW) if kind == "copy"]
-    main_ring = draw_guard_ring(drawing, *(value + step for value, step in zip(main["well"], (-RING_GAP, -RING_GAP, RING_GAP, RING_GAP))))
+    main_ring = draw_guard_ring(drawing, *around(main["well"]))
 
     # Replica row above it, centred on the feedback device, in the well on VCM_REPLICA
     link_y = main["well"][3] + RING_GAP + TAP_WIDTH / 2
     replica_y = main["well"][3] + 2 * RING_GAP + TAP_WIDTH + 0.3
     replica_x = feedback_x - ((len(REPLICA_ROW) - 1) * PITCH + WIDTH) / 2
     replica = draw_row(drawing, replica_x, replica_y, len(REPLICA_ROW), link_y - 0.2)
-    draw_guard_ring(drawing, *(value + step for value, step in zip(replica["well"], (-RING_GAP, -RING_GAP, RING_GAP, RING_GAP))),
-                    bottom=False)
+    draw_guard_ring(drawing, *around(replica["well"]), bottom=False)
 
     # VG_F: the gate bars of both rows and the replicas' drains on one met2 link between the rows
     for x in main["gate_x"]:
@@ -317,7 +324,8 @@ def draw(path):
     for x in replica["active"]:
         drawing.via_stack(x + WIDTH / 2, link_y, 1, 2)
     drawing.pin("met2", "VG_F", main["gate_x"][0] - 0.185, link_y - 0.2, main["gate_x"][1] + 0.185, link_y + 0.2)
-    drawing.pin("met1", "VCM_REPLICA", replica["tap_left"], replica["tap_top"] - 0.5, replica["tap_right"], replica["tap_top"])
+    drawing.pin("met1", "VCM_REPLICA", replica["tap_left"], replica["tap_top"] - 0.5, replica["tap_right"],
+                replica["tap_top"])
 
     # Cap array under the devices, centred on the feedback device
     top_y = -9.0
