@@ -313,3 +313,37 @@ the operating point had settled IN near -1000 V, where gmin carries the sensor's
 is off, so the front end never started. Sample 34's deck, run again alone, converged normally, so the state
 depends on the solver's path. The channel and front-end benches now give the operating point a hint on IN
 (``.nodeset`` at 0.8 V). Its run on commit 995cb46 and the run above, with the same seeds, have no such sample.
+
+Baseline over four draws
+------------------------
+
+``make baseline-draws`` runs both baseline rows over mismatch at ss_hot, 30 samples each, on CI's seed and on
+seeds 11, 12 and 13. CI keeps its own seed, and the other three draws are the measure of the rows' margin, which
+we aim to keep at 0.40% FS or less on each. The figures are the mean plus 3 sigma of the tail's magnitude, 6 us
+after 80 fC in the standard mode and 4 us after it in the short mode (``signoff sim signoff/sopulse.toml baseline
+baseline_short --corner ss_hot --samples 30 [--seed N]`` on commit 2eb9fd6, the commands of the target; schematic
+with the DAC array extracted):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Row (limit 0.5% FS)
+     - CI's seed
+     - Seed 11
+     - Seed 12
+     - Seed 13
+   * - ``baseline_mismatch``
+     - 0.257
+     - 0.270
+     - 0.212
+     - 0.300
+   * - ``short_baseline_mismatch``
+     - 0.296
+     - 0.299
+     - 0.250
+     - 0.377
+
+Before the trim MIM beside C_d and the 10 pF on VG_F, the same draws of ``baseline_mismatch`` gave 0.515, 0.480,
+0.410 and 0.443% FS, and the short mode 0.514% FS on CI's seed (design notes, "Baseline over mismatch with
+margin").
