@@ -345,5 +345,5 @@ with the DAC array extracted):
      - 0.377
 
 Before the trim MIM beside C_d and the 10 pF on VG_F, the same draws of ``baseline_mismatch`` gave 0.515, 0.480,
-0.410 and 0.443% FS, and the short mode 0.514% FS on CI's seed (design notes, "Baseline over mismatch with
-margin").
+0.410 and 0.443% FS on commit 045aec3, and the short mode 0.514% FS on CI's seed (``signoff sim`` on commit
+e91b57b; design notes, "Baseline over mismatch with margin").
