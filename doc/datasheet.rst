@@ -487,6 +487,128 @@ over the samples.
 Over 100 mismatch samples at ff_hot (``make offsets-100``, outside CI) the two offset figures are in
 ``doc/corners.rst``.
 
+Converter model
+---------------
+
+``sopulse/model.py`` is the chain's model, and the channel and adc_model benches build it from their own block
+runs (``sopulse/blocks.py``, ``benches/held_levels.sp``, ``benches/noise.sp``) at the corner and seed of the run. A
+charge Q becomes a code in three steps:
+
+#. The front end holds V_hold(Q) = V_ped + g1 Q + g2 Q^2 + g3 Q^3 at the first decision, a cubic through the held
+   levels of 80, 1.6, 48, 8 and 24 fC from the front end and detector run through the control's sequence. Its noise
+   is the ENC from the noise bench times the gain at small charge.
+#. The top plate carries the charge Q_top(V_hold) with respect to the threshold, from a sweep of the loaded hold
+   node. The node's capacitance peaks where the preamp's input pair is balanced (10.909 pF at 0.83 V against
+   10.868 pF at 0.31 V, the channel bench's sweep at tt in the CI run of commit 3505d97), so a level far from the threshold
+   converts as u = V_th + Q_top / C(V_th).
+#. The SAR walks the plates as ``rtl/sar_ctrl.sv`` does. Each plate's weight is its top-plate step, taken from carry
+   steps of the extracted array through the schematic plate drivers near the threshold, the threshold is that of a
+   clocked run of the preamp and StrongARM, and the comparator's noise comes from ``.noise`` (the clocked latch's own
+   noise left out).
+
+The adc_model bench runs a ramp of 1,000 points a code through the converter for the code-density DNL and the
+missing codes, and a coherent sine of 4,096 samples and 1,021 cycles, whose peaks sit on the first and last
+transitions, for the SNDR. Its DNL and SNDR leave out the top plate's charge curve. Without that curve the model's
+codes ran 2 LSB high at 80 fC and 2 LSB low at 1.6 fC (channel bench at tt on commit 87518d9), and it changes a
+code's width by under 0.4%, the spread of the node's capacitance in the sweep above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Converter figure (adc_model bench, CI run of commit f8de7df, model)
+     - Value
+   * - LSB at the hold node, tt without mismatch
+     - 1.1182 mV
+   * - Comparator threshold, tt without mismatch
+     - 829.7 mV
+   * - Threshold over the 20 samples at tt
+     - 825.0 to 834.1 mV
+   * - MSB's carry error over the same samples
+     - -0.16 to +0.14 LSB
+
+
+SAR control and its flow
+------------------------
+
+``rtl/sar_ctrl.sv`` registers every control as the state is entered, so no decode glitch reaches a pin or the
+detector's switches, and makes the comparator's clock with the kit's clock-gate cell on the inverted clock. Its
+``bypass`` output shorts the two reference filters (VCM_FE and VREF2) while the channel is held in reset, so that the
+front end is ready soon after power-up. It is the reset synchroniser's last stage inverted, which RST_N sets
+without a clock, and it falls on the second rising CLK after RST_N is released. ``flow/run.sh`` runs the kit's stock
+OpenROAD flow on sky130hd with CORNERS = slow fast (the ss 100 C 1.60 V and ff -40 C 1.95 V Liberty), a 5% derate
+and the SDC of ``flow/sar_ctrl.sdc``, then times the routed block with one corner loaded at a time and prints the
+violations and both slacks (``flow`` bench, 2.6 minutes).
+
+The power bench runs sar_ctrl as its gate netlist, synthesised by Yosys onto sky130_fd_sc_hd at the 1.8 V, 25 C
+Liberty, inside the whole-channel transient, and dumps every cell pin. The dump comes from a second root module
+(``benches/logic/power_dump.sv``) that is built after sar_ctrl, because ngspice's Icarus bridge takes the first root
+as the model and reads its ports. OpenSTA then reads that dump with the same Liberty and reports the logic's power,
+which is divided by 1.8 V and added to the analog VDD current. The estimate counts the registers, the gates and the
+clock gate with their pin loads only: wires are not extracted, the clock tree does not exist before the flow, and
+the gates have no delay, so no glitch is counted.
+
+The routed block, with its extracted wires and its clock tree, draws 0.0306 mA at tt (the steps of ``make
+routed-power`` on commit f4d9e87, outside CI), under the 0.04 mA that the supply budget gives the logic. It drew
+0.0264 mA on commit fa376a2, before the pile-up flag's counters. The target runs the flow, then the logic bench on
+the flow's netlist, and OpenSTA reads the bench's pin dump with the netlist's SPEF and SDC at the typical Liberty.
+The bench converts far more often than the power bench's one event in 100 us, but most of the power goes to the
+clock (the tree and the comparator's clock gate took 38% of it on commit fa376a2), which does not depend on the
+events.
+
+DAC array layout
+----------------
+
+The DAC array is the project's only drawn block. ``scripts/draw_dac.py`` draws it with KLayout's Python module into
+``build/gds/sar_dac.gds`` (``make gds``, part of ``make all``), and ``scripts/gen_dac.py`` writes its netlist. Both read
+the unit and the placement from ``scripts/dac_plan.py``. The array is signed off on its own by
+``signoff/sar_dac.toml``, and ``signoff/sopulse.toml`` simulates its extraction in every bench.
+
+.. image:: sar_dac.png
+
+The 1,024 units of 2 x 2 um cap_mim_m3_1 sit on a 4.4 x 4.0 um pitch in 32 x 32 places, inside a ring of 132
+dummy units whose plates are both on VSS. One 16 x 16 quadrant is mirrored into the other three, so every line
+of four units or more is symmetric about both centre lines. B9 takes every other place, and the four places at
+the centre hold B1 twice, B0 and BD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Contents
+   * - Met4
+     - TOP: a strap along every row and every column through the middle of each MIM, and the TOP pin at the top centre
+   * - Capm over met3
+     - The units; each bottom plate reaches 1 um left of its MIM to carry its via down
+   * - Met2
+     - A VSS sheet under the whole array, with a hole under each bottom plate for its via; the bit line buses and pins at the left
+   * - Met1
+     - The bit lines, up to six tracks under each row
+
+The VSS sheet keeps every bit line out of sight of TOP, so each line's capacitance to TOP is that of its own
+units. The extraction gives each unit 10.18 fF at tt (dac_units bench in the CI run of commit 4f3d448), of which
+0.93 fF is wiring (extraction of the array, design notes, "Edge units short of top-plate wiring").
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (``signoff run signoff/sar_dac.toml`` in the CI run of commit 4f3d448)
+     - Value
+   * - DRC in the kit's KLayout deck and in Magic
+     - No violation
+   * - LVS
+     - 1,156 devices and 13 ports match
+   * - Extraction of capacitance
+     - 2 s, 7,858 fF of wiring, one MIM device of 2 x 2 um per unit and per dummy
+   * - Largest error of a line against 2^k BD units (``dac_units``, four corners)
+     - 0.054 to 0.077 LSB, worst at ff_hot, against 0.25 LSB
+   * - Largest error of a line against its binary weight (``dac_weights`` of ``signoff/sopulse.toml``, four corners)
+     - 0.029 to 0.042%, worst at ff_hot, against 0.05%
+
+Every whole-channel bench simulates the extracted array. In the CI run of commit f8de7df the test-path bench, the
+longest single whole-channel deck, took 6.1 minutes at its longest corner (bench times above). When the
+array was first drawn, the channel bench at tt took 10.2 minutes with the extraction against 8.5 minutes with the
+array's schematic, run one after the other on a shared machine, on the circuit of that time.
+
 Curves
 ------
 
