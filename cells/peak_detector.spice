@@ -19,11 +19,12 @@ XMB4 VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=
 * enable
 XMS1 VGT EN IBIAS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 XMS2 VGT EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
-XMS4 VBPS EN VBP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
-XMS5 VBPS EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ switch
 XMS11 VCPS EN VCP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 XMS12 VCPS EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ switch
 XMS6 OUT EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the charging gate at VDD
+* Isolated, the tail is held at VDD and the fold sources stay on, so the pair is cut off with every terminal but
+* its gates at VDD. A floating tail kept what the last peak left on it, which moved the hold node's capacitance.
+XMS13 TAIL EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ switch
 
 * native input pair, one type over 0.3 to 1.35 V
 XMT TAIL VGT VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 12 uA tail, low Vdsat for 0.3 V inputs
@@ -31,8 +32,8 @@ XM1 F1 IN TAIL VSS sky130_fd_pr__nfet_03v3_nvt w=40 l=0.9 ad=11.6 as=11.6 pd=80.
 XM2 F2 HOLD TAIL VSS sky130_fd_pr__nfet_03v3_nvt w=40 l=0.9 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 36 um2 for offset, weak inversion
 
 * folded cascode
-XMT1 F1 VBPS VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 15 uA, large for matching
-XMT2 F2 VBPS VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 15 uA, large for matching
+XMT1 F1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 15 uA, large for matching
+XMT2 F2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 15 uA, large for matching
 XMC1 OUT VCPS F1 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode
 XMC2 G2 VCPS F2 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode
 XMN2 G2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror, low Vdsat for the output low swing
@@ -61,7 +62,7 @@ CW_F1 F1 VSS 3f
 CW_F2 F2 VSS 3f
 CW_G2 G2 VSS 2f
 CW_TAIL TAIL VSS 3f
-CW_VBP VBPS VSS 5f
+CW_VBP VBP VSS 5f
 CW_VCP VCPS VSS 5f
 CW_VGT VGT VSS 3f
 CW_VGB VGB VSS 3f
