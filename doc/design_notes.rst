@@ -383,6 +383,21 @@ Detector took charge at isolation
    gate charge nearly frozen. A step of +0.4 to +1.1 mV remains, nearly independent of the signal (detector block
    runs with 17 mV to 1.0 V pulses at each corner).
 
+Floating tail set the hold node's capacitance
+   The floating tail kept whatever state the last event left in the isolated pair. In ramp mode the native
+   device on HOLD stayed inverted, and after a held peak it was cut off, so the hold node carried about 45 fF
+   more in ramp mode, where the model's top-plate sweep is taken, than in a real conversion (attempts 3 to 6 of
+   "Model steeper than the transistors at the fast corners"). With EN low the tail is now pulled to VDD and
+   the fold sources stay on, so both input devices are cut off with every terminal but the gate at VDD,
+   whatever came before. The fold sources draw nothing there, since the tail device and the cascodes are off,
+   and the supply current with EN low is unchanged (111.79 uA for the whole ``hold_leakage`` deck at ff_hot,
+   before and after). The step that the isolation leaves on the hold node is larger, 2.6 to 3.1 mV over the
+   charges at ff_hot against 0.8 to 1.3 mV before, and 1.9 to 2.3 mV at tt and 1.4 to 1.8 mV at ss (held-level
+   run at the first decision against the channel bench just before the isolation, on commit 9d01c95). Our
+   reading is that the inversion charge of the device on HOLD, which carries the whole tail current once a
+   peak is held, now leaves through its gate. The step changes little with the level, so it acts as a
+   pedestal, and the model's held levels, read after the isolation, include it.
+
 StrongARM memory
    A NAND SR latch loaded the two latch nodes with a capacitance that depended on the last decision, which
    overrode a 1 mV input (StrongARM block run at tt). Inverters now sit between the latch nodes and a NOR SR
@@ -540,7 +555,7 @@ Model steeper than the transistors at the fast corners (open)
 
    The short mode shows the same bend at ff_hot, 3 LSB (1.6 fC: model 68 against 71; 80 fC: 916 against 914;
    channel_short bench in the CI run of commit 675add0; 905 against 902 and 81 against 84 on the schematic DAC
-   array outside CI), so ``short_model_agreement`` stands in ``signoff/pending`` too. Two attempts are recorded, both at ff_hot outside CI:
+   array outside CI), so ``short_model_agreement`` stands in ``signoff/pending`` too. The attempts follow, all outside CI on the schematic blocks with the extracted array:
 
    1. The held-level runs got the preamp and the StrongARM (clock low) on the hold node, as the channel has
       them. No model code moved (905 and 81 again), so the comparator's load is not the cause. The change was
@@ -553,8 +568,31 @@ Model steeper than the transistors at the fast corners (open)
       the 2 LSB come from converting a level that the detector left on the hold node rather than one set by
       the ramp gate. Our reading is that the top-plate sweep takes the isolated detector's internal nodes as
       the ramp mode leaves them, not as they stand after the detector held a peak, so the hold node's
-      capacitance around the threshold differs a little. A third attempt, a top-plate sweep with the detector
-      in its post-peak state, is not made yet.
+      capacitance around the threshold differs a little.
+   3. A stretched conversion told a leak from a capacitance. A copy of the channel deck with only the 80 and
+      1.6 fC events ran its clock at 400 ns a cycle for the eleven cycles from the first decision, so the hold
+      node waited four times as long between decisions. It gave 925 and 75, the codes of the same deck at
+      100 ns (ff_hot). The 20 nA leak that the bend would need would have cost 8 LSB there, so the cause is a
+      capacitance.
+   4. The hold node's capacitance after a held peak was set against the ramp mode's. A copy of the model's
+      top-plate deck let the detector track with its input under the held level, isolated it, and swung the
+      node from 1.29 V or 0.344 V to 0.83 V in 1 us. After the peak the swings took 4183.1 and 4421.2 fC, and
+      in ramp mode 4205.3 and 4442.3 fC, which is 2.2 and 2.1 LSB, or about 45 fF (9.094 against 9.142 pF, at
+      ff_hot). The isolated detector's tail, F1 and F2 floated. In ramp mode they sat near VSS (0.04 to 0.5 V
+      over the sweep), so the native device on HOLD was inverted and its gate capacitance was on the node.
+      After a peak the tail stood 0.1 to 0.3 V over the held level (1.39 V at 1.29 V, 0.63 V at 0.344 V),
+      F2 at 1.4 to 1.85 V, and the cascode gates kicked F1 over VDD to 2.2 V, so that device was cut off. The
+      channel's own nodes at the first decision (tail 1.394 and 0.640 V, F1 2.221 and 2.199 V, F2 1.399 and
+      1.845 V for 80 and 1.6 fC) match the copy's.
+   5. Three ways of fixing those nodes were compared in the same copy at ff_hot. The tail alone pulled to VDD
+      left F2 floating, and the two states still differed by 1.8 fC (0.18 LSB) from 0.344 V. The tail, F1 and
+      F2 each pulled to VDD by a switch left 0.06 fC, and the tail pulled to VDD with the fold sources left on
+      left 0.1 fC with one device added instead of three. The last was kept (see "Floating tail set the hold
+      node's capacitance" under the detector).
+   6. The ``hold_state`` bench makes the comparison of attempt 4 at every corner, from 1.30 and 0.35 V. With
+      the trapezoidal rule it read 0.10 LSB at ff_hot on the mended detector, all of it the measuring source's
+      current ringing after the isolation's kick, so the bench runs with Gear's rule. The old detector reads
+      1.03, 0.43, 1.47 and 2.24 LSB at tt, ss_cold, ss_hot and ff_hot (``signoff sim`` on commit 2b0a46d).
 
 Logic in the whole-channel runs
 -------------------------------
