@@ -1,6 +1,5 @@
 Sopulse hold state: the hold node's charge from a held level to the threshold, after a held peak and in ramp mode
 .param vdd=1.8 vref=1.2
-.include $ROOT/cells/feedback_device.spice
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/references.spice
 .include $ROOT/cells/peak_detector.spice
@@ -14,7 +13,7 @@ Sopulse hold state: the hold node's charge from a held level to the threshold, a
 .subckt hold_node HOLD EN_SRC D9_SRC VREF VDD VSS
 
 * bias and references
-Xbias VDD VSS VCM_REPLICA VG_F IB_CSA IB_OTA1 IB_OTA2 IB_PD IB_PRE bias
+Xbias VDD VSS VG_F IB_CSA IB_OTA1 IB_OTA2 IB_PD IB_PRE bias
 Xreferences VREF VSS VCM_FE VREF2 VCMP VCM_REPLICA BYPASS references
 VBYPASS BYPASS_SRC 0 0
 XbufBypass BYPASS_SRC BYPASS VDD VSS ctrl_buffer
