@@ -56,6 +56,7 @@ def figures(pairs):
         value = pairs.get(tuple(sorted((first, second))), 0.0) * 1e15
         found[f"{first.lower()}_{second.lower()}_ff"] = value
     found["in_csa_out_excess_ff"] = found["in_csa_out_ff"] - found["sum1_csa_out_ff"] / UNITS
+    found["in_csa_out_unbalanced_ff"] = abs(found["in_csa_out_excess_ff"])
     return found
 
 

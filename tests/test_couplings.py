@@ -29,7 +29,9 @@ def test_pairs_add_up_in_either_order_and_unit():
 
 def test_excess_is_signed():
     text = NETLIST.replace("Cw2 SUM1 CSA_OUT 6e-15", "Cw2 SUM1 CSA_OUT 20e-15")
-    assert couplings.figures(couplings.capacitances(text))["in_csa_out_excess_ff"] == pytest.approx(-0.5)
+    found = couplings.figures(couplings.capacitances(text))
+    assert found["in_csa_out_excess_ff"] == pytest.approx(-0.5)
+    assert found["in_csa_out_unbalanced_ff"] == pytest.approx(0.5)
 
 
 def test_other_cells_are_not_counted():
