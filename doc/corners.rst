@@ -49,7 +49,7 @@ Each block's shortest bench and the channel
 
 Run: ``make crossings``, first step (``signoff sim benches/crossings.toml startup power_up stability noise
 baseline hold_leakage comparator_noise dac_weights channel`` at the four corners, ``--samples 0``), on commit
-f8de7df, the circuit that CI signs off. The target shared the machine with other runs, so its time is not
+f8de7df, the circuit that CI signed off at the time. The target shared the machine with other runs, so its time is not
 given.
 
 .. list-table::
@@ -164,6 +164,43 @@ Every row is met at the four crossings except the model's agreement at ``ff_hot_
 same row gives 2 LSB at ff_hot in CI, where the model also sits low at the small charges. The transistor codes at
 ``ff_hot_1v7`` are within a code of ff_hot's at 1.9 V, while the model's held levels move with the supply. The miss stands in
 ``signoff/pending`` as ``crossing_model_agreement``, because the crossings are not part of CI.
+
+Model agreement at ``ff_hot_1v7`` after the detector's mend
+------------------------------------------------------------
+
+Run: the channel bench of ``make crossings`` at ``ff_hot_1v7`` alone (``signoff sim benches/crossings.toml channel
+--corner ff_hot_1v7 --samples 0``), on commit 7e4676c, whose detector holds its isolated pair's tail at VDD (design
+notes, "Floating tail set the hold node's capacitance"). The other benches and crossings of the table above were
+not run again on this circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (limit)
+     - Unit
+     - Commit f8de7df
+     - Commit 7e4676c
+   * - ``channel.model_error_lsb`` (max 2)
+     - LSB
+     - 3
+     - 1
+   * - ``channel.inl_pct_fs`` (max 0.5)
+     - % FS
+     - 0.184
+     - 0.256
+   * - Channel code at 80 fC, transistors / model
+     - code
+     - 925 / not recorded
+     - 934 / 934
+   * - Channel code at 1.6 fC, transistors / model
+     - code
+     - 75 / 72
+     - 76 / 76
+
+The model's agreement is met there, so ``crossing_model_agreement`` has left ``signoff/pending``. The INL rose
+from 0.184 to 0.256% FS over the commits between the two runs, which also carry the larger VG_F capacitor and the
+trim MIM; this run does not tell their shares apart.
 
 Failures the crossings found
 ----------------------------

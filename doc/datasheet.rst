@@ -112,7 +112,7 @@ and the tail is within 0.5% FS 4 us after 80 fC in place of 6 us. The control wa
 trigger in place of 20, and the reset after an ignored trigger lasts 4 us in place of 6 us. V_BL sits about
 5 mV lower, so the pedestal is 4 to 5 codes lower, and codes of the two modes must not be mixed.
 
-The CI run of commit 675add0 (transistors with the DAC array extracted, ENC an estimate from ``.noise``) gives,
+The CI run of commit 7e4676c (transistors with the DAC array extracted, ENC an estimate from ``.noise``) gives,
 over the four corners:
 
 .. list-table::
@@ -125,23 +125,23 @@ over the four corners:
      - Unit
      - Limit
    * - 80 fC code, min / tt / max
-     - 731 / 820 / 925
-     - 721 / 810 / 914
+     - 738 / 828 / 934
+     - 728 / 817 / 922
      - code
      -
    * - 1.6 fC code, min / tt / max
-     - 75 / 81 / 84
-     - 71 / 76 / 79
+     - 77 / 82 / 85
+     - 72 / 78 / 80
      - code
      -
    * - Gain, endpoint line, min / tt / max
-     - 8.27 / 9.43 / 10.84
-     - 8.20 / 9.36 / 10.75
+     - 8.34 / 9.52 / 10.93
+     - 8.28 / 9.43 / 10.84
      - codes/fC
      -
    * - INL, worst corner
-     - 0.21
-     - 0.22
+     - 0.26
+     - 0.18
      - % FS
      - 0.5
    * - Shape spread, worst corner
@@ -150,18 +150,23 @@ over the four corners:
      - LSB
      - 2
    * - Baseline after 80 fC (6 us standard, 4 us short), worst corner
-     - 0.080
-     - 0.079
+     - 0.055
+     - 0.112
+     - % FS
+     - 0.5
+   * - Baseline over 30 mismatch samples at ss_hot, mean plus 3 sigma
+     - 0.257
+     - 0.296
      - % FS
      - 0.5
    * - ENC, min / tt / max
-     - 237 / 250 / 274
-     - 236 / 251 / 275
+     - 237 / 249 / 273
+     - 236 / 250 / 274
      - e- rms
      - 500
    * - Shaper stage 1 and 2 phase margins, worst corner
-     - 77 and 88
-     - 75 and 90
+     - 78 and 88
+     - 76 and 90
      - deg
      - 45
    * - First conversion after a mode change, worst corner
@@ -181,7 +186,10 @@ over the four corners:
      -
 
 The spacing is the shortest that the benches show, so the short mode takes events at up to about 140 kHz
-where the standard mode takes about 80 kHz.
+where the standard mode takes about 80 kHz. No bias moves with the mode, so the power bench runs the standard
+mode only; the channel_short bench prints the analog supply over its short-mode events, 0.650 mA at tt with events
+at 143 kHz (same run).
+
 Timing
 ------
 
@@ -236,13 +244,11 @@ schematic with the DAC array extracted, outside CI).
 Key parameters
 --------------
 
-The tables below give the standard mode. Every figure in them comes from the CI run of commit f8de7df, except
-the ready time, from the CI run of commit d70f92f, whose front-end benches carry wire estimates on VCM_REPLICA
-and BYPASS (its other figures are the same). Both runs predate the short mode, whose switches and 1.4 times
-wider OTA 2 output stage are also in the standard mode's circuit. The CI run of commit 675add0, on the
-present circuit, moved the supply current to 0.669 mA, the INL to 0.15 to 0.21% FS, the ENC to 237 to 274 e-,
-the offset rows to 55.1 (1.6 fC) and 943.9 (80 fC), and the baseline over mismatch to 0.515% FS, which
-misses its 0.5% FS and stands open. The README's key-parameter table gives both modes from that run. The
+The tables below give the standard mode; the short mode's figures are in its section above. Every figure in
+them comes from the CI run of commit 7e4676c, whose detector holds its isolated pair's tail at VDD (design notes,
+"Floating tail set the hold node's capacitance"). Against the CI run of commit 675add0 the gain is about 1% higher and
+the INL 0.26% FS at worst (ff_hot) against 0.21; the detector's tail, the trim MIM beside C_d and the larger VG_F
+capacitor changed between the two runs, which do not tell their shares apart. The
 corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V,
 -40 C, slow passives), ss_hot (ss, 1.7 V, 85 C, slow passives) and ff_hot (ff, 1.9 V, 85 C, fast passives).
 "Schematic" means the blocks' SPICE netlists with the DAC array extracted from its layout, "model" the Python
@@ -269,30 +275,30 @@ specification's, or the project's where the specification sets none.
      -
      -
    * - Code of 80 fC
-     - 731
-     - 820
-     - 925
+     - 738
+     - 828
+     - 934
      -
      -
      - schematic (channel)
    * - Code of 1.6 fC
-     - 75
-     - 81
-     - 84
+     - 77
+     - 82
+     - 85
      -
      -
      - schematic (channel)
    * - Gain, endpoint line
-     - 8.27
-     - 9.43
-     - 10.84
+     - 8.34
+     - 9.52
+     - 10.93
      - codes/fC
      -
      - schematic (channel)
    * - INL, 1.6 to 80 fC, endpoint fit
-     - 0.15
-     - 0.15
-     - 0.25
+     - 0.18
+     - 0.18
+     - 0.26
      - % FS
      - at most 0.5
      - schematic (channel)
@@ -304,23 +310,23 @@ specification's, or the project's where the specification sets none.
      - at most 2
      - schematic (shapes)
    * - Baseline 6 us after 80 fC
-     - 0.008
-     - 0.038
-     - 0.079
+     - 0.005
+     - 0.055
+     - 0.055
      - % FS
      - at most 0.5
      - schematic (baseline)
    * - ENC, 2 pF sensor with 1 nA leakage, from 1 Hz
      - 237
      - 249
-     - 274
+     - 273
      - e- rms
      - at most 500 (stretch 300)
      - estimate (noise)
    * - ADC DNL, 20 mismatch samples at tt
      - 0.040
-     - 0.070
-     - 0.159
+     - 0.065
+     - 0.174
      - LSB
      - at most 0.6
      - model (adc_model)
@@ -332,16 +338,16 @@ specification's, or the project's where the specification sets none.
      - 0
      - model (adc_model)
    * - ADC SNDR
-     - 61.04
+     - 61.06
      - 61.25
      - 61.44
      - dB
      - at least 59 (stretch)
      - model (adc_model)
    * - LSB at the hold node
-     - 1.103
-     - 1.118
-     - 1.127
+     - 1.109
+     - 1.120
+     - 1.128
      - mV
      -
      - model (adc_model)
@@ -353,16 +359,16 @@ specification's, or the project's where the specification sets none.
      - at most 0.23
      - estimate (comparator_noise)
    * - Model against transistor codes
+     - 0
      - 1
      - 1
-     - 2
      - LSB
      - at most 2
      - model and schematic (channel)
-   * - Supply current at 1.8 V, 27 C, one event in 100 us (analog 0.632, logic 0.015)
+   * - Supply current at 1.8 V, 27 C, one event in 100 us (analog 0.653, logic 0.018)
      -
      - 0.647
-     -
+     - 0.670
      - mA
      - at most 0.72
      - schematic, logic estimated from its gate netlist (power)
@@ -374,9 +380,9 @@ specification's, or the project's where the specification sets none.
      - at most 0.9
      - schematic (hold_leakage)
    * - Ready time after power-up
-     - 48
-     - 57
-     - 78
+     - 54
+     - 60
+     - 83
      - us
      - at most 1000
      - schematic (power_up)
@@ -384,8 +390,8 @@ specification's, or the project's where the specification sets none.
 Other sign-off rows
 -------------------
 
-The rows that the table above does not carry, from the same CI run, with the worst figure over the corners or
-over the samples.
+The rows that the table above does not carry, from the same CI run (commit 7e4676c), with the worst figure over
+the corners or over the samples.
 
 .. list-table::
    :header-rows: 1
@@ -397,19 +403,19 @@ over the samples.
      - Where
    * - CSA phase margin (stability)
      - at least 45 deg
-     - 60.9 deg
+     - 60.1 deg
      - ff_hot
    * - Shaper stage 1 phase margin (stability)
      - at least 45 deg
-     - 78.1 deg
+     - 78.4 deg
      - ff_hot
    * - Shaper stage 2 phase margin (stability)
      - at least 45 deg
-     - 85.5 deg
+     - 88.3 deg
      - ff_hot
    * - Peak detector phase margin (stability)
      - at least 60 deg
-     - 70.3 deg
+     - 70.4 deg
      - ff_hot
    * - Bias start-up after VDD reaches 90% (startup)
      - at most 10 us
@@ -425,39 +431,51 @@ over the samples.
      - tt
    * - INL over eight mismatch samples, 80, 1.6, 48, 24, 32 fC (linearity)
      - at most 0.5% FS
-     - 0.287% FS
+     - 0.229% FS
      - tt
    * - 1.6 fC code, mean less 3 sigma of 16 samples (offsets)
      - at least 40
-     - 59.1
+     - 61.6
      - ff_hot
    * - 80 fC code, mean plus 3 sigma of 16 samples (offsets)
      - at most 985
-     - 945.2
+     - 957.2
      - ff_hot
    * - Baseline, mean plus 3 sigma of 30 samples (baseline)
      - at most 0.5% FS
-     - 0.438% FS
+     - 0.257% FS
      - ss_hot
+   * - Short mode's baseline 4 us after 80 fC, mean plus 3 sigma of 30 samples (baseline_short)
+     - at most 0.5% FS
+     - 0.296% FS
+     - ss_hot
+   * - Hold node's swing to the threshold after a held peak against ramp mode (hold_state)
+     - at most 0.25 LSB
+     - 0.0001 LSB
+     - ff_hot
    * - 8 fC after an ignored 80 fC trigger (sequence)
      - at most 2 LSB
      - 1 LSB
-     - ss_hot
+     - ss_cold
    * - Extra conversions from a long or late trigger (sequence)
      - 0
      - 0
      - every corner
+   * - PILEUP missed or false, both modes (sequence)
+     - 0, 0
+     - 0, 0
+     - every corner
    * - Hold node against RAMP at the end of the wait (test_paths)
      - at most 0.28 mV
-     - 0.0006 mV
+     - 0.0007 mV
      - ss_cold
    * - INJ step against the sensor at equal charge (test_paths)
      - at most 2 LSB
-     - 0.40 LSB
-     - ss_hot
+     - 1.13 LSB
+     - ff_hot
    * - 1.6 fC injected after a ramp conversion at 1.30 V (test_paths)
      - at most 2 LSB
-     - 0.34 LSB
+     - 0.62 LSB
      - ff_hot
    * - 1.6 fC 18 us after INJ returns to rest (test_paths)
      - at most 2 LSB
@@ -465,12 +483,12 @@ over the samples.
      - every corner
    * - Ramp gate, hold node against RAMP from 0.30 to 1.35 V (ramp_gate)
      - at most 0.28 mV
-     - 0.022 mV
+     - 0.021 mV
      - ss_cold
    * - DAC plates, hold node 45 ns after a switch (dac_settle)
      - at most 0.28 mV
-     - 0.051 mV
-     - ss_hot
+     - 0.052 mV
+     - ff_hot
    * - DAC bit weights against binary, extracted array (dac_weights)
      - at most 0.05%
      - 0.042%
@@ -481,7 +499,7 @@ over the samples.
      - Icarus
    * - SAR control through the stock flow: violations, setup slack, hold slack (flow)
      - 0, 0 ns, 0 ns
-     - 0, 3.17 ns, 0.093 ns
+     - 0, 3.06 ns, 0.143 ns
      - once
 
 Over 100 mismatch samples at ff_hot (``make offsets-100``, outside CI) the two offset figures are in
@@ -636,5 +654,5 @@ of dummies (``make layout-png``):
 .. image:: sar_dac.png
 
 ``doc/datasheet_png.py`` makes the five plots from the run folders of a ``signoff run`` on
-``signoff/sopulse.toml`` (``make datasheet-png``), here those of the CI run of commit 675add0. The shapes plot
+``signoff/sopulse.toml`` (``make datasheet-png``), here those of the CI run of commit 7e4676c. The shapes plot
 shows both modes, the short one from the channel_short bench.

@@ -582,7 +582,7 @@ Kickback in the comparator run at ff -40 C
    fell between two decisions and the channel bench stopped at that crossing (``make crossings`` on commit
    1aeaa93). The level is now read 1 ns ahead of the edge, where it steps by 0.13 to 0.25 mV a clock.
 
-Model steeper than the transistors at the fast corners (open)
+Model steeper than the transistors at the fast corners
    At ff_hot the model puts 1.6 fC and 8 fC 2 LSB under the transistors' codes (73 and 142 against 75 and 144)
    and 80 fC 2 LSB over them (927 against 925), while at tt and ss_cold the two agree within 1 LSB (channel
    bench in the CI run of commit 4f3d448). At the crossing ff_hot_1v7 the gap at 1.6 fC is 3 LSB, 72 against
@@ -631,6 +631,16 @@ Model steeper than the transistors at the fast corners (open)
       the trapezoidal rule it read 0.10 LSB at ff_hot on the mended detector, all of it the measuring source's
       current ringing after the isolation's kick, so the bench runs with Gear's rule. The old detector reads
       1.03, 0.43, 1.47 and 2.24 LSB at tt, ss_cold, ss_hot and ff_hot (``signoff sim`` on commit 2b0a46d).
+
+   With the detector mended, the CI run of commit 7e4676c gives ``model_agreement`` 1, 1, 0 and 1 LSB at tt,
+   ss_cold, ss_hot and ff_hot (ff_hot: 80 fC at 934 on both, 1.6 fC at 76 against 77) and
+   ``short_model_agreement`` 1 LSB at every corner, and ``hold_state`` at most 0.0001 LSB. The channel bench at
+   the crossing ``ff_hot_1v7`` gives 1 LSB (``doc/corners.rst``), so both model rows and the crossing's figure
+   have left ``signoff/pending``. The model itself was not changed. The same run puts the channel's INL at 0.18
+   to 0.26% FS (0.15 to 0.21 in the CI run of commit 675add0), the code of 80 fC 8 to 9 codes higher, the
+   detector's margin at 70.4 deg at worst (ff_hot, against its 60) and the test-path rows at 1.13 LSB at worst
+   (INJ step against the sensor at ff_hot, against 2); the trim MIM and the larger VG_F capacitor also came in
+   between those two runs, and no run here tells the shares apart.
 
 Logic in the whole-channel runs
 -------------------------------

@@ -292,8 +292,15 @@ where a case says it was measured; the figures in the other columns name their r
      - At ff_hot the model put 1.6 fC two or three codes under the transistors and 80 fC two over, in both modes,
        a gain error of about 0.5% whose cause was not told apart.
      - Moderate
-     - See X5.
-     - See X5.
+     - The cause is the hold node's capacitance, not a leak (X5). After a held peak the isolated detector's tail
+       floated high and cut the native device on HOLD off, while in ramp mode, where the model's sweep is taken,
+       that device stayed inverted: about 45 fF more on the node in the sweep than in a conversion (9.142
+       against 9.094 pF at ff_hot). With EN low the tail is now pulled to VDD by one switch and the fold
+       sources stay on, so the state no longer depends on the last peak. The model is unchanged.
+     - The ``hold_state`` row at every corner (the swing from a held level to the threshold after a held peak
+       against ramp mode, at most 0.25 LSB; 0.0001 LSB at ff_hot on commit 7e4676c), ``model_agreement`` and
+       ``short_model_agreement`` at every corner in CI, and the channel bench at ``ff_hot_1v7`` (1 LSB,
+       ``doc/corners.rst``).
    * - W5
      - BUSY falls about 4.3 us after a trigger (3.6 us short) while the tail needs 6 us (4 us), so an event
        accepted in between converts on the tail with no flag (up to 2 codes high at ss_hot).
@@ -323,3 +330,13 @@ where a case says it was measured; the figures in the other columns name their r
      - Moderate
      - Neither lever is used. The mean is set by the trim MIM (2 fF/um2, 0.75% of C_d for 22 fF).
      - As W1.
+   * - X5
+     - A run at ff, 1.9 V, -40 C cannot tell a leak from a capacitance, since a device near threshold on the
+       hold node loses its conduction and its gate capacitance together as it cools.
+     - Moderate
+     - Two runs at ff_hot told them apart. A conversion stretched to 400 ns a cycle gave the codes of the 100 ns
+       one (925 and 75), where the 20 nA leak the bend needs would have cost 8 LSB, so the cause is a
+       capacitance. The hold node's swing to the threshold after a held peak against ramp mode then found the
+       45 fF (W4).
+     - Design notes, "Model steeper than the transistors at the fast corners", attempts 3 and 4 (development
+       decks outside CI), and the ``hold_state`` row that keeps attempt 4 at every corner.
