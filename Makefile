@@ -1,4 +1,4 @@
-# Sopulse: build the logic for the whole-channel runs and the drawn cells' layouts, then test and sign off
+# Sopulse: build the logic for the whole-channel runs and the drawn blocks' layouts, then test and sign off
 
 SHELL := bash
 .SHELLFLAGS := -o pipefail -c
@@ -8,6 +8,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIG := signoff/sopulse.toml
 DAC_CONFIG := signoff/sar_dac.toml
+PZ_CONFIG := signoff/pz_network.toml
 PREAMP_CONFIG := signoff/preamp.toml
 STRONGARM_CONFIG := signoff/strongarm.toml
 CROSSING_CONFIG := signoff/sopulse_crossings.toml
@@ -62,12 +63,16 @@ routed-power: $(ROUTED_POWER)/logic.vcd
 	$(PYTHON) -m sopulse.logic_power $< --scope sar_ctrl_tb/dut --netlist $(FLOW_RESULTS)/6_final.v \
 		--spef $(FLOW_RESULTS)/6_final.spef --sdc flow/sar_ctrl.sdc | tee $(ROUTED_POWER)/power.txt
 
-# Layouts: the DAC array drawn with KLayout's Python module, the comparator's cells with Magic's device generators
+# Layouts: the DAC array and the pole-zero network drawn with KLayout's Python module, the comparator's cells with
+# Magic's device generators
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-gds: build/gds/sar_dac.gds build/gds/preamp.gds build/gds/strongarm.gds
+gds: build/gds/sar_dac.gds build/gds/pz_network.gds build/gds/preamp.gds build/gds/strongarm.gds
 
 build/gds/sar_dac.gds: scripts/draw_dac.py scripts/dac_plan.py
 	$(LAYOUT_PYTHON) scripts/draw_dac.py $@
+
+build/gds/pz_network.gds: scripts/draw_pz_network.py
+	$(LAYOUT_PYTHON) scripts/draw_pz_network.py $@
 
 # Magic exits with 0 after a failed Tcl command, so the GDS it should have written decides
 build/gds/%.gds: scripts/draw_%.tcl
@@ -76,8 +81,9 @@ build/gds/%.gds: scripts/draw_%.tcl
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > $(@D)/$*.log 2>&1
 	test -s $@
 
-layout-png: build/gds/sar_dac.gds build/gds/preamp.gds build/gds/strongarm.gds
+layout-png: build/gds/sar_dac.gds build/gds/pz_network.gds build/gds/preamp.gds build/gds/strongarm.gds
 	klayout -zz -r doc/sar_dac_png.py
+	klayout -zz -r doc/pz_network_png.py
 	klayout -zz -r doc/comparator_png.py
 
 # The datasheet's plots, from the run folders of the last `signoff run signoff/sopulse.toml` (RUN=folder)
@@ -93,18 +99,19 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	$(SIGNOFF) run $(DAC_CONFIG) && $(SIGNOFF) run $(PREAMP_CONFIG) && $(SIGNOFF) run $(STRONGARM_CONFIG) && \
-		$(SIGNOFF) run $(CROSSING_CONFIG) && $(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(DAC_CONFIG) && $(SIGNOFF) run $(PZ_CONFIG) && $(SIGNOFF) run $(PREAMP_CONFIG) && \
+		$(SIGNOFF) run $(STRONGARM_CONFIG) && $(SIGNOFF) run $(CROSSING_CONFIG) && $(SIGNOFF) run $(CONFIG)
 
 # Every sign-off runs whole; the open items are printed whatever the verdicts.
 test: all pytest
 	$(SIGNOFF) run $(DAC_CONFIG); dac=$$?; \
+	$(SIGNOFF) run $(PZ_CONFIG); network=$$?; \
 	$(SIGNOFF) run $(PREAMP_CONFIG); preamp=$$?; \
 	$(SIGNOFF) run $(STRONGARM_CONFIG); strongarm=$$?; \
 	$(SIGNOFF) run $(CROSSING_CONFIG); crossings=$$?; \
 	$(SIGNOFF) run $(CONFIG); status=$$?; \
 	$(MAKE) --no-print-directory pending; \
-	for result in $$dac $$preamp $$strongarm $$crossings $$status; do [ $$result -eq 0 ] || exit $$result; done
+	for result in $$dac $$network $$preamp $$strongarm $$crossings $$status; do [ $$result -eq 0 ] || exit $$result; done
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -177,7 +184,7 @@ tester-sim: tester-mode $(TESTER_FOLDER)/codes.txt
 
 # signoff sim exits non-zero while rows of the configuration are unbuilt, so the listing decides
 $(TESTER_FOLDER)/codes.txt: benches/tester_log.sp benches/harness.spice benches/host.spice $(wildcard cells/*.spice) \
-		build/rtl/sar_ctrl.vvp build/gds/sar_dac.gds | tester-mode
+		build/rtl/sar_ctrl.vvp build/gds/sar_dac.gds build/gds/pz_network.gds | tester-mode
 	rm -rf $(TESTER_RUN)
 	mkdir -p $(TESTER_RUN)
 	-$(SIGNOFF) sim $(TESTER_CONFIG) tester_log --corner tt --samples 0 $(TESTER_AT) --out $(TESTER_RUN) \

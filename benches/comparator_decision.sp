@@ -1,6 +1,5 @@
 Sopulse comparator decision: 0.28 mV either side of VCMP, preamp as schematic into the StrongARM
 .param vdd=1.8 vref=1.2
-.include $ROOT/cells/feedback_device.spice
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/references.spice
 .include $ROOT/cells/preamp.spice
@@ -13,7 +12,7 @@ RVDD VDD_SRC VDD 0.5
 VSS VSS 0 0
 VREF VREF_SRC 0 {vref}
 RVREF VREF_SRC VREF 50
-Xbias VDD VSS VCM_REPLICA VG_F IB_CSA IB_OTA1 IB_OTA2 IB_PD IB_PRE bias
+Xbias VDD VSS VG_F IB_CSA IB_OTA1 IB_OTA2 IB_PD IB_PRE bias
 Xreferences VREF VSS VCM_FE VREF2 VCMP VCM_REPLICA BYPASS references
 VBYPASS BYPASS_SRC 0 0
 XbufBypass BYPASS_SRC BYPASS VDD VSS ctrl_buffer

@@ -49,7 +49,7 @@ Each block's shortest bench and the channel
 
 Run: ``make crossings``, first step (``signoff sim benches/crossings.toml startup power_up stability noise
 baseline hold_leakage comparator_noise dac_weights channel`` at the four corners, ``--samples 0``), on commit
-f8de7df, the circuit that CI signs off. The target shared the machine with other runs, so its time is not
+f8de7df, the circuit that CI signed off at the time. The target shared the machine with other runs, so its time is not
 given.
 
 .. list-table::
@@ -164,6 +164,43 @@ Every row is met at the four crossings except the model's agreement at ``ff_hot_
 same row gives 2 LSB at ff_hot in CI, where the model also sits low at the small charges. The transistor codes at
 ``ff_hot_1v7`` are within a code of ff_hot's at 1.9 V, while the model's held levels move with the supply. The miss stands in
 ``signoff/pending`` as ``crossing_model_agreement``, because the crossings are not part of CI.
+
+Model agreement at ``ff_hot_1v7`` after the detector's mend
+------------------------------------------------------------
+
+Run: the channel bench of ``make crossings`` at ``ff_hot_1v7`` alone (``signoff sim benches/crossings.toml channel
+--corner ff_hot_1v7 --samples 0``), on commit 7e4676c, whose detector holds its isolated pair's tail at VDD (design
+notes, "Floating tail set the hold node's capacitance"). The other benches and crossings of the table above were
+not run again on this circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (limit)
+     - Unit
+     - Commit f8de7df
+     - Commit 7e4676c
+   * - ``channel.model_error_lsb`` (max 2)
+     - LSB
+     - 3
+     - 1
+   * - ``channel.inl_pct_fs`` (max 0.5)
+     - % FS
+     - 0.184
+     - 0.256
+   * - Channel code at 80 fC, transistors / model
+     - code
+     - 925 / not recorded
+     - 934 / 934
+   * - Channel code at 1.6 fC, transistors / model
+     - code
+     - 75 / 72
+     - 76 / 76
+
+The model's agreement is met there, so ``crossing_model_agreement`` has left ``signoff/pending``. The INL rose
+from 0.184 to 0.256% FS over the commits between the two runs, which also carry the larger VG_F capacitor and the
+trim MIM; this run does not tell their shares apart.
 
 Failures the crossings found
 ----------------------------
@@ -313,3 +350,37 @@ the operating point had settled IN near -1000 V, where gmin carries the sensor's
 is off, so the front end never started. Sample 34's deck, run again alone, converged normally, so the state
 depends on the solver's path. The channel and front-end benches now give the operating point a hint on IN
 (``.nodeset`` at 0.8 V). Its run on commit 995cb46 and the run above, with the same seeds, have no such sample.
+
+Baseline over four draws
+------------------------
+
+``make baseline-draws`` runs both baseline rows over mismatch at ss_hot, 30 samples each, on CI's seed and on
+seeds 11, 12 and 13. CI keeps its own seed, and the other three draws are the measure of the rows' margin, which
+we aim to keep at 0.40% FS or less on each. The figures are the mean plus 3 sigma of the tail's magnitude, 6 us
+after 80 fC in the standard mode and 4 us after it in the short mode (``signoff sim signoff/sopulse.toml baseline
+baseline_short --corner ss_hot --samples 30 [--seed N]`` on commit 2eb9fd6, the commands of the target; schematic
+with the DAC array extracted):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Row (limit 0.5% FS)
+     - CI's seed
+     - Seed 11
+     - Seed 12
+     - Seed 13
+   * - ``baseline_mismatch``
+     - 0.257
+     - 0.270
+     - 0.212
+     - 0.300
+   * - ``short_baseline_mismatch``
+     - 0.296
+     - 0.299
+     - 0.250
+     - 0.377
+
+Before the trim MIM beside C_d and the 10 pF on VG_F, the same draws of ``baseline_mismatch`` gave 0.515, 0.480,
+0.410 and 0.443% FS on commit 045aec3, and the short mode 0.514% FS on CI's seed (``signoff sim`` on commit
+e91b57b; design notes, "Baseline over mismatch with margin").

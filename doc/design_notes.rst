@@ -8,7 +8,7 @@ both low-pass poles. The shaper's peak is held on the top plate of the DAC, and 
 
 The entries below are the failures we met on the way, each with its cause and the fix that the design now
 carries. Figures name the run that showed them. All of them come from schematic simulations in ngspice, except
-those of the DAC array and the comparator's layouts, which come from their extractions. A "block run" is a development deck of that block alone,
+those of the DAC array, the pole-zero network and the comparator's cells, which come from their extractions. A "block run" is a development deck of that block alone,
 run outside CI with ideal supplies and bias currents in place of the other blocks; where a run also put an ideal
 amplifier in place of a block, the entry says so.
 
@@ -421,6 +421,21 @@ Detector took charge at isolation
    gate charge nearly frozen. A step of +0.4 to +1.1 mV remains, nearly independent of the signal (detector block
    runs with 17 mV to 1.0 V pulses at each corner).
 
+Floating tail set the hold node's capacitance
+   The floating tail kept whatever state the last event left in the isolated pair. In ramp mode the native
+   device on HOLD stayed inverted, and after a held peak it was cut off, so the hold node carried about 45 fF
+   more in ramp mode, where the model's top-plate sweep is taken, than in a real conversion (attempts 3 to 6 of
+   "Model steeper than the transistors at the fast corners"). With EN low the tail is now pulled to VDD and
+   the fold sources stay on, so both input devices are cut off with every terminal but the gate at VDD,
+   whatever came before. The fold sources draw nothing there, since the tail device and the cascodes are off,
+   and the supply current with EN low is unchanged (111.79 uA for the whole ``hold_leakage`` deck at ff_hot,
+   before and after). The step that the isolation leaves on the hold node is larger, 2.6 to 3.1 mV over the
+   charges at ff_hot against 0.8 to 1.3 mV before, and 1.9 to 2.3 mV at tt and 1.4 to 1.8 mV at ss (held-level
+   run at the first decision against the channel bench just before the isolation, on commit 9d01c95). Our
+   reading is that the inversion charge of the device on HOLD, which carries the whole tail current once a
+   peak is held, now leaves through its gate. The step changes little with the level, so it acts as a
+   pedestal, and the model's held levels, read after the isolation, include it.
+
 StrongARM memory
    A NAND SR latch loaded the two latch nodes with a capacitance that depended on the last decision, which
    overrode a 1 mV input (StrongARM block run at tt). Inverters now sit between the latch nodes and a NOR SR
@@ -620,7 +635,7 @@ Kickback in the comparator run at ff -40 C
    fell between two decisions and the channel bench stopped at that crossing (``make crossings`` on commit
    1aeaa93). The level is now read 1 ns ahead of the edge, where it steps by 0.13 to 0.25 mV a clock.
 
-Model steeper than the transistors at the fast corners (open)
+Model steeper than the transistors at the fast corners
    At ff_hot the model puts 1.6 fC and 8 fC 2 LSB under the transistors' codes (73 and 142 against 75 and 144)
    and 80 fC 2 LSB over them (927 against 925), while at tt and ss_cold the two agree within 1 LSB (channel
    bench in the CI run of commit 4f3d448). At the crossing ff_hot_1v7 the gap at 1.6 fC is 3 LSB, 72 against
@@ -631,7 +646,7 @@ Model steeper than the transistors at the fast corners (open)
 
    The short mode shows the same bend at ff_hot, 3 LSB (1.6 fC: model 68 against 71; 80 fC: 916 against 914;
    channel_short bench in the CI run of commit 675add0; 905 against 902 and 81 against 84 on the schematic DAC
-   array outside CI), so ``short_model_agreement`` stands in ``signoff/pending`` too. Two attempts are recorded, both at ff_hot outside CI:
+   array outside CI), so ``short_model_agreement`` stands in ``signoff/pending`` too. The attempts follow, all outside CI on the schematic blocks with the extracted array:
 
    1. The held-level runs got the preamp and the StrongARM (clock low) on the hold node, as the channel has
       them. No model code moved (905 and 81 again), so the comparator's load is not the cause. The change was
@@ -644,8 +659,41 @@ Model steeper than the transistors at the fast corners (open)
       the 2 LSB come from converting a level that the detector left on the hold node rather than one set by
       the ramp gate. Our reading is that the top-plate sweep takes the isolated detector's internal nodes as
       the ramp mode leaves them, not as they stand after the detector held a peak, so the hold node's
-      capacitance around the threshold differs a little. A third attempt, a top-plate sweep with the detector
-      in its post-peak state, is not made yet.
+      capacitance around the threshold differs a little.
+   3. A stretched conversion told a leak from a capacitance. A copy of the channel deck with only the 80 and
+      1.6 fC events ran its clock at 400 ns a cycle for the eleven cycles from the first decision, so the hold
+      node waited four times as long between decisions. It gave 925 and 75, the codes of the same deck at
+      100 ns (ff_hot). The 20 nA leak that the bend would need would have cost 8 LSB there, so the cause is a
+      capacitance.
+   4. The hold node's capacitance after a held peak was set against the ramp mode's. A copy of the model's
+      top-plate deck let the detector track with its input under the held level, isolated it, and swung the
+      node from 1.29 V or 0.344 V to 0.83 V in 1 us. After the peak the swings took 4183.1 and 4421.2 fC, and
+      in ramp mode 4205.3 and 4442.3 fC, which is 2.2 and 2.1 LSB, or about 45 fF (9.094 against 9.142 pF, at
+      ff_hot). The isolated detector's tail, F1 and F2 floated. In ramp mode they sat near VSS (0.04 to 0.5 V
+      over the sweep), so the native device on HOLD was inverted and its gate capacitance was on the node.
+      After a peak the tail stood 0.1 to 0.3 V over the held level (1.39 V at 1.29 V, 0.63 V at 0.344 V),
+      F2 at 1.4 to 1.85 V, and the cascode gates kicked F1 over VDD to 2.2 V, so that device was cut off. The
+      channel's own nodes at the first decision (tail 1.394 and 0.640 V, F1 2.221 and 2.199 V, F2 1.399 and
+      1.845 V for 80 and 1.6 fC) match the copy's.
+   5. Three ways of fixing those nodes were compared in the same copy at ff_hot. The tail alone pulled to VDD
+      left F2 floating, and the two states still differed by 1.8 fC (0.18 LSB) from 0.344 V. The tail, F1 and
+      F2 each pulled to VDD by a switch left 0.06 fC, and the tail pulled to VDD with the fold sources left on
+      left 0.1 fC with one device added instead of three. The last was kept (see "Floating tail set the hold
+      node's capacitance" under the detector).
+   6. The ``hold_state`` bench makes the comparison of attempt 4 at every corner, from 1.30 and 0.35 V. With
+      the trapezoidal rule it read 0.10 LSB at ff_hot on the mended detector, all of it the measuring source's
+      current ringing after the isolation's kick, so the bench runs with Gear's rule. The old detector reads
+      1.03, 0.43, 1.47 and 2.24 LSB at tt, ss_cold, ss_hot and ff_hot (``signoff sim`` on commit 2b0a46d).
+
+   With the detector mended, the CI run of commit 7e4676c gives ``model_agreement`` 1, 1, 0 and 1 LSB at tt,
+   ss_cold, ss_hot and ff_hot (ff_hot: 80 fC at 934 on both, 1.6 fC at 76 against 77) and
+   ``short_model_agreement`` 1 LSB at every corner, and ``hold_state`` at most 0.0001 LSB. The channel bench at
+   the crossing ``ff_hot_1v7`` gives 1 LSB (``doc/corners.rst``), so both model rows and the crossing's figure
+   have left ``signoff/pending``. The model itself was not changed. The same run puts the channel's INL at 0.18
+   to 0.26% FS (0.15 to 0.21 in the CI run of commit 675add0), the code of 80 fC 8 to 9 codes higher, the
+   detector's margin at 70.4 deg at worst (ff_hot, against its 60) and the test-path rows at 1.13 LSB at worst
+   (INJ step against the sensor at ff_hot, against 2); the trim MIM and the larger VG_F capacitor also came in
+   between those two runs, and no run here tells the shares apart.
 
 Logic in the whole-channel runs
 -------------------------------
@@ -674,6 +722,84 @@ Comparator clock from a gate
    ``cmp_clk`` was CLK gated by the converting state in RTL, which the flow could not time and which could
    glitch. It now comes from the kit's clock-gate cell on the inverted clock. Its latch is open while CLK is
    high, so the enable settles there, and the SDC declares ``cmp_clk`` as a generated clock on the gate.
+
+Pole-zero network layout
+------------------------
+
+The feedback device, its 20 PZ copies, the five VG_F replicas, Cf, C_d with its trim and C_inj are one drawn
+cell, ``pz_network``, written by ``scripts/draw_pz_network.py``. Every string of three 0.84/20 um segments is one
+diffusion stripe under three poly bars 20 um long, and the bars are the common gate line VG_F. The feedback
+string sits in the middle of its 20 copies in the well on CSA_OUT, with a dummy string at each end whose gate is
+cut from the bars and tied to the well. The five replicas are a second row of the same kind above it, in their
+own well on VCM_REPLICA, centred on the feedback string. Substrate taps on VSS ring both wells. The 21 MIM units
+sit in a 7 x 3 block under the devices with a ring of dummies on VSS, Cf in the middle of the top row right
+under the feedback string's drain, and the trim in the bottom ring. IN runs straight down from that drain to
+Cf and leaves to the left on met2 between two VSS shields, past C_inj. SUM1 leaves on the right of Cf and
+CSA_OUT comes round the right side of the array, so neither runs beside IN.
+
+.. list-table:: Ports of ``pz_network``
+   :header-rows: 1
+
+   * - port
+     - layer
+     - connects
+   * - IN
+     - met2, left edge
+     - feedback device's drain, Cf's top plate, C_inj's bottom plate
+   * - INJ
+     - met4, left edge
+     - C_inj's top plate
+   * - CSA_OUT
+     - met1, right well taps
+     - sources of the feedback device and the copies, their well, bottom plates of Cf, C_d and the trim
+   * - SUM1
+     - met2, under the drains
+     - drains of the copies, top plates of C_d and the trim
+   * - VG_F
+     - met2, between the rows
+     - gate bars of both rows, replicas' drains
+   * - VCM_REPLICA
+     - met1, top
+     - replicas' sources and their well
+   * - VSS
+     - met1, left of the main row
+     - substrate taps, dummy MIMs, IN's shields
+
+Gate bars cut off VG_F
+   LVS first found 68 nets in the layout against 67, with the 63 gates of the main row on a net of their own.
+   The via from each bar-end strap up to the VG_F link was placed 1 um inside the top bar, but the strap's
+   poly contacts step by 2 um and the last one sits 2 um lower, so the via landed on metal that the strap
+   never reached. The via now sits on the strap's last contact.
+
+Well-tap contacts too close
+   Magic's DRC found mcon.2 (spacing under 0.19 um) at the top right of the main row. The column of contacts
+   that puts CSA_OUT's met1 on the right-hand well taps ran up into the contacts of the top tap row. The
+   column now stops at the top of the diffusion.
+
+Landing pad wider than its neck
+   With the bottom plates' met3 necks narrowed to 0.4 um along with the met4 links, Magic found eight capm.11
+   errors (a MIM within 1.34 um of unrelated met3). The 0.5 um met3 pad where CSA_OUT lands on a neck stuck
+   out of it, and the part outside counted as unrelated metal. The necks keep 0.8 um and the met4 links 0.4 um.
+
+Met4 over a MIM counts as coupling to its bottom plate
+   Magic puts the part of met4 that lies over a MIM on the bottom plate's side. A lone 8.5 um unit with a
+   1.2 um top-plate pad extracts with 0.43 fF between its plates, and each met4 strap across it adds about
+   0.8 fF (one-unit extractions outside the project). The first draw meshed C_d's top plates through their
+   centres and left Cf with its one strap to IN, which gave 1.19 fF from IN to CSA_OUT against 54 fF from SUM1,
+   2.7 fF for each C_d unit. That is about 1% of C_d / Cf, an estimated 0.1% FS of tail at ss_hot, from the
+   architecture's 0.065% FS per fF on IN. Every unit, Cf included, now
+   carries the same met4 cross to just past its plate, and only the links between units differ. A bus in the
+   gaps between plates would have been cheaper per unit but unbalanced, because a met4 line between two met3
+   plates 1.4 um apart extracts at 78 aF/um. The couplings now read 2.89 fF from IN to CSA_OUT and 59.1 fF from
+   SUM1 to CSA_OUT, so IN has 0.06 fF less than a twentieth of SUM1's (``signoff sim signoff/pz_network.toml
+   couplings``, commit 7db92ac).
+
+C_inj's bottom plate on INJ
+   The test-path bench takes the injected charge from the current of the INJ source. With C_inj's top plate on
+   IN, as in the schematic until then, its bottom plate put 2.1 fF from INJ to the substrate in the extraction.
+   A 0.4 V step would then count 0.84 fC (2%) that never reaches IN, about 8 LSB at 40 fC against the
+   injection_match row's 2 LSB. C_inj now has its bottom plate on IN, where 2 fF beside the sensor's 2 pF does
+   not matter, and INJ keeps 0.49 fF to VSS.
 
 Simulator facts
 ---------------
