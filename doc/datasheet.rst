@@ -576,7 +576,7 @@ events.
 DAC array layout
 ----------------
 
-The DAC array is the project's only drawn block. ``scripts/draw_dac.py`` draws it with KLayout's Python module into
+``scripts/draw_dac.py`` draws it with KLayout's Python module into
 ``build/gds/sar_dac.gds`` (``make gds``, part of ``make all``), and ``scripts/gen_dac.py`` writes its netlist. Both read
 the unit and the placement from ``scripts/dac_plan.py``. The array is signed off on its own by
 ``signoff/sar_dac.toml``, and ``signoff/sopulse.toml`` simulates its extraction in every bench.
@@ -627,6 +627,57 @@ longest single whole-channel deck, took 6.1 minutes at its longest corner (bench
 array was first drawn, the channel bench at tt took 10.2 minutes with the extraction against 8.5 minutes with the
 array's schematic, run one after the other on a shared machine, on the circuit of that time.
 
+Pole-zero network layout
+------------------------
+
+The cancellation of the CSA's pole rests on two ratios of 20: C_d to Cf, and the copies' conductance to the
+feedback device's. ``scripts/draw_pz_network.py`` draws the whole network as one cell with KLayout's Python module
+into ``build/gds/pz_network.gds`` (``make gds``); ``signoff/pz_network.toml`` signs it off on its own, and every
+bench of ``signoff/sopulse.toml`` and ``signoff/sopulse_crossings.toml`` simulates its extraction.
+
+.. image:: pz_network.png
+
+Every string (the feedback device, each copy, each replica and each dummy: three 0.84/20 um segments) is one
+diffusion stripe under three poly bars that form the common gate line VG_F. The feedback string sits in the
+middle of its 20 copies in one n-well on CSA_OUT, with a dummy string at each end; the five replicas are a second
+row above it, in their own n-well on VCM_REPLICA, centred on the feedback string. Substrate taps ring both
+wells. Cf, the 20 C_d units (8.5 x 8.5 um cap_mim_m3_1 each) and the trim sit in a 7 x 3 block under the devices
+inside a ring of dummy units on VSS, with Cf in the middle of the top row and the trim in the ring's bottom side.
+IN runs from the feedback string's drain straight down to Cf and leaves on the left on met2 between two VSS
+shields; SUM1 leaves on the right and CSA_OUT comes round the right side, so neither runs beside IN. Every MIM
+unit, Cf's too, carries the same met4 cross over its plate, so the wiring that each adds beside its plates is the
+same and C_d / Cf keeps its ratio.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (``signoff run signoff/pz_network.toml`` in the CI run of commit 1cc26b1)
+     - Value
+   * - DRC in the kit's KLayout deck and in Magic
+     - No violation
+   * - LVS
+     - 136 devices and 7 ports match
+   * - Extraction of capacitance
+     - 575.7 fF of wiring; cell area 19,745 um2
+   * - Tail 6 us after 80 fC at ss_hot, network extracted, rest of the front end schematic, no mismatch
+     - 0.0010% FS, against 0.05
+   * - IN to CSA_OUT beside Cf that C_d's side does not carry (IN to CSA_OUT less a twentieth of SUM1 to CSA_OUT)
+     - -0.064 fF, against 0.3 in size
+   * - Extracted couplings: IN to CSA_OUT, SUM1 and VG_F
+     - 2.891, 0.528 and 0.049 fF
+   * - Extracted couplings: SUM1 to CSA_OUT and VG_F, CSA_OUT to VG_F
+     - 59.12, 1.253 and 66.0 fF
+   * - Planted fault: IN brought out beside the CSA_OUT strap for about 50 um
+     - caught by the tail row, 0.142% FS
+
+The raw 2.891 fF from IN to CSA_OUT is mostly Cf's own share of the met4 crosses: Magic counts met4 over a MIM as
+coupling to its bottom plate, about 2.9 fF for each unit, and C_d's 20 units carry 20 times as much (59.12 fF from
+SUM1). What moves the tail is the difference, -0.064 fF. A raw figure of 0.3 fF cannot be drawn with a MIM Cf in
+Magic's extraction: one unit with its top-plate pad alone extracts at 0.43 fF (design notes, "Met4 over a MIM
+counts as coupling to its bottom plate").
+
+SCHEMATIC_VS_EXTRACTION
+
 Curves
 ------
 
@@ -643,8 +694,8 @@ The shaper's output at tt for 64 fC as a 1/4 ns triangle, a 10/40 ns triangle an
 
 .. image:: datasheet_shapes.png
 
-The ENC split by block at each corner, noise bench (estimate from ``.noise``). The CSA and the feedback device
-lead, and the shares add in quadrature to the total:
+The ENC split by block at each corner, noise bench (estimate from ``.noise``). The CSA and the pole-zero network
+(the feedback device and its copies) lead, and the shares add in quadrature to the total:
 
 .. image:: datasheet_enc.png
 

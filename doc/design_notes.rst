@@ -748,6 +748,18 @@ C_inj's bottom plate on INJ
    injection_match row's 2 LSB. C_inj now has its bottom plate on IN, where 2 fF beside the sensor's 2 pF does
    not matter, and INJ keeps 0.49 fF to VSS.
 
+INJ's wire to the cell's edge
+   With the network extracted in every bench, the CI run of commit 1cc26b1 missed ``injection_match`` at ff_hot,
+   2.19 LSB against 2 (0.36 to 1.26 LSB at the other corners; 1.13 at ff_hot in the CI run of commit 7e4676c, on
+   the network's schematic). The code of the 0.4 V step sat 2.2 codes under the sensor's line at the charge that
+   the INJ source delivered. The 6.5 um met4 run from C_inj's top plate out to the INJ pin at the cell's left edge
+   put 0.487 fF from INJ to the substrate, whose 0.195 fC the source delivers but IN never sees: 2.1 LSB at
+   ff_hot's 11 codes/fC. INJ is now labelled on the top plate's pad, inside C_inj's plate on IN, so the extraction
+   leaves 0.112 fF from INJ to VSS, and the row reads 0.36 LSB at ff_hot (``signoff sim signoff/sopulse.toml
+   test_paths --corner ff_hot`` on the change). The chip-level wire from the INJ pad to the network is outside
+   the cell and carries no estimate in the benches; the row counts the charge that the INJ source delivers, so
+   such a wire's capacitance to the substrate would read the same way.
+
 Simulator facts
 ---------------
 

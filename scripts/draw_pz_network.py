@@ -363,14 +363,15 @@ def draw(path):
 
     # C_inj at the left, its plate on IN and its top plate out to INJ
     # INJ takes the top plate because the test bench counts the charge that the INJ source delivers: the bottom
-    # plate's 2 fF to the substrate on INJ would read as 2% of charge that never reaches IN.
+    # plate's 2 fF to the substrate on INJ would read as 2% of charge that never reaches IN. For the same reason
+    # INJ is labelled on the top plate's pad, inside the plate on IN: a met4 run out to the edge put 0.49 fF from
+    # INJ to the substrate, 2 LSB of the injection row at ff_hot.
     inj_x, inj_y = cap_x - 5.5, top_y - 4.5
     draw_mim(drawing, inj_x, inj_y, INJ_CAP)
     plate_top = inj_y + INJ_CAP / 2
     drawing.box("met3", inj_x - 0.5, plate_top, inj_x + 0.5, in_y + 0.25)
     drawing.via_stack(inj_x, in_y, 2, 3)
-    drawing.box("met4", left_x, inj_y - 0.25, inj_x, inj_y + 0.25)
-    drawing.pin("met4", "INJ", left_x, inj_y - 0.25, left_x + 0.6, inj_y + 0.25)
+    drawing.pin("met4", "INJ", inj_x - 0.6, inj_y - 0.6, inj_x + 0.6, inj_y + 0.6)
 
     # VSS: the dummies through one of them to the lower shield, the shields to the devices' guard ring
     tie_x, tie_y = centre[2, ROWS - 1]

@@ -6,8 +6,8 @@ a CR-(RC)^2 filter of 0.38 us time constants (0.25 us in the short mode), holds 
 binary capacitor DAC and converts it to a 10-bit code with a SAR loop. It runs from 1.7 to 1.9 V over -40 to
 85 C, takes a 1.2 V reference and a 10 MHz clock from the host chip, and starts a conversion on a trigger pin.
 The SAR control is synthesisable SystemVerilog. Every analog block is a SPICE subcircuit on the kit's devices,
-written by hand except the DAC array and its switches, whose netlists `scripts/gen_dac.py` writes; the array is
-also drawn. The datasheet (`doc/datasheet.rst`) gives the pins, the timing, every figure and the curves.
+written by hand except the DAC array and its switches, whose netlists `scripts/gen_dac.py` writes. The DAC array
+and the pole-zero network are drawn, and every bench simulates their extractions. The datasheet (`doc/datasheet.rst`) gives the pins, the timing, every figure and the curves.
 
 ## Block diagram
 
@@ -25,7 +25,9 @@ also drawn. The datasheet (`doc/datasheet.rst`) gives the pins, the timing, ever
                                                                           |--> CODE[9:0], VALID, PILEUP, BUSY, bypass
 ```
 
-The feedback device's gate VG_F comes from diode-connected replicas of it, so the device stays in strong
+The pole-zero network (`cells/pz_network.spice`, drawn by `scripts/draw_pz_network.py`) holds the feedback device,
+its 20 copies, the VG_F replicas, Cf, C_d with its trim and C_inj. The feedback device's gate VG_F comes from
+diode-connected replicas of it, so the device stays in strong
 inversion at about 25 Mohm at every corner. The pole-zero copy (20 feedback devices) and C_d (20 units of Cf,
 set against the copies by a 22 fF trim MIM) both end on OTA 1's virtual ground at VCM_FE, the same voltage as the
 CSA input, so the copy sees the feedback device's terminal voltages at every instant and the cancellation holds
@@ -59,8 +61,8 @@ samples at tt.
 | view | path | make target |
 |---|---|---|
 | SPICE netlists | `cells/*.spice`, one block per file; the DAC array's and its switches' written by `scripts/gen_dac.py` | `make cells` remakes the written two |
-| layout | `build/gds/sar_dac.gds`, the DAC array, from `scripts/draw_dac.py` | `make gds`, `make layout-png` for its picture |
-| extracted netlist | `build/signoff/sar_dac/cells/sar_dac/flat.spice`, capacitance only | `make signoff` |
+| layout | `build/gds/sar_dac.gds` and `build/gds/pz_network.gds`, from `scripts/draw_dac.py` and `scripts/draw_pz_network.py` | `make gds`, `make layout-png` for their pictures |
+| extracted netlists | `build/signoff/sar_dac/cells/sar_dac/flat.spice` and `build/signoff/pz_network/cells/pz_network/flat.spice`, capacitance only | `make signoff` |
 | RTL | `rtl/sar_ctrl.sv` | `make rtl` |
 | gate netlist | `build/rtl/sar_ctrl_gates.v` (Yosys), and the routed block in `build/flow/` | `make rtl`, and `make routed-power` for the flow |
 | model | `sopulse/model.py` with its block runs in `sopulse/blocks.py` | built inside the channel and adc_model benches |
@@ -88,19 +90,22 @@ logic's supply current, and `make tester-log` and `make tester-proc LOG=...` mak
 
 `signoff` is the project's sign-off, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed stands in `signoff/pending`. `make test` runs pytest on the measurement
-package, then `signoff run` on `signoff/sar_dac.toml` (the drawn DAC array), `signoff/sopulse_crossings.toml`
+package, then `signoff run` on `signoff/sar_dac.toml` (the drawn DAC array), `signoff/pz_network.toml` (the drawn
+pole-zero network), `signoff/sopulse_crossings.toml`
 (the front end and converter blocks at the crossings of `benches/crossing_corners.toml`) and
 `signoff/sopulse.toml` (the channel at the four locked corners), and prints the open items. In the CI run of
 commit 7e4676c all three end in SIGNOFF PASS. The datasheet lists every
 row with its limit and worst figure. Each block is simulated from its SPICE file, with junction areas and
-estimated wire loads, except the DAC array, which every bench simulates as its extraction. The rows marked as
+estimated wire loads, except the DAC array and the pole-zero network, which every bench simulates as their
+extractions. The rows marked as
 model come from `sopulse/model.py`, built from block runs in the same bench at the same corner and seed.
 
-Seven planted faults, each a patch that `signoff` applies to a copy, are caught in the same run:
+Eight planted faults, each a patch that `signoff` applies to a copy, are caught in the same run:
 
 | patch | slip | caught by |
 |---|---|---|
-| `tests/faults/pz_copy_on_vcm_fe.patch` | the pole-zero copy's gate on VCM_FE instead of VG_F | `baseline`, 1.5 to 14.1% FS at all four corners |
+| `tests/faults/ota1_reference_on_vref2.patch` | OTA 1 referred to VREF2 instead of VCM_FE, so the copies drain 65 mV under the feedback device | `baseline`, FAULT_OTA1 |
+| `tests/faults/pz_in_beside_csa_out.patch` | IN brought out beside the CSA_OUT strap for about 50 um in the network's layout script | the network's `tail` row in `signoff/pz_network.toml`, FAULT_PZ |
 | `tests/faults/short_r2_chain_open.patch` | the last unit of the 2 R2 chain ends on a node of its own, so the short mode keeps R2 | `short_baseline`, 0.68% FS at ss_hot |
 | `tests/faults/dac_unit_on_neighbour_line.patch` | one unit's bottom plate on the neighbouring bit line in the layout script | the array's `unit_ratio` row in `signoff/sar_dac.toml` |
 | `tests/faults/dac_drivers_4_5_crossed.patch` | the plate drivers of B4 and B5 take each other's control | `dnl` (16.0 LSB) and `missing_codes` (256) of the model, in all 20 samples |
