@@ -71,8 +71,7 @@ build/gds/pz_network.gds: scripts/draw_pz_network.py
 	$(LAYOUT_PYTHON) scripts/draw_pz_network.py $@
 
 layout-png: build/gds/sar_dac.gds build/gds/pz_network.gds
-	klayout -zz -r doc/sar_dac_png.py
-	klayout -zz -r doc/pz_network_png.py
+	klayout -zz -r doc/layout_png.py
 
 # The datasheet's plots, from the run folders of the last `signoff run signoff/sopulse.toml` (RUN=folder)
 RUN ?= build/signoff/sopulse

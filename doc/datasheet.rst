@@ -112,7 +112,8 @@ and the tail is within 0.5% FS 4 us after 80 fC in place of 6 us. The control wa
 trigger in place of 20, and the reset after an ignored trigger lasts 4 us in place of 6 us. V_BL sits about
 5 mV lower, so the pedestal is 4 to 5 codes lower, and codes of the two modes must not be mixed.
 
-The CI run of commit 7e4676c (transistors with the DAC array extracted, ENC an estimate from ``.noise``) gives,
+The CI run of commit 0805d50 (transistors with the DAC array and the pole-zero network extracted, ENC an
+estimate from ``.noise``) gives,
 over the four corners:
 
 .. list-table::
@@ -126,7 +127,7 @@ over the four corners:
      - Limit
    * - 80 fC code, min / tt / max
      - 738 / 828 / 934
-     - 728 / 817 / 922
+     - 728 / 818 / 922
      - code
      -
    * - 1.6 fC code, min / tt / max
@@ -136,12 +137,12 @@ over the four corners:
      -
    * - Gain, endpoint line, min / tt / max
      - 8.34 / 9.52 / 10.93
-     - 8.28 / 9.43 / 10.84
+     - 8.28 / 9.44 / 10.84
      - codes/fC
      -
    * - INL, worst corner
-     - 0.26
-     - 0.18
+     - 0.24
+     - 0.19
      - % FS
      - 0.5
    * - Shape spread, worst corner
@@ -150,23 +151,23 @@ over the four corners:
      - LSB
      - 2
    * - Baseline after 80 fC (6 us standard, 4 us short), worst corner
-     - 0.055
-     - 0.112
+     - 0.059
+     - 0.118
      - % FS
      - 0.5
    * - Baseline over 30 mismatch samples at ss_hot, mean plus 3 sigma
-     - 0.257
-     - 0.296
+     - 0.304
+     - 0.332
      - % FS
      - 0.5
    * - ENC, min / tt / max
      - 237 / 249 / 273
-     - 236 / 250 / 274
+     - 236 / 251 / 274
      - e- rms
      - 500
    * - Shaper stage 1 and 2 phase margins, worst corner
-     - 78 and 88
-     - 76 and 90
+     - 79 and 88
+     - 77 and 90
      - deg
      - 45
    * - First conversion after a mode change, worst corner
@@ -245,10 +246,11 @@ Key parameters
 --------------
 
 The tables below give the standard mode; the short mode's figures are in its section above. Every figure in
-them comes from the CI run of commit 7e4676c, whose detector holds its isolated pair's tail at VDD (design notes,
-"Floating tail set the hold node's capacitance"). Against the CI run of commit 675add0 the gain is about 1% higher and
-the INL 0.26% FS at worst (ff_hot) against 0.21; the detector's tail, the trim MIM beside C_d and the larger VG_F
-capacitor changed between the two runs, which do not tell their shares apart. The
+them comes from the CI run of commit 0805d50, in which every bench simulates the DAC array and the pole-zero
+network as their extractions; the section "Pole-zero network layout" sets the figures that the network's
+extraction moved beside those of the CI run of commit 7e4676c, on its schematic. Against the CI run of commit
+675add0 the gain is about 1% higher and the INL 0.24% FS at worst against 0.21; the detector's tail, the trim
+MIM beside C_d and the larger VG_F capacitor changed between those runs, which do not tell their shares apart.The
 corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V,
 -40 C, slow passives), ss_hot (ss, 1.7 V, 85 C, slow passives) and ff_hot (ff, 1.9 V, 85 C, fast passives).
 "Schematic" means the blocks' SPICE netlists with the DAC array extracted from its layout, "model" the Python
@@ -296,9 +298,9 @@ specification's, or the project's where the specification sets none.
      -
      - schematic (channel)
    * - INL, 1.6 to 80 fC, endpoint fit
+     - 0.13
      - 0.18
-     - 0.18
-     - 0.26
+     - 0.24
      - % FS
      - at most 0.5
      - schematic (channel)
@@ -310,9 +312,9 @@ specification's, or the project's where the specification sets none.
      - at most 2
      - schematic (shapes)
    * - Baseline 6 us after 80 fC
-     - 0.005
-     - 0.055
-     - 0.055
+     - 0.0002
+     - 0.059
+     - 0.059
      - % FS
      - at most 0.5
      - schematic (baseline)
@@ -324,9 +326,9 @@ specification's, or the project's where the specification sets none.
      - at most 500 (stretch 300)
      - estimate (noise)
    * - ADC DNL, 20 mismatch samples at tt
-     - 0.040
-     - 0.065
-     - 0.174
+     - 0.033
+     - 0.067
+     - 0.129
      - LSB
      - at most 0.6
      - model (adc_model)
@@ -390,7 +392,7 @@ specification's, or the project's where the specification sets none.
 Other sign-off rows
 -------------------
 
-The rows that the table above does not carry, from the same CI run (commit 7e4676c), with the worst figure over
+The rows that the table above does not carry, from the same CI run (commit 0805d50), with the worst figure over
 the corners or over the samples.
 
 .. list-table::
@@ -403,11 +405,11 @@ the corners or over the samples.
      - Where
    * - CSA phase margin (stability)
      - at least 45 deg
-     - 60.1 deg
+     - 58.2 deg
      - ff_hot
    * - Shaper stage 1 phase margin (stability)
      - at least 45 deg
-     - 78.4 deg
+     - 79.2 deg
      - ff_hot
    * - Shaper stage 2 phase margin (stability)
      - at least 45 deg
@@ -431,23 +433,23 @@ the corners or over the samples.
      - tt
    * - INL over eight mismatch samples, 80, 1.6, 48, 24, 32 fC (linearity)
      - at most 0.5% FS
-     - 0.229% FS
+     - 0.356% FS
      - tt
    * - 1.6 fC code, mean less 3 sigma of 16 samples (offsets)
      - at least 40
-     - 61.6
+     - 60.5
      - ff_hot
    * - 80 fC code, mean plus 3 sigma of 16 samples (offsets)
      - at most 985
-     - 957.2
+     - 951.5
      - ff_hot
    * - Baseline, mean plus 3 sigma of 30 samples (baseline)
      - at most 0.5% FS
-     - 0.257% FS
+     - 0.304% FS
      - ss_hot
    * - Short mode's baseline 4 us after 80 fC, mean plus 3 sigma of 30 samples (baseline_short)
      - at most 0.5% FS
-     - 0.296% FS
+     - 0.332% FS
      - ss_hot
    * - Hold node's swing to the threshold after a held peak against ramp mode (hold_state)
      - at most 0.25 LSB
@@ -471,11 +473,11 @@ the corners or over the samples.
      - ss_cold
    * - INJ step against the sensor at equal charge (test_paths)
      - at most 2 LSB
-     - 1.13 LSB
-     - ff_hot
+     - 0.43 LSB
+     - tt
    * - 1.6 fC injected after a ramp conversion at 1.30 V (test_paths)
      - at most 2 LSB
-     - 0.62 LSB
+     - 0.29 LSB
      - ff_hot
    * - 1.6 fC 18 us after INJ returns to rest (test_paths)
      - at most 2 LSB
@@ -651,14 +653,14 @@ same and C_d / Cf keeps its ratio.
 .. list-table::
    :header-rows: 1
 
-   * - Figure (``signoff run signoff/pz_network.toml`` in the CI run of commit 1cc26b1)
+   * - Figure (``signoff run signoff/pz_network.toml`` in the CI run of commit 0805d50)
      - Value
    * - DRC in the kit's KLayout deck and in Magic
      - No violation
    * - LVS
      - 136 devices and 7 ports match
    * - Extraction of capacitance
-     - 575.7 fF of wiring; cell area 19,745 um2
+     - 574.8 fF of wiring; cell area 19,745 um2
    * - Tail 6 us after 80 fC at ss_hot, network extracted, rest of the front end schematic, no mismatch
      - 0.0010% FS, against 0.05
    * - IN to CSA_OUT beside Cf that C_d's side does not carry (IN to CSA_OUT less a twentieth of SUM1 to CSA_OUT)
@@ -676,7 +678,39 @@ SUM1). What moves the tail is the difference, -0.064 fF. A raw figure of 0.3 fF 
 Magic's extraction: one unit with its top-plate pad alone extracts at 0.43 fF (design notes, "Met4 over a MIM
 counts as coupling to its bottom plate").
 
-SCHEMATIC_VS_EXTRACTION
+The network's extraction against its schematic (the CI runs of commits 0805d50 and 7e4676c; the second simulates
+every block but the DAC array as its schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - Schematic
+     - Extracted
+   * - Tail 6 us after 80 fC at ss_hot, without mismatch (baseline)
+     - 0.0054% FS
+     - 0.0002% FS
+   * - Baseline over 30 samples at ss_hot, mean plus 3 sigma: standard at 6 us, short at 4 us (baseline, baseline_short)
+     - 0.257 and 0.296% FS
+     - 0.304 and 0.332% FS
+   * - ENC at tt and ss_hot (noise)
+     - 248.8 and 272.9 e-
+     - 249.2 and 273.2 e-
+   * - CSA phase margin at ff_hot and ss_hot (stability)
+     - 60.1 and 72.2 deg
+     - 58.2 and 70.9 deg
+   * - Ready time at ss_hot (power_up)
+     - 82.6 us
+     - 82.7 us
+   * - INL over eight mismatch samples at tt, worst (linearity)
+     - 0.229% FS
+     - 0.356% FS
+
+The CSA loses about 2 deg because CSA_OUT now carries the drawn n-well and plates: the extraction puts 274 fF from
+CSA_OUT to VSS, most of it the main row's well. The baseline over mismatch rose by 0.05% FS in the standard mode
+and 0.04 in the short one, within the rows' 0.5; the draws of ``make baseline-draws`` were not run on the
+extraction. The INL over mismatch rose by 0.13% FS at its worst sample, within 0.5; these runs do not say which of
+the network's extracted nodes moves it.
 
 Curves
 ------
@@ -705,5 +739,5 @@ of dummies (``make layout-png``):
 .. image:: sar_dac.png
 
 ``doc/datasheet_png.py`` makes the five plots from the run folders of a ``signoff run`` on
-``signoff/sopulse.toml`` (``make datasheet-png``), here those of the CI run of commit 7e4676c. The shapes plot
+``signoff/sopulse.toml`` (``make datasheet-png``), here those of the CI run of commit 0805d50. The shapes plot
 shows both modes, the short one from the channel_short bench.

@@ -8,8 +8,7 @@ simulation that shows it and listed the same way. A reading of the revised plan 
 T1 to T5, each then checked against the landed design, by simulation where one could settle it. A reading of the
 landed design for faults that no bench showed added U1 to U4, each confirmed or settled by a run, and a reading of
 the plan for the work after the specification added V1 to V5. A reading of the design with the short mode added W1
-to W5, each settled by a run, and a reading of the plan for the work after it added X1, X2, X4 and X5 (X3 belongs
-to the drawn pole-zero network). The figures in
+to W5, each settled by a run, and a reading of the plan for the work after it added X1 to X5. The figures in
 the failing cases of R1 to R12, S1 to S3, T1 to T5 and V1 to V5 are hand arithmetic on the plan, not simulations, except
 where a case says it was measured; the figures in the other columns name their runs.
 
@@ -325,6 +324,17 @@ where a case says it was measured; the figures in the other columns name their r
        tail's sensitivity as much as it cut the mismatch, and four times cost the CSA 11.5 deg and the detector's
        row (design notes).
      - The design notes' attempts 2 and 3, with their stability runs at ff_hot.
+   * - X3
+     - A drawn feedback device adds capacitance beside Cf that its own row cannot see: 1 fF from IN to CSA_OUT is
+       0.67% of Cf, about 0.065% FS of tail at ss_hot, and with C_d as schematic nothing balances it.
+     - Serious
+     - The whole pole-zero network is one drawn leaf (feedback device, copies, replicas, Cf, C_d with its trim,
+       C_inj). Every MIM unit, Cf's too, carries the same met4 cross, so the extracted IN to CSA_OUT beside Cf
+       that C_d's side does not carry is -0.064 fF (2.891 fF raw, one unit's share of 59.12 fF from SUM1). IN
+       leaves on its own side between VSS shields.
+     - ``signoff/pz_network.toml``: the ``tail`` row (0.0010% FS at ss_hot, extracted, against 0.05) and the
+       ``in_coupling`` row (0.064 fF against 0.3), the planted fault that brings IN beside the CSA_OUT strap
+       (caught by ``tail``, 0.142% FS); every bench of ``signoff/sopulse.toml`` on the extraction.
    * - X4
      - A higher overdrive needs VG_F below the 0.1 V it has at ss_cold, and one copy more or less is 5% of ratio.
      - Moderate

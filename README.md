@@ -36,8 +36,8 @@ even where that device is far from linear.
 ## Key parameters
 
 Min and max are over the four corners (tt; ss at 1.7 V and -40 C or 85 C with slow passives; ff at 1.9 V and
-85 C with fast passives) and typ is tt, all from the CI run of commit 7e4676c. Gain, INL and the supply current
-come from the transistors with the DAC array extracted, ENC from `.noise`, DNL from the model over 20 mismatch
+85 C with fast passives) and typ is tt, all from the CI run of commit 0805d50. Gain, INL and the supply current
+come from the transistors with the DAC array and the pole-zero network extracted, ENC from `.noise`, DNL from the model over 20 mismatch
 samples at tt.
 
 | parameter | mode | min | typ | max | unit |
@@ -46,14 +46,14 @@ samples at tt.
 | temperature | | -40 | 27 | 85 | C |
 | full scale | | | 80 | | fC |
 | gain, endpoint line | standard | 8.34 | 9.52 | 10.93 | codes/fC |
-| gain, endpoint line | short | 8.28 | 9.43 | 10.84 | codes/fC |
-| INL, 1.6 to 80 fC | standard | | 0.18 | 0.26 | % FS |
-| INL, 1.6 to 80 fC | short | | 0.15 | 0.18 | % FS |
+| gain, endpoint line | short | 8.28 | 9.44 | 10.84 | codes/fC |
+| INL, 1.6 to 80 fC | standard | | 0.18 | 0.24 | % FS |
+| INL, 1.6 to 80 fC | short | | 0.19 | 0.19 | % FS |
 | ENC, 2 pF and 1 nA | standard | 237 | 249 | 273 | e- rms |
-| ENC, 2 pF and 1 nA | short | 236 | 250 | 274 | e- rms |
-| DNL | both | 0.040 | 0.065 | 0.174 | LSB |
+| ENC, 2 pF and 1 nA | short | 236 | 251 | 274 | e- rms |
+| DNL | both | 0.033 | 0.067 | 0.129 | LSB |
 | supply current, one event in 100 us | standard | | 0.670 | | mA |
-| baseline over 30 mismatch samples at ss_hot, mean + 3 sigma | standard / short | | | 0.26 / 0.30 | % FS |
+| baseline over 30 mismatch samples at ss_hot, mean + 3 sigma | standard / short | | | 0.30 / 0.33 | % FS |
 | ready time after power-up | both | 54 | 60 | 83 | us |
 
 ## Views
@@ -94,7 +94,7 @@ package, then `signoff run` on `signoff/sar_dac.toml` (the drawn DAC array), `si
 pole-zero network), `signoff/sopulse_crossings.toml`
 (the front end and converter blocks at the crossings of `benches/crossing_corners.toml`) and
 `signoff/sopulse.toml` (the channel at the four locked corners), and prints the open items. In the CI run of
-commit 7e4676c all three end in SIGNOFF PASS. The datasheet lists every
+commit 0805d50 all four end in SIGNOFF PASS. The datasheet lists every
 row with its limit and worst figure. Each block is simulated from its SPICE file, with junction areas and
 estimated wire loads, except the DAC array and the pole-zero network, which every bench simulates as their
 extractions. The rows marked as
@@ -104,8 +104,8 @@ Eight planted faults, each a patch that `signoff` applies to a copy, are caught 
 
 | patch | slip | caught by |
 |---|---|---|
-| `tests/faults/ota1_reference_on_vref2.patch` | OTA 1 referred to VREF2 instead of VCM_FE, so the copies drain 65 mV under the feedback device | `baseline`, FAULT_OTA1 |
-| `tests/faults/pz_in_beside_csa_out.patch` | IN brought out beside the CSA_OUT strap for about 50 um in the network's layout script | the network's `tail` row in `signoff/pz_network.toml`, FAULT_PZ |
+| `tests/faults/ota1_reference_on_vref2.patch` | OTA 1 referred to VREF2 instead of VCM_FE, so the copies drain 65 mV under the feedback device | `baseline`, 0.90% FS at ss_hot |
+| `tests/faults/pz_in_beside_csa_out.patch` | IN brought out beside the CSA_OUT strap for about 50 um in the network's layout script | the network's `tail` row in `signoff/pz_network.toml`, 0.142% FS |
 | `tests/faults/short_r2_chain_open.patch` | the last unit of the 2 R2 chain ends on a node of its own, so the short mode keeps R2 | `short_baseline`, 0.68% FS at ss_hot |
 | `tests/faults/dac_unit_on_neighbour_line.patch` | one unit's bottom plate on the neighbouring bit line in the layout script | the array's `unit_ratio` row in `signoff/sar_dac.toml` |
 | `tests/faults/dac_drivers_4_5_crossed.patch` | the plate drivers of B4 and B5 take each other's control | `dnl` (16.0 LSB) and `missing_codes` (256) of the model, in all 20 samples |
@@ -115,30 +115,32 @@ Eight planted faults, each a patch that `signoff` applies to a copy, are caught 
 
 ### Bench times
 
-Measured in the CI run of commit 7e4676c on 8 cores, one ngspice thread per run: the time of each run from its
-deck to its last file. `.ci/run` took 23.6 minutes from start to end and 158 core-minutes of CPU in all (the
-`time` of the whole run), the planted faults 2.2 minutes of it.
+Measured in the CI run of commit 0805d50 on 8 cores, one ngspice thread per run: the time of each run from its
+deck to its last file. `.ci/run` took 37.5 minutes from start to end and 221 core-minutes of CPU in all (the
+`time` of the whole run), the planted faults 2.5 minutes of it. Three single-thread development runs shared the
+machine for about 10 of those minutes; the CI run of commit 1cc26b1, the same circuit but for C_inj's pin, ran
+alone in 34.2 minutes and 208 core-minutes. Both are over the 200 core-minutes that CI aims at (open items).
 
 | bench | runs | longest run | sum of runs |
 |---|---|---|---|
-| channel (the whole channel and the model's block runs) | 4 corners | 6.2 min | 24.0 min |
-| channel_short (the same in the short mode) | 4 corners | 5.7 min | 22.4 min |
-| test_paths | 4 corners | 4.6 min | 17.1 min |
-| linearity | 8 mismatch samples at tt | 2.3 min | 16.5 min |
-| sequence | 4 corners | 2.9 min | 10.6 min |
-| offsets | 16 mismatch samples at ff_hot | 0.7 min | 8.2 min |
-| stability | 4 corners | 2.4 min | 6.9 min |
-| convert | 5 mismatch samples at tt | 1.5 min | 6.9 min |
-| shapes | 4 corners | 1.4 min | 5.5 min |
-| power | tt | 3.8 min | 3.8 min |
-| adc_model | 20 mismatch samples at tt and 4 corners | 0.1 min | 3.0 min |
-| baseline, baseline_short | 4 corners and 30 mismatch samples at ss_hot each | 0.1 min | 3.3 min |
-| flow | once | 1.9 min | 1.9 min |
-| hold_state | 4 corners | 0.4 min | 1.7 min |
-| ramp_gate, dac_settle | 4 corners each | 0.2 min | 1.5 min |
-| startup, power_up, noise, noise_short, stability_short, hold_leakage, comparator_noise, dac_weights | 4 corners each | 0.3 min | 1.4 min |
-| `sopulse_crossings`: front_end, front_end_short, stability, dac_settle, ramp_gate, baseline | 4 crossings each | 2.8 min | 20.5 min |
-| `sar_dac`: DRC, LVS, extraction, dac_units, fault | | under 0.5 min | under 0.5 min |
+| channel (the whole channel and the model's block runs) | 4 corners | 9.0 min | 35.2 min |
+| channel_short (the same in the short mode) | 4 corners | 8.1 min | 30.6 min |
+| linearity | 8 mismatch samples at tt | 4.1 min | 28.4 min |
+| test_paths | 4 corners | 6.9 min | 25.4 min |
+| sequence | 4 corners | 4.4 min | 16.1 min |
+| offsets | 16 mismatch samples at ff_hot | 1.0 min | 12.0 min |
+| stability | 4 corners | 4.3 min | 11.3 min |
+| shapes | 4 corners | 2.8 min | 10.8 min |
+| convert | 5 mismatch samples at tt | 2.0 min | 9.5 min |
+| power | tt | 4.5 min | 4.5 min |
+| adc_model | 20 mismatch samples at tt and 4 corners | 0.2 min | 3.8 min |
+| baseline, baseline_short | 4 corners and 30 mismatch samples at ss_hot each | 0.1 min | 4.2 min |
+| flow | once | 2.1 min | 2.1 min |
+| ramp_gate, dac_settle | 4 corners each | 0.4 min | 2.0 min |
+| hold_state | 4 corners | 0.4 min | 1.4 min |
+| startup, power_up, noise, noise_short, stability_short, hold_leakage, comparator_noise, dac_weights | 4 corners each | 0.1 min | 1.4 min |
+| `sopulse_crossings`: front_end, front_end_short, stability, dac_settle, ramp_gate, baseline | 4 crossings each | 8.0 min | 30.5 min |
+| `sar_dac` and `pz_network`: DRC, LVS, extraction, their rows, faults | | under 0.5 min each | under 0.5 min each |
 | logic | once, in Icarus | under 1 s | |
 
 ## Tools
@@ -152,6 +154,7 @@ datasheet's plots, outside CI), Yosys with read_slang, OpenROAD, OpenSTA and the
 
 `signoff/pending` lists every row that is not met yet, with its measured figure, and every part of the
 specification that is not built yet; `make test` prints it after the sign-off. Every row and part of the
-specification is built and met in the CI run of commit 7e4676c, and the list is empty. The channel's model
-agreement at the crossing `ff_hot_1v7`, which CI does not run, is 1 LSB against 2 (`doc/corners.rst`). The
-DAC array is the only drawn block so far.
+specification is built and met in the CI run of commit 0805d50. The list holds one figure of the project's own:
+CI's 208 to 221 core-minutes against the 200 it aims at, up from 158 before the pole-zero network became one drawn
+cell. The channel's model agreement at the crossing `ff_hot_1v7`, which CI does not run, is 1 LSB against 2
+on the network's schematic (`doc/corners.rst`).
