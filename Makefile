@@ -82,9 +82,7 @@ build/gds/%.gds: scripts/draw_%.tcl
 	test -s $@
 
 layout-png: build/gds/sar_dac.gds build/gds/pz_network.gds build/gds/preamp.gds build/gds/strongarm.gds
-	klayout -zz -r doc/sar_dac_png.py
-	klayout -zz -r doc/pz_network_png.py
-	klayout -zz -r doc/comparator_png.py
+	klayout -zz -r doc/layout_png.py
 
 # The datasheet's plots, from the run folders of the last `signoff run signoff/sopulse.toml` (RUN=folder)
 RUN ?= build/signoff/sopulse
