@@ -1,4 +1,7 @@
 * Whole-channel harness without its logic model: analog top, SAR logic through d_cosim, pads for the host's signals
+* KLU, the sparse solver for large circuits: the same codes as ngspice's default solver in the channel bench at
+* ff_hot, with 12% less CPU. Set here and not for every bench, because ngspice refuses .noise with it.
+.option klu
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/references.spice
 .include $ROOT/cells/csa.spice

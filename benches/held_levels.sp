@@ -31,6 +31,9 @@ VRST RST_SRC 0 PWL(0 0
 + 44.5006u 0 44.5007u {vdd} 45.3006u {vdd} 45.3007u 0
 + 56.5006u 0 56.5007u {vdd} 57.3006u {vdd} 57.3007u 0)
 
+* KLU, as in the whole-channel harness and the front_end bench, where it left every level unchanged at
+* ff_hot_1v7 with 11% less CPU
+.option klu
 .control
 set num_threads=1
 save v(HOLD) v(SHAPER_OUT)

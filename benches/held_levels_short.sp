@@ -32,6 +32,9 @@ VRST RST_SRC 0 PWL(0 0
 + 28.8006u 0 28.8007u {vdd} 29.6006u {vdd} 29.6007u 0
 + 35.8006u 0 35.8007u {vdd} 36.6006u {vdd} 36.6007u 0)
 
+* KLU, as in the whole-channel harness and the front_end bench, where it left every level unchanged at
+* ff_hot_1v7 with 11% less CPU
+.option klu
 .control
 set num_threads=1
 save v(HOLD) v(SHAPER_OUT)

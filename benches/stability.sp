@@ -40,7 +40,12 @@ ILEAK SENSOR VSS 1n
 RSENSOR SENSOR IN 20
 VINJ INJ_SRC 0 1.0
 RINJ INJ_SRC INJ 50
-Xcsa IN CSA_OUT VCM_FE IB_CSA VDD VSS csa
+* CSA loop broken at its input pin by double injection, as for the shaper stages: every way back from CSA_OUT to
+* the amplifier (Cf, the feedback device, VG_F through the copies' gates) ends on this one pin, so the break sees
+* them all, and the loop keeps the channel's own operating point, sensor and loads
+VPROBE0 IN_AMP IN DC 0 AC 0
+IPROBE0 0 IN DC 0 AC 0
+Xcsa IN_AMP CSA_OUT VCM_FE IB_CSA VDD VSS csa
 Xpz_network IN INJ CSA_OUT SUM1 VG_F VCM_REPLICA VSS pz_network
 
 * Shaper as in its cell, with both OTA inputs brought out
@@ -84,71 +89,6 @@ CW_VREF2 VREF2 VSS 20f
 CW_VCM_REPLICA VCM_REPLICA VSS 20f
 CW_BYPASS BYPASS VSS 30f
 CW_SHORT SHORT VSS 30f
-
-* CSA loop, on copies with their own supply so that their AC sources reach no other loop
-* Loop broken by node-voltage drive: copy 2 has IN driven (forward gain A), copy 3 has OUT driven
-* (feedback factor B), both from the operating point of the closed-loop copy 1. Loop gain is -A*B.
-* Each copy has its own references and bias, because its output signal reaches VG_F through the
-* PZ copies' gates and that path belongs to its own loop.
-
-* Supplies
-Vc_DD c_vdd 0 {vdd}
-Vc_REFS c_vref_host 0 {vref}
-
-* References and bias for each copy, filter bypass off
-Rc_REF1 c_vref_host c_vref1 50
-Xc_REF1 c_vref1 0 c_vcm1 c_vref2_1 c_vcmp1 c_vrep1 0 references
-Xc_BIAS1 c_vdd 0 c_vgf1 c_ib_csa1 c_ib_ota1_1 c_ib_ota2_1 c_ib_pd1 c_ib_pre1 bias
-Xc_LD1_4 c_ib_pd1 c_ib_pd1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xc_LD1_5 c_ib_pre1 c_ib_pre1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-Rc_REF2 c_vref_host c_vref2 50
-Xc_REF2 c_vref2 0 c_vcm2 c_vref2_2 c_vcmp2 c_vrep2 0 references
-Xc_BIAS2 c_vdd 0 c_vgf2 c_ib_csa2 c_ib_ota1_2 c_ib_ota2_2 c_ib_pd2 c_ib_pre2 bias
-Xc_LD2_4 c_ib_pd2 c_ib_pd2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xc_LD2_5 c_ib_pre2 c_ib_pre2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-Rc_REF3 c_vref_host c_vref3 50
-Xc_REF3 c_vref3 0 c_vcm3 c_vref2_3 c_vcmp3 c_vrep3 0 references
-Xc_BIAS3 c_vdd 0 c_vgf3 c_ib_csa3 c_ib_ota1_3 c_ib_ota2_3 c_ib_pd3 c_ib_pre3 bias
-Xc_LD3_4 c_ib_pd3 c_ib_pd3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xc_LD3_5 c_ib_pre3 c_ib_pre3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* Copy 1, closed loop
-Cc_DET1 c_in1 0 2p
-Ic_LEAK1 c_in1 0 1n
-Vc_INJ1 c_inj1s 0 1.0
-Rc_INJ1 c_inj1s c_inj1 50
-Xc_CSA1 c_in1 c_out1 c_vcm1 c_ib_csa1 c_vdd 0 csa
-Xc_PZ1 c_in1 c_inj1 c_out1 c_sum1_1 c_vgf1 c_vrep1 0 pz_network
-
-* Copy 2, IN driven
-Cc_DET2 c_in2 0 2p
-Ic_LEAK2 c_in2 0 1n
-Vc_INJ2 c_inj2s 0 1.0
-Rc_INJ2 c_inj2s c_inj2 50
-Ec_IN2 c_in2 c_ac2 c_in1 0 1
-Vc_AC2 c_ac2 0 DC 0 AC 1
-Xc_CSA2 c_in2 c_out2 c_vcm2 c_ib_csa2 c_vdd 0 csa
-Xc_PZ2 c_in2 c_inj2 c_out2 c_sum1_2 c_vgf2 c_vrep2 0 pz_network
-
-* Copy 3, OUT driven
-Cc_DET3 c_in3 0 2p
-Ic_LEAK3 c_in3 0 1n
-Vc_INJ3 c_inj3s 0 1.0
-Rc_INJ3 c_inj3s c_inj3 50
-Ec_OUT3 c_out3 c_ac3 c_out1 0 1
-Vc_AC3 c_ac3 0 DC 0 AC 1
-Xc_CSA3 c_in3 c_out3 c_vcm3 c_ib_csa3 c_vdd 0 csa
-Xc_PZ3 c_in3 c_inj3 c_out3 c_sum1_3 c_vgf3 c_vrep3 0 pz_network
-
-* Each copy drives its own network and shaper, so C_d and the PZ copies end on a real OTA 1
-Xc_SH1 c_sum1_1 c_shout1 c_vcm1 c_vref2_1 c_ib_ota1_1 c_ib_ota2_1 0 c_vdd 0 shaper
-Xc_SH2 c_sum1_2 c_shout2 c_vcm2 c_vref2_2 c_ib_ota1_2 c_ib_ota2_2 0 c_vdd 0 shaper
-Xc_SH3 c_sum1_3 c_shout3 c_vcm3 c_vref2_3 c_ib_ota1_3 c_ib_ota2_3 0 c_vdd 0 shaper
-Cc_SHOUT1 c_shout1 0 30f
-Cc_SHOUT2 c_shout2 0 30f
-Cc_SHOUT3 c_shout3 0 30f
 
 * Peak detector loop, on its own supply, driven by a second OTA 2 stage whose input sets the level
 Vp_DD p_VDD 0 {vdd}
@@ -285,8 +225,14 @@ echo "pd_loop_gain_db = $gain_mid"
 echo "pd_pm_deg = $&pm_worst"
 
 * CSA
+alter vprobe0 acmag=1
 ac dec 40 1k 1g
-let lg = -(v(c_out2)/v(c_in2))*(v(c_in3)/v(c_out3))
+let tv = -v(in) / v(in_amp)
+alter vprobe0 acmag=0
+alter iprobe0 acmag=1
+ac dec 40 1k 1g
+let ti = (1 + i(vprobe0)) / (-i(vprobe0))
+let lg = (ac8.tv * ti - 1) / (ac8.tv + ti + 2)
 let lg_db = db(lg)
 let lg_ph = 180/pi*cph(lg)
 meas ac csa_f_unity when lg_db=0 fall=last

@@ -844,3 +844,34 @@ Device names in the noise2 plot
    each followed by its parts (``.id``, ``.1overf``, ``_thermal``) under longer names. The noise bench writes the
    plot to a file, and the post script adds the devices up by instance path. It fails when a block has no device
    or when the devices do not add up to the total, so a renamed instance cannot print a zero.
+
+CI time
+-------
+
+The CSA's loop-gain bench spent its time on operating points
+   The stability bench broke the CSA's loop on three more copies of the CSA, each with its network, shaper,
+   bias and references: copy 2 with IN driven from copy 1's and copy 3 with CSA_OUT driven. Copy 2's output
+   stood open-loop, and its operating point defeated Newton's method, gmin stepping and source stepping, so
+   that only ngspice's transient start found it. Each of the bench's eight AC analyses solves its own
+   operating point, and each took about 42 s where the same deck without the copies takes 0.6 s (an ``op``
+   deck at tt taken from the bench's run). The bench took 4 to 8 minutes a corner, about 34 of the 265
+   core-minutes of the CI run of commit 4541c24 with its four corners and four crossings. A transient start of
+   10 us alone (``optran 0 0 0 100n 10u 0``) was quicker but left the operating point unsettled: the
+   detector's margin read 59 deg instead of 72 and the shaper stages found no crossing. The CSA's loop is now
+   broken at the CSA's input pin by the double injection that the shaper stages use, in the front end that
+   the bench already holds: every way back from CSA_OUT to the amplifier (Cf, the feedback device, VG_F
+   through the copies' gates) ends on that pin. At tt the margin reads 69.9 deg at 15.88 MHz against the
+   copies' 70.9 deg at 15.90 MHz, the other rows are unchanged, and the bench takes 25 s (``signoff sim
+   signoff/sopulse.toml stability --corner tt`` on both).
+
+A longer time step moved a code
+   The whole-channel benches take at most 2 ns a step. At 5 ns the linearity bench gave the same codes on two
+   samples at tt with 23% less CPU, but the channel bench at ff_hot moved the code of 32 fC from 407 to 408,
+   and 10 ns moved the INL of a linearity sample from 0.237 to 0.168% FS. The step stays at 2 ns.
+
+Solver KLU in the transient benches
+   ngspice refuses ``.noise`` with ``option klu``, so the solver cannot be set for every bench through the
+   configuration. It is set in the whole-channel harness and in the front-end decks of the model's block runs,
+   which hold no noise analysis. The channel bench at ff_hot gave the same codes with both solvers and took
+   406.6 against 459.7 s of CPU with its block runs; the front_end bench at ff_hot_1v7 gave the same levels
+   to five digits in 80.8 against 91.2 s.
