@@ -712,6 +712,92 @@ and 0.04 in the short one, within the rows' 0.5; the draws of ``make baseline-dr
 extraction. The INL over mismatch rose by 0.13% FS at its worst sample, within 0.5; these runs do not say which of
 the network's extracted nodes moves it.
 
+Comparator layout
+-----------------
+
+The preamp and the StrongARM are drawn by two Magic Tcl scripts, ``scripts/draw_preamp.tcl`` and
+``scripts/draw_strongarm.tcl``, which place the kit's devices with ``magic::gencell`` and wire them with
+hand-written rectangles into ``build/gds/preamp.gds`` and ``build/gds/strongarm.gds`` (``make gds``). Each is signed
+off on its own (``signoff/preamp.toml``, ``signoff/strongarm.toml``), and every bench of ``signoff/sopulse.toml``
+simulates both extractions.
+
+.. image:: preamp.png
+
+The preamp's input pair is two rows of ten 2.5/0.25 um fingers, A A B B B B A A in the upper row and B B A A A A
+B B in the lower one, with a dummy finger at each end of both rows whose terminals all sit on TAIL. Each pair of
+fingers shares its drain strip. The tail and its bias diode are one row of seven 5/1 um fingers under the pair.
+The two load resistors (res_high_po_0p69, seven segments of 15.43 um each) stand side by side, each in its own
+n-well ring on VDD.
+
+.. image:: strongarm.png
+
+The StrongARM is symmetric about its vertical axis, the INP side on the left: the clocked tail at the bottom, the
+input pair sharing the tail's strip, the cross-coupled pairs and precharge devices above it, then the buffers and
+the SR latch. The clock comes in from below and along the sides, kept off the input pair.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (CI run of commit 4541c24)
+     - Preamp
+     - StrongARM
+   * - DRC in the kit's KLayout deck and in Magic
+     - No violation
+     - No violation
+   * - LVS
+     - 9 devices and 7 ports match, parallel fingers as one
+     - 27 devices and 6 ports match
+   * - Extraction of capacitance: wiring, time
+     - 110.0 fF, 0.4 s
+     - 59.6 fF, 0.3 s
+   * - Cell area
+     - 981.8 um2
+     - 470.0 um2
+   * - Row on the block alone, worst corner
+     - gain at VCMP 10.95 at ss_cold (at least 10), up to 13.25 at ff_hot
+     - no wrong decision for 0.28 mV of either sign at any corner; decided within 1.52 ns at worst (ss_hot), against the 50 ns of CLK's low half
+   * - Planted layout fault
+     - ``tests/faults/preamp_drain_on_wrong_load.patch``, one pair finger's drain on the other load: LVS finds 7 devices against 6 and INP on an OUTP finger
+     - ``tests/faults/clock_over_strongarm_input.patch``, the clock's trunk on metal 2 beside INP: 2 wrong decisions at tt, 3 of the 4 corners outside
+
+The extraction adds the wiring inside each cell: on the preamp, 5.8 fF between its outputs and about 8 fF from each
+output to VSS and the tail together. Between the two netlists the converter moved as below at tt (the CI run of commit
+0805d50 has both cells as schematics, that of commit 4541c24 both extracted, with the same benches). The noise
+estimate fell by 2%, as the outputs' added capacitance narrows the preamp's band; the threshold moved by under
+1 uV and the LSB by 0.08%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Schematic (CI, commit 0805d50)
+     - Extraction (CI, commit 4541c24)
+   * - Comparator input noise, estimate (comparator_noise)
+     - 0.1279 mV rms
+     - 0.1249 mV rms
+   * - Comparator threshold without mismatch (adc_model)
+     - 829.690 mV
+     - 829.690 mV
+   * - LSB at the hold node (adc_model)
+     - 1.11959 mV
+     - 1.11872 mV
+   * - Codes of 80 and 1.6 fC (channel)
+     - 828 and 82
+     - 828 and 82
+   * - Threshold over adc_model's 20 mismatch samples at tt, CI's seed
+     - 825.69 to 835.05 mV, sigma 2.52 mV (sigma from the same samples with ``--schematic`` on commit 4541c24, outside CI, which gave the same range)
+     - 823.00 to 836.51 mV, sigma 3.95 mV
+   * - The same with ``--seed 11`` (``signoff sim ... adc_model --samples 20``, with and without ``--schematic``, outside CI, commit 4541c24)
+     - 821.51 to 836.50 mV, sigma 3.20 mV
+     - 821.10 to 833.03 mV, sigma 3.29 mV
+
+The threshold's spread is the offset of the preamp's pair with the StrongARM's own offset divided by the preamp's
+gain. The kit's models draw a threshold mismatch for each device in proportion to 1/sqrt(W L), so the eight
+2.5 um fingers of each extracted pair device should spread as the one 20 um device of the schematic; each
+finger takes its own draw, though, so the same seed gives other samples. On the CI's seed the extraction's
+sigma is 57% higher, on seed 11 3% higher; 20 samples give a sigma to about 16% (one sigma), and these two draws do
+not show a change beyond that.
+
 Curves
 ------
 

@@ -6,8 +6,8 @@ a CR-(RC)^2 filter of 0.38 us time constants (0.25 us in the short mode), holds 
 binary capacitor DAC and converts it to a 10-bit code with a SAR loop. It runs from 1.7 to 1.9 V over -40 to
 85 C, takes a 1.2 V reference and a 10 MHz clock from the host chip, and starts a conversion on a trigger pin.
 The SAR control is synthesisable SystemVerilog. Every analog block is a SPICE subcircuit on the kit's devices,
-written by hand except the DAC array and its switches, whose netlists `scripts/gen_dac.py` writes. The DAC array
-and the pole-zero network are drawn, and every bench simulates their extractions. The datasheet (`doc/datasheet.rst`) gives the pins, the timing, every figure and the curves.
+written by hand except the DAC array and its switches, whose netlists `scripts/gen_dac.py` writes. The DAC array,
+the pole-zero network, the preamp and the StrongARM are drawn, and every bench simulates their extractions. The datasheet (`doc/datasheet.rst`) gives the pins, the timing, every figure and the curves.
 
 ## Block diagram
 
@@ -61,8 +61,8 @@ samples at tt.
 | view | path | make target |
 |---|---|---|
 | SPICE netlists | `cells/*.spice`, one block per file; the DAC array's and its switches' written by `scripts/gen_dac.py` | `make cells` remakes the written two |
-| layout | `build/gds/sar_dac.gds` and `build/gds/pz_network.gds`, from `scripts/draw_dac.py` and `scripts/draw_pz_network.py` | `make gds`, `make layout-png` for their pictures |
-| extracted netlists | `build/signoff/sar_dac/cells/sar_dac/flat.spice` and `build/signoff/pz_network/cells/pz_network/flat.spice`, capacitance only | `make signoff` |
+| layout | `build/gds/sar_dac.gds` and `build/gds/pz_network.gds` from `scripts/draw_dac.py` and `scripts/draw_pz_network.py` (KLayout), `build/gds/preamp.gds` and `build/gds/strongarm.gds` from `scripts/draw_preamp.tcl` and `scripts/draw_strongarm.tcl` (Magic) | `make gds`, `make layout-png` for their pictures |
+| extracted netlists | `build/signoff/CELL/netlists/CELL.spice` for `sar_dac`, `pz_network`, `preamp` and `strongarm`, capacitance only | `make signoff` |
 | RTL | `rtl/sar_ctrl.sv` | `make rtl` |
 | gate netlist | `build/rtl/sar_ctrl_gates.v` (Yosys), and the routed block in `build/flow/` | `make rtl`, and `make routed-power` for the flow |
 | model | `sopulse/model.py` with its block runs in `sopulse/blocks.py` | built inside the channel and adc_model benches |
@@ -90,17 +90,16 @@ logic's supply current, and `make tester-log` and `make tester-proc LOG=...` mak
 
 `signoff` is the project's sign-off, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed stands in `signoff/pending`. `make test` runs pytest on the measurement
-package, then `signoff run` on `signoff/sar_dac.toml` (the drawn DAC array), `signoff/pz_network.toml` (the drawn
-pole-zero network), `signoff/sopulse_crossings.toml`
+package, then `signoff run` on `signoff/sar_dac.toml` (the drawn DAC array), `signoff/pz_network.toml`, `signoff/preamp.toml`
+and `signoff/strongarm.toml` (the other drawn blocks), `signoff/sopulse_crossings.toml`
 (the front end and converter blocks at the crossings of `benches/crossing_corners.toml`) and
 `signoff/sopulse.toml` (the channel at the four locked corners), and prints the open items. In the CI run of
 commit 0805d50 all four end in SIGNOFF PASS. The datasheet lists every
 row with its limit and worst figure. Each block is simulated from its SPICE file, with junction areas and
-estimated wire loads, except the DAC array and the pole-zero network, which every bench simulates as their
-extractions. The rows marked as
+estimated wire loads, except the four drawn blocks, which every bench simulates as their extractions. The rows marked as
 model come from `sopulse/model.py`, built from block runs in the same bench at the same corner and seed.
 
-Eight planted faults, each a patch that `signoff` applies to a copy, are caught in the same run:
+Ten planted faults, each a patch that `signoff` applies to a copy, are caught in the same run:
 
 | patch | slip | caught by |
 |---|---|---|
@@ -109,6 +108,8 @@ Eight planted faults, each a patch that `signoff` applies to a copy, are caught 
 | `tests/faults/short_r2_chain_open.patch` | the last unit of the 2 R2 chain ends on a node of its own, so the short mode keeps R2 | `short_baseline`, 0.68% FS at ss_hot |
 | `tests/faults/dac_unit_on_neighbour_line.patch` | one unit's bottom plate on the neighbouring bit line in the layout script | the array's `unit_ratio` row in `signoff/sar_dac.toml` |
 | `tests/faults/dac_drivers_4_5_crossed.patch` | the plate drivers of B4 and B5 take each other's control | `dnl` (16.0 LSB) and `missing_codes` (256) of the model, in all 20 samples |
+| `tests/faults/preamp_drain_on_wrong_load.patch` | one unit of the preamp's input pair with its drain on the other load, in the layout script | LVS of `signoff/preamp.toml` |
+| `tests/faults/clock_over_strongarm_input.patch` | the StrongARM's clock trunk run on metal 2 beside INP, in the layout script | the StrongARM's `wrong_decisions` row, 2 at tt and 3 of the 4 corners outside |
 | `tests/faults/wait_count_off_by_one.patch` | the wait after the trigger one cycle short | `logic_bench`, 146 errors |
 | `tests/faults/plates_return_late.patch` | the plates return to their sampling state one cycle late, as the detector reconnects | `logic_bench`, 81 errors |
 | `tests/faults/mode_served_in_reset.patch` | a change of SHORT_SHAPING also served in the hold reset, inside an event | `logic_bench`, 4 errors |
