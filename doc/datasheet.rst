@@ -112,8 +112,8 @@ and the tail is within 0.5% FS 4 us after 80 fC in place of 6 us. The control wa
 trigger in place of 20, and the reset after an ignored trigger lasts 4 us in place of 6 us. V_BL sits about
 5 mV lower, so the pedestal is 4 to 5 codes lower, and codes of the two modes must not be mixed.
 
-The CI run of commit 0805d50 (transistors with the DAC array and the pole-zero network extracted, ENC an
-estimate from ``.noise``) gives,
+The CI run of commit a000c5f (transistors with the DAC array, the pole-zero network, the preamp and the
+StrongARM extracted, ENC an estimate from ``.noise``) gives,
 over the four corners:
 
 .. list-table::
@@ -127,21 +127,21 @@ over the four corners:
      - Limit
    * - 80 fC code, min / tt / max
      - 738 / 828 / 934
-     - 728 / 818 / 922
+     - 729 / 818 / 923
      - code
      -
    * - 1.6 fC code, min / tt / max
-     - 77 / 82 / 85
-     - 72 / 78 / 80
+     - 76 / 82 / 84
+     - 72 / 77 / 79
      - code
      -
    * - Gain, endpoint line, min / tt / max
-     - 8.34 / 9.52 / 10.93
-     - 8.28 / 9.44 / 10.84
+     - 8.36 / 9.52 / 10.94
+     - 8.29 / 9.45 / 10.86
      - codes/fC
      -
    * - INL, worst corner
-     - 0.24
+     - 0.19
      - 0.19
      - % FS
      - 0.5
@@ -172,7 +172,7 @@ over the four corners:
      - 45
    * - First conversion after a mode change, worst corner
      -
-     - 1
+     - 0
      - LSB
      - 2
    * - BUSY after TRIG, about (the control's sequence)
@@ -188,7 +188,7 @@ over the four corners:
 
 The spacing is the shortest that the benches show, so the short mode takes events at up to about 140 kHz
 where the standard mode takes about 80 kHz. No bias moves with the mode, so the power bench runs the standard
-mode only; the channel_short bench prints the analog supply over its short-mode events, 0.650 mA at tt with events
+mode only; the channel_short bench prints the analog supply over its short-mode events, 0.648 mA at tt with events
 at 143 kHz (same run).
 
 Timing
@@ -246,14 +246,14 @@ Key parameters
 --------------
 
 The tables below give the standard mode; the short mode's figures are in its section above. Every figure in
-them comes from the CI run of commit 0805d50, in which every bench simulates the DAC array and the pole-zero
-network as their extractions; the section "Pole-zero network layout" sets the figures that the network's
-extraction moved beside those of the CI run of commit 7e4676c, on its schematic. Against the CI run of commit
-675add0 the gain is about 1% higher and the INL 0.24% FS at worst against 0.21; the detector's tail, the trim
-MIM beside C_d and the larger VG_F capacitor changed between those runs, which do not tell their shares apart.The
+them comes from the CI run of commit a000c5f, in which every bench simulates the DAC array, the pole-zero
+network, the preamp and the StrongARM as their extractions; the sections "Pole-zero network layout" and
+"Comparator layout" set the figures that those extractions moved beside the runs on their schematics. Against the
+CI run of commit 675add0 the gain is about 1% higher; the detector's tail, the trim MIM beside C_d and the larger
+VG_F capacitor changed between those runs, which do not tell their shares apart. The
 corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V,
 -40 C, slow passives), ss_hot (ss, 1.7 V, 85 C, slow passives) and ff_hot (ff, 1.9 V, 85 C, fast passives).
-"Schematic" means the blocks' SPICE netlists with the DAC array extracted from its layout, "model" the Python
+"Schematic" means the blocks' SPICE netlists with the four drawn blocks extracted from their layouts, "model" the Python
 model built from block runs at the same corner, and "estimate" a ``.noise`` analysis. Min and max are over the
 corners, and typ is tt, or the median of the samples where a row has mismatch samples. The limit is the
 specification's, or the project's where the specification sets none.
@@ -284,29 +284,29 @@ specification's, or the project's where the specification sets none.
      -
      - schematic (channel)
    * - Code of 1.6 fC
-     - 77
+     - 76
      - 82
-     - 85
+     - 84
      -
      -
      - schematic (channel)
    * - Gain, endpoint line
-     - 8.34
+     - 8.36
      - 9.52
-     - 10.93
+     - 10.94
      - codes/fC
      -
      - schematic (channel)
    * - INL, 1.6 to 80 fC, endpoint fit
-     - 0.13
+     - 0.12
      - 0.18
-     - 0.24
+     - 0.19
      - % FS
      - at most 0.5
      - schematic (channel)
    * - Code spread of 64 fC, three pulse shapes
      - 0
-     - 0
+     - 1
      - 1
      - LSB
      - at most 2
@@ -327,8 +327,8 @@ specification's, or the project's where the specification sets none.
      - estimate (noise)
    * - ADC DNL, 20 mismatch samples at tt
      - 0.033
-     - 0.067
-     - 0.129
+     - 0.069
+     - 0.131
      - LSB
      - at most 0.6
      - model (adc_model)
@@ -340,23 +340,23 @@ specification's, or the project's where the specification sets none.
      - 0
      - model (adc_model)
    * - ADC SNDR
-     - 61.06
-     - 61.25
-     - 61.44
+     - 61.14
+     - 61.28
+     - 61.43
      - dB
      - at least 59 (stretch)
      - model (adc_model)
    * - LSB at the hold node
-     - 1.109
-     - 1.120
+     - 1.108
+     - 1.119
      - 1.128
      - mV
      -
      - model (adc_model)
    * - Comparator input noise
-     - 0.111
-     - 0.128
-     - 0.146
+     - 0.112
+     - 0.125
+     - 0.138
      - mV rms
      - at most 0.23
      - estimate (comparator_noise)
@@ -367,10 +367,10 @@ specification's, or the project's where the specification sets none.
      - LSB
      - at most 2
      - model and schematic (channel)
-   * - Supply current at 1.8 V, 27 C, one event in 100 us (analog 0.653, logic 0.018)
+   * - Supply current at 1.8 V, 27 C, one event in 100 us (analog 0.650, logic 0.018)
      -
-     - 0.647
-     - 0.670
+     - 0.668
+     -
      - mA
      - at most 0.72
      - schematic, logic estimated from its gate netlist (power)
@@ -392,7 +392,7 @@ specification's, or the project's where the specification sets none.
 Other sign-off rows
 -------------------
 
-The rows that the table above does not carry, from the same CI run (commit 0805d50), with the worst figure over
+The rows that the table above does not carry, from the same CI run (commit a000c5f), with the worst figure over
 the corners or over the samples.
 
 .. list-table::
@@ -405,7 +405,7 @@ the corners or over the samples.
      - Where
    * - CSA phase margin (stability)
      - at least 45 deg
-     - 58.2 deg
+     - 57.6 deg
      - ff_hot
    * - Shaper stage 1 phase margin (stability)
      - at least 45 deg
@@ -433,15 +433,15 @@ the corners or over the samples.
      - tt
    * - INL over eight mismatch samples, 80, 1.6, 48, 24, 32 fC (linearity)
      - at most 0.5% FS
-     - 0.356% FS
+     - 0.318% FS
      - tt
    * - 1.6 fC code, mean less 3 sigma of 16 samples (offsets)
      - at least 40
-     - 60.5
+     - 60.4
      - ff_hot
    * - 80 fC code, mean plus 3 sigma of 16 samples (offsets)
      - at most 985
-     - 951.5
+     - 954.7
      - ff_hot
    * - Baseline, mean plus 3 sigma of 30 samples (baseline)
      - at most 0.5% FS
@@ -458,7 +458,7 @@ the corners or over the samples.
    * - 8 fC after an ignored 80 fC trigger (sequence)
      - at most 2 LSB
      - 1 LSB
-     - ss_cold
+     - ss_hot
    * - Extra conversions from a long or late trigger (sequence)
      - 0
      - 0
@@ -473,11 +473,11 @@ the corners or over the samples.
      - ss_cold
    * - INJ step against the sensor at equal charge (test_paths)
      - at most 2 LSB
-     - 0.43 LSB
-     - tt
+     - 0.46 LSB
+     - ss_hot
    * - 1.6 fC injected after a ramp conversion at 1.30 V (test_paths)
      - at most 2 LSB
-     - 0.29 LSB
+     - 0.26 LSB
      - ff_hot
    * - 1.6 fC 18 us after INJ returns to rest (test_paths)
      - at most 2 LSB
@@ -503,6 +503,10 @@ the corners or over the samples.
      - 0, 0 ns, 0 ns
      - 0, 3.06 ns, 0.143 ns
      - once
+
+The CSA's loop is broken at its input pin by double injection, as the shaper stages' are. Three copies of the CSA
+with driven nodes, the stability bench's earlier way, gave 58.2 deg at ff_hot on the same circuit (CI run of
+commit 4541c24), and 0.5 to 1.4 deg more than double injection at each of the four corners and four crossings.
 
 Over 100 mismatch samples at ff_hot (``make offsets-100``, outside CI) the two offset figures are in
 ``doc/corners.rst``.
@@ -535,16 +539,16 @@ code's width by under 0.4%, the spread of the node's capacitance in the sweep ab
 .. list-table::
    :header-rows: 1
 
-   * - Converter figure (adc_model bench, CI run of commit f8de7df, model)
+   * - Converter figure (adc_model bench, CI run of commit a000c5f, model)
      - Value
    * - LSB at the hold node, tt without mismatch
-     - 1.1182 mV
+     - 1.1187 mV
    * - Comparator threshold, tt without mismatch
      - 829.7 mV
    * - Threshold over the 20 samples at tt
-     - 825.0 to 834.1 mV
+     - 823.0 to 836.5 mV
    * - MSB's carry error over the same samples
-     - -0.16 to +0.14 LSB
+     - -0.08 to +0.12 LSB
 
 
 SAR control and its flow
@@ -738,7 +742,7 @@ the SR latch. The clock comes in from below and along the sides, kept off the in
 .. list-table::
    :header-rows: 1
 
-   * - Figure (CI run of commit 4541c24)
+   * - Figure (CI run of commit a000c5f)
      - Preamp
      - StrongARM
    * - DRC in the kit's KLayout deck and in Magic
@@ -748,8 +752,8 @@ the SR latch. The clock comes in from below and along the sides, kept off the in
      - 9 devices and 7 ports match, parallel fingers as one
      - 27 devices and 6 ports match
    * - Extraction of capacitance: wiring, time
-     - 110.0 fF, 0.4 s
-     - 59.6 fF, 0.3 s
+     - 110.0 fF, 0.5 s
+     - 59.6 fF, 0.6 s
    * - Cell area
      - 981.8 um2
      - 470.0 um2
@@ -810,7 +814,8 @@ INL against charge after an endpoint fit, channel bench (transistors):
 .. image:: datasheet_inl.png
 
 The shaper's output at tt for 64 fC as a 1/4 ns triangle, a 10/40 ns triangle and a 50 ns square, shapes bench
-(transistors). The detector holds the three peaks within 0.1 mV of one another, so the codes agree:
+(transistors). The detector holds the three peaks within 0.16 mV of one another, so the codes differ by at most
+one, 676, 676 and 675 at tt:
 
 .. image:: datasheet_shapes.png
 
@@ -825,5 +830,5 @@ of dummies (``make layout-png``):
 .. image:: sar_dac.png
 
 ``doc/datasheet_png.py`` makes the five plots from the run folders of a ``signoff run`` on
-``signoff/sopulse.toml`` (``make datasheet-png``), here those of the CI run of commit 0805d50. The shapes plot
+``signoff/sopulse.toml`` (``make datasheet-png``), here those of the CI run of commit a000c5f. The shapes plot
 shows both modes, the short one from the channel_short bench.

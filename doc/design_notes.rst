@@ -854,15 +854,18 @@ The CSA's loop-gain bench spent its time on operating points
    stood open-loop, and its operating point defeated Newton's method, gmin stepping and source stepping, so
    that only ngspice's transient start found it. Each of the bench's eight AC analyses solves its own
    operating point, and each took about 42 s where the same deck without the copies takes 0.6 s (an ``op``
-   deck at tt taken from the bench's run). The bench took 4 to 8 minutes a corner, about 34 of the 265
-   core-minutes of the CI run of commit 4541c24 with its four corners and four crossings. A transient start of
+   deck at tt taken from the bench's run). The bench took 4 to 8 minutes a corner, and with its four corners
+   and four crossings about 34 of the 265 core-minutes of the CI run of commit 4541c24 (which shared the
+   machine with development runs for about 25 of its 43 minutes). A transient start of
    10 us alone (``optran 0 0 0 100n 10u 0``) was quicker but left the operating point unsettled: the
    detector's margin read 59 deg instead of 72 and the shaper stages found no crossing. The CSA's loop is now
    broken at the CSA's input pin by the double injection that the shaper stages use, in the front end that
    the bench already holds: every way back from CSA_OUT to the amplifier (Cf, the feedback device, VG_F
    through the copies' gates) ends on that pin. At tt the margin reads 69.9 deg at 15.88 MHz against the
    copies' 70.9 deg at 15.90 MHz, the other rows are unchanged, and the bench takes 25 s (``signoff sim
-   signoff/sopulse.toml stability --corner tt`` on both).
+   signoff/sopulse.toml stability --corner tt`` on both). In the CI run of commit a000c5f the bench took 2.2
+   minutes at the four corners and four crossings together, and the margins read 0.5 to 1.4 deg below the
+   copies' (ff_hot 57.6 against 58.2 deg). That run took 183 core-minutes in 26.0 minutes, with KLU below.
 
 A longer time step moved a code
    The whole-channel benches take at most 2 ns a step. At 5 ns the linearity bench gave the same codes on two

@@ -36,23 +36,23 @@ even where that device is far from linear.
 ## Key parameters
 
 Min and max are over the four corners (tt; ss at 1.7 V and -40 C or 85 C with slow passives; ff at 1.9 V and
-85 C with fast passives) and typ is tt, all from the CI run of commit 0805d50. Gain, INL and the supply current
-come from the transistors with the DAC array and the pole-zero network extracted, ENC from `.noise`, DNL from the model over 20 mismatch
-samples at tt.
+85 C with fast passives) and typ is tt, all from the CI run of commit a000c5f. Gain, INL and the supply current
+come from the transistors with the four drawn blocks extracted, ENC from `.noise`, DNL from the model over 20
+mismatch samples at tt.
 
 | parameter | mode | min | typ | max | unit |
 |---|---|---|---|---|---|
 | VDD | | 1.7 | 1.8 | 1.9 | V |
 | temperature | | -40 | 27 | 85 | C |
 | full scale | | | 80 | | fC |
-| gain, endpoint line | standard | 8.34 | 9.52 | 10.93 | codes/fC |
-| gain, endpoint line | short | 8.28 | 9.44 | 10.84 | codes/fC |
-| INL, 1.6 to 80 fC | standard | | 0.18 | 0.24 | % FS |
-| INL, 1.6 to 80 fC | short | | 0.19 | 0.19 | % FS |
+| gain, endpoint line | standard | 8.36 | 9.52 | 10.94 | codes/fC |
+| gain, endpoint line | short | 8.29 | 9.45 | 10.86 | codes/fC |
+| INL, 1.6 to 80 fC | standard | | 0.18 | 0.19 | % FS |
+| INL, 1.6 to 80 fC | short | | 0.15 | 0.19 | % FS |
 | ENC, 2 pF and 1 nA | standard | 237 | 249 | 273 | e- rms |
 | ENC, 2 pF and 1 nA | short | 236 | 251 | 274 | e- rms |
-| DNL | both | 0.033 | 0.067 | 0.129 | LSB |
-| supply current, one event in 100 us | standard | | 0.670 | | mA |
+| DNL | both | 0.033 | 0.069 | 0.131 | LSB |
+| supply current, one event in 100 us | standard | | 0.668 | | mA |
 | baseline over 30 mismatch samples at ss_hot, mean + 3 sigma | standard / short | | | 0.30 / 0.33 | % FS |
 | ready time after power-up | both | 54 | 60 | 83 | us |
 
@@ -86,6 +86,26 @@ and the two baseline rows over four draws (figures in `doc/corners.rst`); `make 
 logic's supply current, and `make tester-log` and `make tester-proc LOG=...` make and read a tester log
 (`doc/tester.rst`).
 
+## Drawn blocks
+
+Four leaf blocks are drawn, each by a short script that places the kit's devices and wires them by hand, and each
+is signed off on its own by `signoff/CELL.toml` (kind analog, the locked corners): DRC in the kit's KLayout deck and
+in Magic, LVS, the extraction of capacitance, and one row on the block alone. In the CI run of commit a000c5f:
+
+| block | script | DRC | LVS match | wiring, extraction time | area | its row, worst corner |
+|---|---|---|---|---|---|---|
+| DAC array `sar_dac` | `scripts/draw_dac.py` | none | 1156 devices, 13 ports | 7858 fF, 1.1 s | 22232 um2 | unit ratio 0.077 LSB (at most 0.25) |
+| pole-zero network `pz_network` | `scripts/draw_pz_network.py` | none | 136 devices, 7 ports | 574.8 fF, 0.7 s | 19745 um2 | tail 0.0010% FS at ss_hot (at most 0.05) |
+| `preamp` | `scripts/draw_preamp.tcl` | none | 9 devices, 7 ports | 110.0 fF, 0.5 s | 982 um2 | gain 10.95 at ss_cold (at least 10) |
+| `strongarm` | `scripts/draw_strongarm.tcl` | none | 27 devices, 6 ports | 59.6 fF, 0.6 s | 470 um2 | 0.28 mV of either sign decided right at every corner, in 1.52 ns at worst |
+
+The comparator's extraction (CI run of commit 4541c24 against that of commit 0805d50, the same benches) moved its
+noise estimate at tt from 0.1279 to 0.1249 mV rms and the LSB from 1.11959 to 1.11872 mV, left the threshold at
+829.690 mV and the channel's codes of 80 and 1.6 fC at tt at 828 and 82. Over adc_model's 20 mismatch samples at
+tt the threshold spreads from 823.0 to 836.5 mV (sigma 3.95 mV) on the extraction against 825.7 to 835.1 mV
+(sigma 2.52 mV) on the schematic; with `--seed 11`, outside CI, the sigmas are 3.29 and 3.20 mV, so the two draws
+show no change beyond the 16% to which 20 samples give a sigma (datasheet, "Comparator layout").
+
 ## Sign-off
 
 `signoff` is the project's sign-off, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF
@@ -94,7 +114,7 @@ package, then `signoff run` on `signoff/sar_dac.toml` (the drawn DAC array), `si
 and `signoff/strongarm.toml` (the other drawn blocks), `signoff/sopulse_crossings.toml`
 (the front end and converter blocks at the crossings of `benches/crossing_corners.toml`) and
 `signoff/sopulse.toml` (the channel at the four locked corners), and prints the open items. In the CI run of
-commit 0805d50 all four end in SIGNOFF PASS. The datasheet lists every
+commit a000c5f all six end in SIGNOFF PASS. The datasheet lists every
 row with its limit and worst figure. Each block is simulated from its SPICE file, with junction areas and
 estimated wire loads, except the four drawn blocks, which every bench simulates as their extractions. The rows marked as
 model come from `sopulse/model.py`, built from block runs in the same bench at the same corner and seed.
@@ -116,33 +136,37 @@ Ten planted faults, each a patch that `signoff` applies to a copy, are caught in
 
 ### Bench times
 
-Measured in the CI run of commit 0805d50 on 8 cores, one ngspice thread per run: the time of each run from its
-deck to its last file. `.ci/run` took 37.5 minutes from start to end and 221 core-minutes of CPU in all (the
-`time` of the whole run), the planted faults 2.5 minutes of it. Three single-thread development runs shared the
-machine for about 10 of those minutes; the CI run of commit 1cc26b1, the same circuit but for C_inj's pin, ran
-alone in 34.2 minutes and 208 core-minutes. Both are over the 200 core-minutes that CI aims at (open items).
+Measured in the CI run of commit a000c5f on 8 cores with nothing else running, one ngspice thread per run: the
+time of each run from its deck to its last file. `.ci/run` took 26.0 minutes from start to end and 183
+core-minutes of CPU in all (the `time` of the whole run), the planted faults 3.0 minutes of it.
 
 | bench | runs | longest run | sum of runs |
 |---|---|---|---|
-| channel (the whole channel and the model's block runs) | 4 corners | 9.0 min | 35.2 min |
-| channel_short (the same in the short mode) | 4 corners | 8.1 min | 30.6 min |
-| linearity | 8 mismatch samples at tt | 4.1 min | 28.4 min |
-| test_paths | 4 corners | 6.9 min | 25.4 min |
-| sequence | 4 corners | 4.4 min | 16.1 min |
-| offsets | 16 mismatch samples at ff_hot | 1.0 min | 12.0 min |
-| stability | 4 corners | 4.3 min | 11.3 min |
-| shapes | 4 corners | 2.8 min | 10.8 min |
-| convert | 5 mismatch samples at tt | 2.0 min | 9.5 min |
-| power | tt | 4.5 min | 4.5 min |
-| adc_model | 20 mismatch samples at tt and 4 corners | 0.2 min | 3.8 min |
+| channel (the whole channel and the model's block runs) | 4 corners | 8.0 min | 31.2 min |
+| channel_short (the same in the short mode) | 4 corners | 7.1 min | 27.4 min |
+| test_paths | 4 corners | 5.4 min | 20.7 min |
+| linearity | 8 mismatch samples at tt | 2.6 min | 19.3 min |
+| sequence | 4 corners | 3.7 min | 13.6 min |
+| offsets | 16 mismatch samples at ff_hot | 0.8 min | 11.3 min |
+| convert | 5 mismatch samples at tt | 2.2 min | 9.6 min |
+| shapes | 4 corners | 1.8 min | 6.9 min |
+| power | tt | 4.6 min | 4.6 min |
 | baseline, baseline_short | 4 corners and 30 mismatch samples at ss_hot each | 0.1 min | 4.2 min |
-| flow | once | 2.1 min | 2.1 min |
-| ramp_gate, dac_settle | 4 corners each | 0.4 min | 2.0 min |
-| hold_state | 4 corners | 0.4 min | 1.4 min |
-| startup, power_up, noise, noise_short, stability_short, hold_leakage, comparator_noise, dac_weights | 4 corners each | 0.1 min | 1.4 min |
-| `sopulse_crossings`: front_end, front_end_short, stability, dac_settle, ramp_gate, baseline | 4 crossings each | 8.0 min | 30.5 min |
-| `sar_dac` and `pz_network`: DRC, LVS, extraction, their rows, faults | | under 0.5 min each | under 0.5 min each |
+| adc_model | 20 mismatch samples at tt and 4 corners | 0.2 min | 3.9 min |
+| flow | once | 2.2 min | 2.2 min |
+| hold_state | 4 corners | 0.5 min | 2.1 min |
+| ramp_gate, dac_settle | 4 corners each | 0.3 min | 1.9 min |
+| stability, stability_short | 4 corners each | 0.4 min | 1.4 min |
+| startup, power_up, noise, noise_short, hold_leakage, comparator_noise, dac_weights | 4 corners each | 0.1 min | 1.3 min |
+| `sopulse_crossings`: front_end, front_end_short, stability, dac_settle, ramp_gate, baseline | 4 crossings each | 1.8 min | 15.6 min |
+| planted faults of `signoff/sopulse.toml` (two of them rerun adc_model's 24 runs each) | | 3.0 min | 18.8 min |
+| `sar_dac`, `pz_network`, `preamp`, `strongarm`: DRC, LVS, extraction, their rows, faults | | under 0.5 min each | under 0.5 min each |
 | logic | once, in Icarus | under 1 s | |
+
+In the CI run of commit 0805d50 the stability bench took 11.3 minutes at the four corners, and the whole run 208
+to 221 core-minutes, over the 200 that CI aims at. The bench broke the CSA's loop on three copies whose operating
+point took about 40 s per analysis; it now breaks it by double injection at the CSA's input pin, and the
+transient decks use the solver KLU (design notes, "CI time").
 
 ## Tools
 
@@ -155,7 +179,6 @@ datasheet's plots, outside CI), Yosys with read_slang, OpenROAD, OpenSTA and the
 
 `signoff/pending` lists every row that is not met yet, with its measured figure, and every part of the
 specification that is not built yet; `make test` prints it after the sign-off. Every row and part of the
-specification is built and met in the CI run of commit 0805d50. The list holds one figure of the project's own:
-CI's 208 to 221 core-minutes against the 200 it aims at, up from 158 before the pole-zero network became one drawn
-cell. The channel's model agreement at the crossing `ff_hot_1v7`, which CI does not run, is 1 LSB against 2
-on the network's schematic (`doc/corners.rst`).
+specification is built and met in the CI run of commit a000c5f, and the list is empty. The channel's model
+agreement at the crossing `ff_hot_1v7`, which CI does not run, is 1 LSB against 2 on the network's schematic
+(`doc/corners.rst`).
