@@ -381,6 +381,33 @@ with the DAC array extracted):
      - 0.250
      - 0.377
 
+With the DAC array, the pole-zero network, the preamp and the StrongARM extracted (``make baseline-draws`` on
+commit 9d73537), the same commands give:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Row (limit 0.5% FS)
+     - CI's seed
+     - Seed 11
+     - Seed 12
+     - Seed 13
+   * - ``baseline_mismatch``
+     - 0.304
+     - 0.267
+     - 0.291
+     - 0.251
+   * - ``short_baseline_mismatch``
+     - 0.331
+     - 0.346
+     - 0.390
+     - 0.393
+
+Every draw stays within the 0.40% FS aimed at, the short mode's seeds 12 and 13 by 0.01 or less. The extraction
+draws each segment and finger of the drawn blocks on its own, so a seed's samples are not those of the schematic
+run, and the two tables compare as draws, not sample by sample.
+
 Before the trim MIM beside C_d and the 10 pF on VG_F, the same draws of ``baseline_mismatch`` gave 0.515, 0.480,
 0.410 and 0.443% FS on commit 045aec3, and the short mode 0.514% FS on CI's seed (``signoff sim`` on commit
 e91b57b; design notes, "Baseline over mismatch with margin").

@@ -712,8 +712,9 @@ every block but the DAC array as its schematic):
 
 The CSA loses about 2 deg because CSA_OUT now carries the drawn n-well and plates: the extraction puts 274 fF from
 CSA_OUT to VSS, most of it the main row's well. The baseline over mismatch rose by 0.05% FS in the standard mode
-and 0.04 in the short one, within the rows' 0.5; the draws of ``make baseline-draws`` were not run on the
-extraction. The INL over mismatch rose by 0.13% FS at its worst sample, within 0.5; these runs do not say which of
+and 0.04 in the short one, within the rows' 0.5. With every drawn block extracted, ``make baseline-draws`` on
+commit 9d73537 gives at most 0.304% FS in the standard mode and 0.393 in the short one over its four draws
+(``doc/corners.rst``). The INL over mismatch rose by 0.13% FS at its worst sample, within 0.5; these runs do not say which of
 the network's extracted nodes moves it.
 
 Comparator layout

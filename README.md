@@ -99,6 +99,14 @@ in Magic, LVS, the extraction of capacitance, and one row on the block alone. In
 | `preamp` | `scripts/draw_preamp.tcl` | none | 9 devices, 7 ports | 110.0 fF, 0.5 s | 982 um2 | gain 10.95 at ss_cold (at least 10) |
 | `strongarm` | `scripts/draw_strongarm.tcl` | none | 27 devices, 6 ports | 59.6 fF, 0.6 s | 470 um2 | 0.28 mV of either sign decided right at every corner, in 1.52 ns at worst |
 
+The network's extraction puts 2.891 fF from IN to CSA_OUT, 0.528 fF to SUM1 and 0.049 fF to VG_F; less a
+twentieth of the 59.12 fF from SUM1 to CSA_OUT (C_d's side, which the cancellation matches) that leaves 0.064 fF
+in size, against the 0.3 of its `in_coupling` row. Against the network's schematic (CI runs of commits 0805d50 and
+7e4676c) it moved the nominal tail at ss_hot from 0.0054 to 0.0002% FS, the baseline over mismatch from 0.257
+and 0.296 to 0.304 and 0.332% FS (standard and short), the ENC at tt from 248.8 to 249.2 e-, the CSA's margin at
+ff_hot from 60.1 to 58.2 deg and the ready time at ss_hot from 82.6 to 82.7 us (datasheet, "Pole-zero network
+layout").
+
 The comparator's extraction (CI run of commit 4541c24 against that of commit 0805d50, the same benches) moved its
 noise estimate at tt from 0.1279 to 0.1249 mV rms and the LSB from 1.11959 to 1.11872 mV, left the threshold at
 829.690 mV and the channel's codes of 80 and 1.6 fC at tt at 828 and 82. Over adc_model's 20 mismatch samples at
@@ -153,15 +161,11 @@ core-minutes of CPU in all (the `time` of the whole run), the planted faults 3.0
 | power | tt | 4.6 min | 4.6 min |
 | baseline, baseline_short | 4 corners and 30 mismatch samples at ss_hot each | 0.1 min | 4.2 min |
 | adc_model | 20 mismatch samples at tt and 4 corners | 0.2 min | 3.9 min |
-| flow | once | 2.2 min | 2.2 min |
-| hold_state | 4 corners | 0.5 min | 2.1 min |
-| ramp_gate, dac_settle | 4 corners each | 0.3 min | 1.9 min |
-| stability, stability_short | 4 corners each | 0.4 min | 1.4 min |
-| startup, power_up, noise, noise_short, hold_leakage, comparator_noise, dac_weights | 4 corners each | 0.1 min | 1.3 min |
+| flow, and the logic bench in Icarus | once each | 2.2 min | 2.2 min |
+| hold_state, ramp_gate, dac_settle, stability, stability_short, startup, power_up, noise, noise_short, hold_leakage, comparator_noise, dac_weights | 4 corners each | 0.5 min | 6.7 min |
 | `sopulse_crossings`: front_end, front_end_short, stability, dac_settle, ramp_gate, baseline | 4 crossings each | 1.8 min | 15.6 min |
 | planted faults of `signoff/sopulse.toml` (two of them rerun adc_model's 24 runs each) | | 3.0 min | 18.8 min |
 | `sar_dac`, `pz_network`, `preamp`, `strongarm`: DRC, LVS, extraction, their rows, faults | | under 0.5 min each | under 0.5 min each |
-| logic | once, in Icarus | under 1 s | |
 
 In the CI run of commit 0805d50 the stability bench took 11.3 minutes at the four corners, and the whole run 208
 to 221 core-minutes, over the 200 that CI aims at. The bench broke the CSA's loop on three copies whose operating
