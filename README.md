@@ -101,8 +101,8 @@ in Magic, LVS, the extraction of capacitance, and one row on the block alone. In
 
 The network's extraction puts 2.891 fF from IN to CSA_OUT, 0.528 fF to SUM1 and 0.049 fF to VG_F; less a
 twentieth of the 59.12 fF from SUM1 to CSA_OUT (C_d's side, which the cancellation matches) that leaves 0.064 fF
-in size, against the 0.3 of its `in_coupling` row. Against the network's schematic (CI runs of commits 0805d50 and
-7e4676c) it moved the nominal tail at ss_hot from 0.0054 to 0.0002% FS, the baseline over mismatch from 0.257
+in size, against the 0.3 of its `in_coupling` row. Against the network's schematic (CI runs of commits 7e4676c and
+0805d50) it moved the nominal tail at ss_hot from 0.0054 to 0.0002% FS, the baseline over mismatch from 0.257
 and 0.296 to 0.304 and 0.332% FS (standard and short), the ENC at tt from 248.8 to 249.2 e-, the CSA's margin at
 ff_hot from 60.1 to 58.2 deg and the ready time at ss_hot from 82.6 to 82.7 us (datasheet, "Pole-zero network
 layout").
@@ -111,8 +111,9 @@ The comparator's extraction (CI run of commit 4541c24 against that of commit 080
 noise estimate at tt from 0.1279 to 0.1249 mV rms and the LSB from 1.11959 to 1.11872 mV, left the threshold at
 829.690 mV and the channel's codes of 80 and 1.6 fC at tt at 828 and 82. Over adc_model's 20 mismatch samples at
 tt the threshold spreads from 823.0 to 836.5 mV (sigma 3.95 mV) on the extraction against 825.7 to 835.1 mV
-(sigma 2.52 mV) on the schematic; with `--seed 11`, outside CI, the sigmas are 3.29 and 3.20 mV, so the two draws
-show no change beyond the 16% to which 20 samples give a sigma (datasheet, "Comparator layout").
+(sigma 2.52 mV, the same samples rerun outside CI) on the schematic; with `--seed 11`, outside CI, the sigmas are
+3.29 and 3.20 mV, so the two draws show no change beyond the 16% to which 20 samples give a sigma (datasheet,
+"Comparator layout").
 
 ## Sign-off
 
