@@ -147,7 +147,8 @@ Ten planted faults, each a patch that `signoff` applies to a copy, are caught in
 
 Measured in the CI run of commit a000c5f on 8 cores with nothing else running, one ngspice thread per run: the
 time of each run from its deck to its last file. `.ci/run` took 26.0 minutes from start to end and 183
-core-minutes of CPU in all (the `time` of the whole run), the planted faults 3.0 minutes of it.
+core-minutes of CPU in all (the `time` of the whole run), the planted faults 3.0 minutes of it. The CI run of
+commit 3a8aca5, the same benches and circuits, also alone, took 27.2 minutes and 194 core-minutes.
 
 | bench | runs | longest run | sum of runs |
 |---|---|---|---|
