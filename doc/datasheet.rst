@@ -796,7 +796,7 @@ estimate fell by 2%, as the outputs' added capacitance narrows the preamp's band
      - 821.51 to 836.50 mV, sigma 3.20 mV
      - 821.10 to 833.03 mV, sigma 3.29 mV
 
-The threshold's spread is the offset of the preamp's pair with the StrongARM's own offset divided by the preamp's
+The threshold's spread is the offset of the preamp's pair plus the StrongARM's own offset divided by the preamp's
 gain. The kit's models draw a threshold mismatch for each device in proportion to 1/sqrt(W L), so the eight
 2.5 um fingers of each extracted pair device should spread as the one 20 um device of the schematic; each
 finger takes its own draw, though, so the same seed gives other samples. On the CI's seed the extraction's

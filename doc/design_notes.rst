@@ -34,8 +34,11 @@ Replica current shifted VCM_FE
 CSA output coupled into VG_F
    The gates of the 21 feedback devices coupled about 35% of the CSA output step into VG_F when the node had
    only 2 pF (CSA block run with an 80 fC step at tt), which also upset the first loop-gain bench. VG_F then
-   carried 20 pF, and each copy in the CSA loop-gain bench has its own bias block. With the larger device some
-   coupling turned out to help, and VG_F now carries 5 pF (see "Larger device bent the front end").
+   carried 20 pF, and each copy in the CSA loop-gain bench had its own bias block. With the larger device some
+   coupling turned out to help, and VG_F now carries 5 pF (see "Larger device bent the front end"). The
+   loop-gain bench has since dropped the copies and breaks the loop at the CSA's input pin, so the path through
+   VG_F lies inside the one loop it measures (see "The CSA's loop-gain bench spent its time on operating
+   points").
 
 Bias mirrors and start-up short of headroom
    Regular-Vt PMOS left the bias mirrors only 0.2 V of drain-source voltage, so they were moved to lvt. The
@@ -851,10 +854,11 @@ CI time
 The CSA's loop-gain bench spent its time on operating points
    The stability bench broke the CSA's loop on three more copies of the CSA, each with its network, shaper,
    bias and references: copy 2 with IN driven from copy 1's and copy 3 with CSA_OUT driven. Copy 2's output
-   stood open-loop, and its operating point defeated Newton's method, gmin stepping and source stepping, so
-   that only ngspice's transient start found it. Each of the bench's eight AC analyses solves its own
-   operating point, and each took about 42 s where the same deck without the copies takes 0.6 s (an ``op``
-   deck at tt taken from the bench's run). The bench took 4 to 8 minutes a corner, and with its four corners
+   stood open-loop, and its operating point defeated Newton's method and ngspice's dynamic gmin stepping, so
+   that each operating point ended in true gmin stepping; a deck of the copies alone failed gmin and source
+   stepping too and was found by the transient start. Each of the bench's eight AC analyses solves its own
+   operating point, and each took about 42 s, where the bench's front end alone takes 0.6 s and its detector
+   loop 0.3 s (``op`` decks at tt cut from the bench's run, with the sign-off's start-up file). The bench took 4 to 8 minutes a corner, and with its four corners
    and four crossings about 34 of the 265 core-minutes of the CI run of commit 4541c24 (which shared the
    machine with development runs for about 25 of its 43 minutes). A transient start of
    10 us alone (``optran 0 0 0 100n 10u 0``) was quicker but left the operating point unsettled: the
