@@ -51,8 +51,10 @@ Pins
      - sensor, 2 pF with up to 1 nA of leakage, collecting electrons
    * - INJ
      - analog in
-     - rests at 1.0 V. A falling step of dV injects dV x 0.1 pF (0.8 V gives 80 fC). The return to rest is a ramp
-       of 10 mV/us or slower, outside conversions
+     - rests at 1.0 V. A falling step of dV injects dV x C_inj. C_inj is a MIM capacitor like Cf, 0.1 pF at tt
+       (0.8 V gives 80 fC there), and follows the MIM corner: 34.9 to 46.0 fC for the 0.4 V step over the four
+       corners (test_paths bench, ``signoff sim`` on commit a3db208, drawn blocks extracted). The return to rest
+       is a ramp of 10 mV/us or slower, outside conversions
    * - RAMP
      - analog in
      - code-density ramp, connected to the hold node during the wait while TEST_RAMP is high
@@ -233,10 +235,10 @@ V_BL steps by at most 0.41 mV, under half an LSB (the same bench in the CI run o
 Test modes
 ----------
 
-Production test uses two paths. INJ steps a charge into the CSA input through the on-chip 0.1 pF capacitor, and
+Production test uses two paths. INJ steps a charge into the CSA input through the on-chip C_inj (0.1 pF at tt), and
 RAMP reaches the hold node through the ramp gate while TEST_RAMP is high, bypassing the front end. The tester
-returns INJ to rest at 10 mV/us or slower and waits 18 us before the next step, because the return drives 1 nA into
-IN and moves the baseline for a few microseconds. ``make tester-proc`` turns a tester log into gain, offset, INL,
+returns INJ to rest at 10 mV/us or slower and waits 18 us before the next step, because the return drives about 1 nA
+into IN and moves the baseline for a few microseconds. ``make tester-proc`` turns a tester log into gain, offset, INL,
 code-density DNL and missing codes, and ``doc/tester.rst`` gives the sequence and the log's layout. At tt, five
 injection steps through the whole channel give 9.439 codes/fC, an offset of 65.9 codes and 0.189% FS of INL, and
 each step's code is within one code of the sensor's at the same charge (``make tester-log`` on commit f8de7df,
@@ -471,7 +473,7 @@ the corners or over the samples.
      - at most 0.28 mV
      - 0.0007 mV
      - ss_cold
-   * - INJ step against the sensor at equal charge (test_paths)
+   * - INJ step against the sensor at the charge that the step delivered, measured at INJ (test_paths)
      - at most 2 LSB
      - 0.46 LSB
      - ss_hot

@@ -1,16 +1,17 @@
 Design review
 =============
 
-The plan was reviewed against the requirements before design work, with concrete cases worked through it by
-hand. The table keeps each finding with its failing case, its severity, the fix that the design carries and
-the bench or run that covers it. A later reading of the plan added the cases S1 to S3, each checked by the shortest
-simulation that shows it and listed the same way. A reading of the revised plan after the first landing added
-T1 to T5, each then checked against the landed design, by simulation where one could settle it. A reading of the
-landed design for faults that no bench showed added U1 to U4, each confirmed or settled by a run, and a reading of
-the plan for the work after the specification added V1 to V5. A reading of the design with the short mode added W1
-to W5, each settled by a run, and a reading of the plan for the work after it added X1 to X5. The figures in
-the failing cases of R1 to R12, S1 to S3, T1 to T5 and V1 to V5 are hand arithmetic on the plan, not simulations, except
-where a case says it was measured; the figures in the other columns name their runs.
+The plan was reviewed against the requirements before design work, with concrete cases worked through it by hand.
+The table keeps each finding with its failing case, its severity, the fix that the design carries and the bench or
+run that covers it. A later reading of the plan added the cases S1 to S3, each checked by the shortest simulation
+that shows it and listed the same way. A reading of the revised plan after the first landing added T1 to T5, each
+then checked against the landed design, by simulation where one could settle it. A reading of the landed design for
+faults that no bench showed added U1 to U4, each confirmed or settled by a run, and a reading of the plan for the
+work after the specification added V1 to V5. A reading of the design with the short mode added W1 to W5, each
+settled by a run, and a reading of the plan for the work after it added X1 to X5. A reading of the production
+test's documents added Y1. The figures in the failing cases of R1 to R12, S1 to S3, T1 to T5 and V1 to V5 are hand
+arithmetic on the plan, not simulations, except where a case says it was measured; the figures in the other columns
+name their runs.
 
 .. list-table::
    :header-rows: 1
@@ -350,3 +351,9 @@ where a case says it was measured; the figures in the other columns name their r
        45 fF (W4).
      - Design notes, "Model steeper than the transistors at the fast corners", attempts 3 and 4 (development
        decks outside CI), and the ``hold_state`` row that keeps attempt 4 at every corner.
+   * - Y1
+     - Documents gave INJ's charge as dV x 0.1 pF at every corner; C_inj follows the MIM corner (34.9 to 46.0 fC
+       for 0.4 V).
+     - Moderate
+     - Documents hold dV x 0.1 pF at tt only.
+     - ``test_paths``, four corners, commit a3db208.

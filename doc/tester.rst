@@ -1,11 +1,13 @@
 Production test
 ===============
 
-Production test measures the channel through its two test pins. INJ drives a 0.1 pF injection capacitor (C_inj,
-nominal, untrimmed) at the CSA input, so a falling step of dV on INJ puts dV x 0.1 pF into the CSA as a sensor
-pulse would. RAMP reaches the hold node while TEST_RAMP is high and bypasses the front end, so a slow ramp there
-gives the converter's code density. The tester records the steps it applied and the codes it read in a tester
-log, and ``make tester-proc LOG=path`` (``sopulse/tester.py``) turns the log into the figures below.
+Production test measures the channel through its two test pins. INJ drives an injection capacitor, C_inj, at the
+CSA input, so a falling step of dV on INJ puts dV x C_inj into the CSA as a sensor pulse would. C_inj is an
+untrimmed MIM capacitor like Cf: dV x 0.1 pF holds at tt, and C_inj follows the MIM corner (34.9 to 46.0 fC for a
+0.4 V step over the four corners, test_paths bench, ``signoff sim`` on commit a3db208, drawn blocks extracted).
+RAMP reaches the hold node while TEST_RAMP is high and bypasses the front end, so a slow ramp there gives the
+converter's code density. The tester records the steps it applied and the codes it read in a tester log, and ``make
+tester-proc LOG=path`` (``sopulse/tester.py``) turns the log into the figures below.
 
 The shaper has two modes, selected by the SHORT_SHAPING pin. Low gives the standard mode with a time constant of
 0.38 us, and high gives the short mode with 0.25 us (peaking at about 0.86 us and 0.57 us at tt). The gain per fC is
@@ -21,15 +23,16 @@ complete. The control serves a change of the pin only while the channel is idle,
 clock cycles (3 us at 10 MHz) with BUSY high, so the first step must wait until BUSY is low. The tester holds INJ
 at its rest of 1.0 V, TEST_RAMP low and RAMP at VSS, and takes each injection step as follows:
 
-1. INJ falls by dV with a 50 ns edge, like the sensor's slowest pulse. A step of 0.8 V gives 80 fC (full scale).
+1. INJ falls by dV with a 50 ns edge, like the sensor's slowest pulse. A step of 0.8 V gives 80 fC (full scale)
+   at tt; away from tt the charge follows C_inj's MIM corner.
 2. TRIG rises within 100 ns of the edge and stays high for at least two clock periods (200 ns at 10 MHz).
 3. The code is read at the VALID strobe. BUSY stays high until the hold reset is over, about 4.3 us after TRIG in
    the standard mode and about 3.6 us in the short mode. If PILEUP is high with VALID, the code is discarded, the
    tester counts it, and the step is taken again after the return and the wait below.
 4. Once BUSY is low, INJ climbs back to 1.0 V at 10 mV/us or slower. A fast return would inject the opposite
    charge and drive the CSA to its floor.
-5. The tester waits 18 us after INJ is back at rest before the next step. The return drives 0.1 pF x 10 mV/us =
-   1 nA into IN, which moves V_BL by about 16 mV, and it recovers with R_f Cf = 3.5 us, so the wait is five time
+5. The tester waits 18 us after INJ is back at rest before the next step. The return drives C_inj x 10 mV/us, 1 nA
+   at tt, into IN, which moves V_BL by about 16 mV, and it recovers with R_f Cf = 3.5 us, so the wait is five time
    constants. A step taken right after a return reads up to 11 LSB low.
 
 The return rate and the wait are set by the CSA's feedback, not by the shaper, so they are the same in both modes.
@@ -106,10 +109,10 @@ predates the short mode. An example with two steps and four ramp codes, taken in
 Figures
 -------
 
-The injection codes are fitted against charge, dV x 0.1 pF, by the line through the smallest and the largest
-charge. INL is the largest distance of a code from that line in percent of the code span the line gives to
-80 fC (as ``sopulse.measure.inl_pct_fs``). The code density takes the lowest and highest ramp codes as the ends
-of the ramp and leaves them out, because the ramp's ends cut them short. Every code between them should come
+The injection codes are fitted against charge, dV x 0.1 pF (the nominal C_inj), by the line through the smallest
+and the largest charge. INL is the largest distance of a code from that line in percent of the code span the line
+gives to 80 fC (as ``sopulse.measure.inl_pct_fs``). The code density takes the lowest and highest ramp codes as the
+ends of the ramp and leaves them out, because the ramp's ends cut them short. Every code between them should come
 equally often.
 
 .. list-table::
@@ -123,7 +126,9 @@ equally often.
    * - ``steps``
      - Injection steps in the log.
    * - ``gain_codes_per_fc``
-     - Slope of the endpoint line, codes per fC at the nominal C_inj.
+     - Slope of the endpoint line, codes per fC at the nominal C_inj. C_inj tracks Cf, so this figure does not
+       show the MIM corner's share of the gain spread (about -13% at ss_cold and ss_hot and +15% at ff_hot, from
+       the injected charges above), and it is not the channel's absolute gain.
    * - ``offset_codes``
      - Code of the endpoint line at zero charge.
    * - ``inl_pct_fs``
