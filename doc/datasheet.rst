@@ -52,9 +52,9 @@ Pins
    * - INJ
      - analog in
      - rests at 1.0 V. A falling step of dV injects dV x C_inj. C_inj is a MIM capacitor like Cf, 0.1 pF at tt
-       (0.8 V gives 80 fC there), and follows the MIM corner: 34.9 to 46.0 fC for the 0.4 V step over the four
-       corners (test_paths bench, ``signoff sim`` on commit a3db208, drawn blocks extracted). The return to rest
-       is a ramp of 10 mV/us or slower, outside conversions
+       (0.8 V gives 80 fC there), and follows the MIM corner: the 0.4 V step gives 40.2 fC at tt, 46.0 fC at
+       ss_cold and ss_hot and 34.9 fC at ff_hot (test_paths bench, ``signoff sim`` on commit a3db208, drawn
+       blocks extracted). The return to rest is a ramp of 10 mV/us or slower, outside conversions
    * - RAMP
      - analog in
      - code-density ramp, connected to the hold node during the wait while TEST_RAMP is high

@@ -3,11 +3,11 @@ Production test
 
 Production test measures the channel through its two test pins. INJ drives an injection capacitor, C_inj, at the
 CSA input, so a falling step of dV on INJ puts dV x C_inj into the CSA as a sensor pulse would. C_inj is an
-untrimmed MIM capacitor like Cf: dV x 0.1 pF holds at tt, and C_inj follows the MIM corner (34.9 to 46.0 fC for a
-0.4 V step over the four corners, test_paths bench, ``signoff sim`` on commit a3db208, drawn blocks extracted).
-RAMP reaches the hold node while TEST_RAMP is high and bypasses the front end, so a slow ramp there gives the
-converter's code density. The tester records the steps it applied and the codes it read in a tester log, and ``make
-tester-proc LOG=path`` (``sopulse/tester.py``) turns the log into the figures below.
+untrimmed MIM capacitor like Cf: dV x 0.1 pF holds at tt, and C_inj follows the MIM corner (the datasheet's INJ pin
+gives the charge of a 0.4 V step at each corner). RAMP reaches the hold node while TEST_RAMP is high and bypasses
+the front end, so a slow ramp there gives the converter's code density. The tester records the steps it applied and
+the codes it read in a tester log, and ``make tester-proc LOG=path`` (``sopulse/tester.py``) turns the log into the
+figures below.
 
 The shaper has two modes, selected by the SHORT_SHAPING pin. Low gives the standard mode with a time constant of
 0.38 us, and high gives the short mode with 0.25 us (peaking at about 0.86 us and 0.57 us at tt). The gain per fC is
@@ -127,8 +127,9 @@ equally often.
      - Injection steps in the log.
    * - ``gain_codes_per_fc``
      - Slope of the endpoint line, codes per fC at the nominal C_inj. C_inj tracks Cf, so this figure does not
-       show the MIM corner's share of the gain spread (about -13% at ss_cold and ss_hot and +15% at ff_hot, from
-       the injected charges above), and it is not the channel's absolute gain.
+       show the MIM corner's share of the gain spread, and it is not the channel's absolute gain. That share is
+       about -13% at ss_cold and ss_hot and +15% at ff_hot (40.2/46.0 and 40.2/34.9 fC of the datasheet's INJ pin,
+       less one).
    * - ``offset_codes``
      - Code of the endpoint line at zero charge.
    * - ``inl_pct_fs``
